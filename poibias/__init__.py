@@ -1,0 +1,1 @@
+"""poibias: product code of the poibias bias macro (measurements, sizing tables, model fits)."""

@@ -1,0 +1,470 @@
+"""Measures on poibias bench waveforms: the definitions of the figures the specification judges.
+
+Pure functions on numpy arrays in SI units (s, V, A); a figure's name carries its printed unit
+(`wake_us`, `off_na`). Edges are crossings interpolated linearly between samples; a measuring window
+takes the samples inside it and the values interpolated at its two ends, and a mean over it is the
+time-weighted (trapezoidal) mean, since ngspice steps are uneven. A window that is empty or lies
+outside the run raises MeasureError; so does an edge of the wrong direction.
+
+Definitions (architecture, "Benches and rows"; design review, R7):
+- PD is high where pd > vnom/2, VDD is steady where vdd >= 0.97 vnom, RDY is high where
+  rdy > vnom/2 (vnom: the corner's nominal VDD).
+- A PD-high window is a maximal interval with PD high and VDD steady; a PD-low window likewise
+  with PD low. A window starts at a PD edge (for a PD-low window: a wake), where VDD became steady
+  (a power-up) or at the start of the run, and ends at a PD edge, a VDD drop or the end of the run.
+- A PD-low window of at least 20 us is eligible; its final value per output is the mean of its last
+  5 us, and it is settled when every output is flat there: (max - min) <= 0.2% of the mean.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+OUTPUTS = ("io0", "io1", "io2", "io3")
+
+SPAN = 5e-6          # a final value is the mean of the last 5 us ...
+FLAT = 0.002         # ... flat within 0.2% of that mean
+TOL = 0.02           # wake-up: every output within +-2% of its final value
+STEADY = 0.97        # VDD is steady from 0.97 of the corner's nominal VDD
+ELIGIBLE = 20e-6     # a PD-low window has a final value from 20 us on
+WAKE_FROM = 5e-6     # a wake counts after a PD-high window of at least 5 us; off windows likewise
+OFF_DELAY = 1e-6     # off figures start 1 us after a PD-high window starts
+OFF_MAX = 10e-9      # invariant: every output under 10 nA while PD is high
+IOUT_MIN, IOUT_MAX = 9e-6, 45e-6   # every settled output within 9 to 45 uA
+RDY_EARLY = 0.5      # invariant: RDY never high while an output is below half its final value
+PD_IVDD_SPAN = 10e-6     # power-down supply current: mean over the last 10 us ...
+PD_IVDD_WINDOW = 30e-6   # ... of the first PD-high window, which must be at least 30 us long
+PD_GUARD = 50e-9     # RDY is judged up to 50 ns before a PD rise ends a window: RDY follows PD
+                     # through the input buffer, whose threshold is not exactly vnom/2
+LINE_BAND = 2e-3     # line bench: a VDD plateau stays within 2 mV of its level ...
+LINE_MIN = 10e-6     # ... for at least 10 us
+GM_TEMPS = (-20.0, 27.0, 85.0)
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give the figure asked for (empty window, wrong edge, no event)."""
+
+
+@dataclass(frozen=True)
+class Issue:
+    """A broken invariant (or, for the bias bench, an unsettled output), found at time `t`."""
+    t: float
+    kind: str
+
+    def __str__(self) -> str:
+        return f"window at {self.t * 1e6:.3f} us: {self.kind}"
+
+
+@dataclass(frozen=True)
+class Interval:
+    """A maximal run of samples on one side of a level; the edges say whether each end is a crossing
+    (True) or the start or end of the run (False)."""
+    start: float
+    end: float
+    start_edge: bool
+    end_edge: bool
+
+
+@dataclass(frozen=True)
+class Window:
+    """A PD-high or PD-low window with VDD steady. `cause` and `end_cause` are "pd" (a PD edge),
+    "vdd" (VDD became steady, or dropped) or "run" (start or end of the run)."""
+    start: float
+    end: float
+    pd_high: bool
+    cause: str
+    end_cause: str
+
+    @property
+    def length(self) -> float:
+        return self.end - self.start
+
+
+# ---- edges, windows and values --------------------------------------------------------------
+
+def _cross(t, y, i, level) -> float:
+    """Time between samples i and i+1 where the straight line through them meets `level`."""
+    y0, y1 = y[i], y[i + 1]
+    if y1 == y0:
+        return float(t[i + 1])
+    f = min(max((level - y0) / (y1 - y0), 0.0), 1.0)
+    return float(t[i] + f * (t[i + 1] - t[i]))
+
+
+def _runs(t, y, mask, level) -> list[Interval]:
+    """Maximal runs of samples where `mask` holds, their ends at the crossings of `level`."""
+    d = np.diff(np.concatenate(([0], mask.astype(np.int8), [0])))
+    starts = np.nonzero(d == 1)[0]
+    ends = np.nonzero(d == -1)[0] - 1
+    last = len(t) - 1
+    return [Interval(float(t[0]) if i == 0 else _cross(t, y, i - 1, level),
+                     float(t[-1]) if j == last else _cross(t, y, j, level),
+                     i > 0, j < last)
+            for i, j in zip(starts, ends)]
+
+
+def crossings(t, y, level, edge="both") -> np.ndarray:
+    """Times where y crosses `level`, linearly interpolated. A rising crossing goes from y <= level
+    to y > level, a falling one the other way. `edge` is "rise", "fall" or "both"."""
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be 'rise', 'fall' or 'both', not {edge!r}")
+    high = y > level
+    change = np.nonzero(high[1:] != high[:-1])[0]
+    return np.array([_cross(t, y, i, level) for i in change
+                     if edge == "both" or (edge == "rise") == bool(high[i + 1])])
+
+
+def edge_at(t, y, t_edge, level) -> str:
+    """Direction ("rise" or "fall") of the crossing of `level` at t_edge. The nearest crossing must
+    lie within the sample spacing around t_edge; otherwise there is no edge there (MeasureError)."""
+    k = int(np.clip(np.searchsorted(t, t_edge), 1, len(t) - 1))
+    near = float(t[min(k + 1, len(t) - 1)] - t[max(k - 2, 0)])
+    best, kind = None, None
+    for name in ("rise", "fall"):
+        times = crossings(t, y, level, name)
+        if times.size:
+            c = float(times[np.argmin(np.abs(times - t_edge))])
+            if best is None or abs(c - t_edge) < abs(best - t_edge):
+                best, kind = c, name
+    if best is None or abs(best - t_edge) > near:
+        raise MeasureError(f"no edge through {level:.4g} at t = {t_edge * 1e6:.4f} us")
+    return kind
+
+
+def require_edge(t, y, t_edge, level, edge, name="pd") -> None:
+    """Raise MeasureError unless `name` has an edge of direction `edge` at t_edge."""
+    got = edge_at(t, y, t_edge, level)
+    if got != edge:
+        raise MeasureError(f"{name}: expected a {'falling' if edge == 'fall' else 'rising'} edge "
+                           f"at t = {t_edge * 1e6:.4f} us, found a "
+                           f"{'falling' if got == 'fall' else 'rising'} one")
+
+
+def windows(t, pd, vdd, vnom) -> list[Window]:
+    """PD-high and PD-low windows with VDD steady, in time order (definitions: module docstring)."""
+    level = vnom / 2
+    steady = _runs(t, vdd, vdd >= STEADY * vnom, STEADY * vnom)
+    high = pd > level
+    out = []
+    for pd_high, runs in ((True, _runs(t, pd, high, level)), (False, _runs(t, pd, ~high, level))):
+        for p in runs:
+            for s in steady:
+                a, b = max(p.start, s.start), min(p.end, s.end)
+                if b <= a:
+                    continue
+                if p.start_edge and p.start >= s.start:
+                    cause = "pd"
+                elif s.start_edge and s.start >= p.start:
+                    cause = "vdd"
+                else:
+                    cause = "run"
+                if p.end_edge and p.end <= s.end:
+                    end_cause = "pd"
+                elif s.end_edge and s.end <= p.end:
+                    end_cause = "vdd"
+                else:
+                    end_cause = "run"
+                out.append(Window(a, b, pd_high, cause, end_cause))
+    return sorted(out, key=lambda w: w.start)
+
+
+def stretch(t, y, a, b) -> tuple[np.ndarray, np.ndarray]:
+    """The measuring window [a, b]: the samples strictly inside it and the values interpolated at
+    a and b. Empty (b <= a) or outside the run: MeasureError."""
+    if not b > a:
+        raise MeasureError(f"empty measuring window [{a * 1e6:.4f}, {b * 1e6:.4f}] us")
+    if a < t[0] or b > t[-1]:
+        raise MeasureError(f"measuring window [{a * 1e6:.4f}, {b * 1e6:.4f}] us lies outside the "
+                           f"run [{t[0] * 1e6:.4f}, {t[-1] * 1e6:.4f}] us")
+    i, j = np.searchsorted(t, a, "right"), np.searchsorted(t, b, "left")
+    tt = np.concatenate(([a], t[i:j], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[i:j], [np.interp(b, t, y)]))
+    return tt, yy
+
+
+def mean_over(t, y, a, b) -> float:
+    """Time-weighted mean of y over [a, b]."""
+    tt, yy = stretch(t, y, a, b)
+    return float(np.trapezoid(yy, tt) / (b - a))
+
+
+def final_value(t, y, t_end, span=SPAN, flat=FLAT) -> tuple[float, bool]:
+    """Final value: the mean of y over the `span` before t_end, and whether y is flat there,
+    (max - min) <= flat * |mean|."""
+    tt, yy = stretch(t, y, t_end - span, t_end)
+    mean = float(np.trapezoid(yy, tt) / span)
+    return mean, bool(yy.max() - yy.min() <= flat * abs(mean))
+
+
+def settle_time(t, y, t_edge, final, tol=TOL, t_end=None) -> float:
+    """Time from t_edge to the last instant in [t_edge, t_end] that y is outside
+    final +- tol*|final| (interpolated where it enters the band): 0 if it never is, t_end - t_edge
+    if it still is at t_end. t_end defaults to the end of the run."""
+    t_end = float(t[-1]) if t_end is None else t_end
+    tt, yy = stretch(t, y, t_edge, t_end)
+    band = tol * abs(final)
+    out = np.abs(yy - final) > band
+    if not out.any():
+        return 0.0
+    i = int(np.nonzero(out)[0][-1])
+    if i == len(tt) - 1:
+        return t_end - t_edge
+    edge = final + band if yy[i] > final else final - band
+    return float(tt[i] + (edge - yy[i]) * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]) - t_edge)
+
+
+def wake_time(t, pd, outputs, t_fall, t_end, finals, vnom, tol=TOL) -> float:
+    """Wake-up: from the PD falling crossing at t_fall to the last instant any output is outside
+    +-tol of its final value, within [t_fall, t_end]. t_fall must be a falling PD edge."""
+    require_edge(t, pd, t_fall, vnom / 2, "fall")
+    return max(settle_time(t, y, t_fall, f, tol, t_end) for y, f in zip(outputs, finals))
+
+
+def rdy_time(t, pd, rdy, t_fall, t_end, vnom) -> tuple[float, bool]:
+    """RDY time: from the PD falling crossing at t_fall to the last instant RDY is low in
+    [t_fall, t_end] (0 if RDY is never low there). Returns (time, low_at_end); when RDY is low at
+    t_end the time is t_end - t_fall. t_fall must be a falling PD edge."""
+    level = vnom / 2
+    require_edge(t, pd, t_fall, level, "fall")
+    tt, yy = stretch(t, rdy, t_fall, t_end)
+    if yy[-1] <= level:
+        return t_end - t_fall, True
+    low = np.nonzero(yy <= level)[0]
+    if low.size == 0:
+        return 0.0, False
+    return _cross(tt, yy, int(low[-1]), level) - t_fall, False
+
+
+def _locate(times, wins) -> np.ndarray:
+    """For each instant, the index in `wins` (disjoint, in time order) of the window that contains
+    it, else of the next one after it, else of the last one before it."""
+    starts = np.array([w.start for w in wins])
+    ends = np.array([w.end for w in wins])
+    j = np.searchsorted(starts, times, "right") - 1
+    inside = (j >= 0) & (times <= ends[np.maximum(j, 0)])
+    return np.where(inside, j, np.minimum(j + 1, len(wins) - 1))
+
+
+# ---- benches ------------------------------------------------------------------------------
+
+def bias_figures(w) -> tuple[dict, list[Issue]]:
+    """bias: finals over the last 5 us of the run. iout_ua per output; ovh_ua = mean ivdd less the
+    four outputs; pair_pct = 100 (I0 - I3) / ((I0 + I3)/2), signed; settled = 1 when every output
+    is flat within 0.2% there, else 0 (the figures print anyway)."""
+    t = w["time"]
+    t_end = float(t[-1])
+    finals, issues = [], []
+    for name in OUTPUTS:
+        f, ok = final_value(t, w[name], t_end)
+        finals.append(f)
+        if not ok:
+            issues.append(Issue(t_end - SPAN, f"{name} not flat within 0.2% over the last 5 us"))
+    ivdd = mean_over(t, w["ivdd"], t_end - SPAN, t_end)
+    pair_mean = (finals[0] + finals[3]) / 2
+    if pair_mean <= 0:
+        raise MeasureError(f"pair_pct undefined: mean of io0 and io3 is {pair_mean:.4g} A")
+    return {"iout_ua": [f * 1e6 for f in finals],
+            "ovh_ua": (ivdd - sum(finals)) * 1e6,
+            "pair_pct": 100 * (finals[0] - finals[3]) / pair_mean,
+            "settled": 0 if issues else 1}, issues
+
+
+def plateaus(t, v, band=LINE_BAND, min_len=LINE_MIN) -> list[tuple[float, float, float]]:
+    """Plateaus of v, in time order: maximal runs of samples, grown greedily from the earliest, over
+    which max - min <= 2 band (every sample within band of the level (max + min)/2), kept when at
+    least min_len long. Each is (start, end, level)."""
+    out = []
+    s, n = 0, len(t)
+    while s < n:
+        lo = hi = v[s]
+        e = s
+        while e + 1 < n and max(hi, v[e + 1]) - min(lo, v[e + 1]) <= 2 * band:
+            e += 1
+            lo, hi = min(lo, v[e]), max(hi, v[e])
+        if t[e] - t[s] >= min_len:
+            out.append((float(t[s]), float(t[e]), float((lo + hi) / 2)))
+        s = e + 1
+    return out
+
+
+def line_figures(w) -> tuple[dict, list[Issue]]:
+    """line: three VDD plateaus (1.08, 1.2, 1.32 V in time order); each output's final over the last
+    5 us of each, flat within 0.2%; change_pct = 100 |I(1.32) - I(1.08)| / I(1.2) per output."""
+    t = w["time"]
+    found = plateaus(t, w["vdd"])
+    levels = " ".join(f"{p[2]:.4f}" for p in found)
+    if len(found) != 3:
+        raise MeasureError(f"need exactly 3 VDD plateaus of at least 10 us, found {len(found)} "
+                           f"(levels {levels or 'none'} V)")
+    if not found[0][2] < found[1][2] < found[2][2]:
+        raise MeasureError(f"VDD plateaus not rising in time order (levels {levels} V)")
+    change = []
+    for name in OUTPUTS:
+        finals = []
+        for start, end, level in found:
+            f, ok = final_value(t, w[name], end)
+            if not ok:
+                raise MeasureError(f"{name} not flat within 0.2% over the last 5 us of the "
+                                   f"{level:.4f} V plateau (ending {end * 1e6:.3f} us)")
+            finals.append(f)
+        if finals[1] <= 0:
+            raise MeasureError(f"{name} is {finals[1]:.4g} A at the middle plateau")
+        change.append(100 * abs(finals[2] - finals[0]) / finals[1])
+    return {"change_pct": change}, []
+
+
+def startup_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """startup: over PD-low windows (VDD steady) of at least 20 us, the least final (mean of the
+    last 5 us, no flatness asked) of any output, in uA; 0 when there is no such window (a failure)."""
+    t = w["time"]
+    lows = [x for x in windows(t, w["pd"], w["vdd"], vnom)
+            if not x.pd_high and x.length >= ELIGIBLE]
+    if not lows:
+        return {"iout_min_ua": 0.0}, [Issue(float(t[0]), "no PD-low window of at least 20 us")]
+    least = min(final_value(t, w[name], x.end)[0] for x in lows for name in OUTPUTS)
+    return {"iout_min_ua": least * 1e6}, []
+
+
+def kick_figures(w) -> tuple[dict, list[Issue]]:
+    """kick: leak_na = |mean of ik over the last 5 us| in nA."""
+    t = w["time"]
+    return {"leak_na": abs(mean_over(t, w["ik"], float(t[-1]) - SPAN, float(t[-1]))) * 1e9}, []
+
+
+def gm_figures(w) -> tuple[dict, list[Issue]]:
+    """gm: one row at each of -20, 27 and 85 C; dev_pct = 100 max_T |gm(T)/gm(27) - 1|."""
+    temp, gm = w["temp"], w["gm"]
+    for want in GM_TEMPS:
+        count = int(np.sum(np.abs(temp - want) < 1e-6))
+        if count != 1:
+            raise MeasureError(f"gm: {count} rows at {want:g} C, need exactly one")
+    if len(temp) != len(GM_TEMPS):
+        raise MeasureError(f"gm: {len(temp)} rows, need one at each of -20, 27 and 85 C")
+    if (gm <= 0).any():
+        raise MeasureError(f"gm: not positive at {temp[gm <= 0][0]:g} C ({gm[gm <= 0][0]:.4g} A/V)")
+    g27 = float(gm[np.abs(temp - 27.0) < 1e-6][0])
+    return {"dev_pct": float(100 * np.max(np.abs(gm / g27 - 1)))}, []
+
+
+def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """function: the power-down, wake, ready and power-up sequence. Returns the seven figures and
+    the broken invariants (errors = their count). Definitions, beyond the module docstring:
+    - wake_us: over wakes from a PD-high window of at least 5 us into an eligible window, PD
+      crossing to the last instant any output is outside +-2% of final; a window that never
+      settles, or whose finals are outside 9 to 45 uA, counts its whole length. No such wake: an
+      error, and wake_us is the longest PD-low window (the run's length if there is none).
+    - rdy_us: over eligible windows that start at a PD fall, PD crossing to the last instant RDY is
+      low (judged up to PD_GUARD before a PD rise); RDY low at the end counts the whole length and
+      an error, which eligible power-up windows also get. None: as wake_us's failure value.
+    - rdy_frac: the least min_k io_k/final_k over every sample (and every rising RDY crossing) with
+      RDY high, final_k from the eligible settled window that contains the instant, else the next,
+      else the last before; a final <= 0 gives a share of 0. No settled window, or RDY never high:
+      0 and an error.
+    - off_na, off_rdy_pct: largest |io_k| (nA) and |rdy| (% of vnom) from 1 us after the start of
+      each PD-high window of at least 5 us to its end. None: MeasureError.
+    - pd_ivdd_na: |mean ivdd| over the last 10 us of the first PD-high window (at least 30 us, else
+      MeasureError).
+    - errors, once per window: output above 10 nA or RDY above vnom/2 in an off stretch; RDY high
+      with an output below half its final (the window holding the instant, else the next); an
+      eligible window with a final outside 9 to 45 uA; one that never settles; RDY low at an
+      eligible window's end; no wake to measure.
+    """
+    t, pd, vdd, rdy = w["time"], w["pd"], w["vdd"], w["rdy"]
+    outs = [w[name] for name in OUTPUTS]
+    level = vnom / 2
+    issues: list[Issue] = []
+    wins = windows(t, pd, vdd, vnom)
+    highs = [x for x in wins if x.pd_high]
+    lows = [x for x in wins if not x.pd_high]
+    fail_len = max((x.length for x in lows), default=float(t[-1] - t[0]))
+
+    # Eligible PD-low windows: finals, settling, the wake and the RDY time.
+    settled: list[tuple[Window, list[float]]] = []
+    wakes, rdys = [], []
+    for x in lows:
+        if x.length < ELIGIBLE:
+            continue
+        finals, flats = zip(*(final_value(t, y, x.end) for y in outs))
+        good = all(flats)
+        if good:
+            settled.append((x, list(finals)))
+        else:
+            bad = [n for n, ok in zip(OUTPUTS, flats) if not ok]
+            issues.append(Issue(x.start, f"never settles: {' '.join(bad)} not flat within 0.2% "
+                                         "over the last 5 us"))
+        out_of_range = [f"{n} {f * 1e6:.3f} uA" for n, f in zip(OUTPUTS, finals)
+                        if not IOUT_MIN <= f <= IOUT_MAX]
+        if out_of_range:
+            issues.append(Issue(x.start, f"final outside 9 to 45 uA: {', '.join(out_of_range)}"))
+        t_rdy = x.end - PD_GUARD if x.end_cause == "pd" else x.end
+        if x.cause == "pd":
+            # the PD-high window that this fall ends: one crossing ends it and starts x
+            before = [h for h in highs if abs(h.end - x.start) <= 1e-15]
+            if before and before[0].length >= WAKE_FROM:
+                wakes.append(wake_time(t, pd, outs, x.start, x.end, finals, vnom)
+                             if good and not out_of_range else x.length)
+            r, low_at_end = rdy_time(t, pd, rdy, x.start, t_rdy, vnom)
+            rdys.append(x.length if low_at_end else r)
+        else:
+            low_at_end = np.interp(t_rdy, t, rdy) <= level
+        if low_at_end:
+            issues.append(Issue(x.start, "RDY not high once settled (low at the window's end)"))
+    if not wakes:
+        issues.append(Issue(float(t[0]), "no wake to measure (no eligible PD-low window after a "
+                                         "PD-high window of at least 5 us)"))
+
+    # RDY against the outputs, at every instant RDY is high.
+    high_idx = np.nonzero(rdy > level)[0]
+    rises = crossings(t, rdy, level, "rise")
+    when = np.concatenate((t[high_idx], rises))
+    vals = [np.concatenate((y[high_idx], np.interp(rises, t, y))) for y in outs]
+    rdy_frac = 0.0
+    if when.size == 0:
+        issues.append(Issue(float(t[0]), "RDY never high"))
+    if not settled:
+        issues.append(Issue(float(t[0]), "no settled window: rdy_frac has no final value"))
+    if when.size and settled:
+        ref = _locate(when, [x for x, _ in settled])
+        finals = np.array([f for _, f in settled])[ref]          # (instants, outputs)
+        share = np.column_stack(vals) / np.where(finals > 0, finals, np.inf)
+        share = np.where(finals > 0, share, 0.0).min(axis=1)
+        rdy_frac = float(share.min())
+        early = share < RDY_EARLY
+        if early.any():                 # settled windows exist, so `wins` is not empty
+            owner = _locate(when[early], wins)
+            for k in sorted(set(owner.tolist())):
+                first = float(when[early][owner == k].min())
+                worst = float(share[early][owner == k].min())
+                issues.append(Issue(wins[k].start, f"RDY high at {first * 1e6:.4f} us with an "
+                                                   f"output at {worst:.3f} of its final value"))
+
+    # PD high: the off stretches and the power-down supply current.
+    offs = [x for x in highs if x.length >= WAKE_FROM]
+    if not offs:
+        raise MeasureError("no PD-high window of at least 5 us: off_na and off_rdy_pct have "
+                           "no measuring window")
+    off_a = off_v = 0.0
+    for x in offs:
+        a = x.start + OFF_DELAY
+        worst = max(float(np.abs(stretch(t, y, a, x.end)[1]).max()) for y in outs)
+        v = stretch(t, rdy, a, x.end)[1]
+        off_a, off_v = max(off_a, worst), max(off_v, float(np.abs(v).max()))
+        if worst > OFF_MAX:
+            issues.append(Issue(x.start, f"output at {worst * 1e9:.3f} nA while PD is high"))
+        if v.max() > level:
+            issues.append(Issue(x.start, f"RDY at {v.max():.3f} V while PD is high"))
+    if not highs or highs[0].length < PD_IVDD_WINDOW:
+        raise MeasureError("the first PD-high window is shorter than 30 us: no pd_ivdd_na")
+    first = highs[0]
+    pd_ivdd = abs(mean_over(t, w["ivdd"], first.end - PD_IVDD_SPAN, first.end))
+
+    issues.sort(key=lambda i: i.t)
+    return {"errors": len(issues),
+            "wake_us": (max(wakes) if wakes else fail_len) * 1e6,
+            "rdy_us": (max(rdys) if rdys else fail_len) * 1e6,
+            "rdy_frac": rdy_frac,
+            "off_na": off_a * 1e9,
+            "off_rdy_pct": 100 * off_v / vnom,
+            "pd_ivdd_na": pd_ivdd * 1e9}, issues

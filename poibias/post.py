@@ -1,0 +1,97 @@
+"""Figures of one bench run: `python3 -m poibias.post BENCH`, from the repository root.
+
+signoff sets SIGNOFF_DIR (the run folder holding BENCH.dat), SIGNOFF_VDD (the corner's nominal VDD
+in volts) and SIGNOFF_TEMP. The figures print to stdout as `name = number`, one judged figure a
+line. Anything that keeps a figure from being measured (a missing, truncated or garbled file, a
+missing column, an empty window) prints a message on stderr and exits with status 1, with nothing
+on stdout; a broken invariant of the function bench is a figure (`errors`) and is also listed on
+stderr. A bad command line exits with status 2.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from poibias import measure
+from poibias.measure import MeasureError
+from poibias.wave import WaveError, read_wave
+
+IO = measure.OUTPUTS
+
+# bench: (columns the file must hold, measure function, whether it needs the corner's VDD)
+BENCHES = {
+    "bias": (("time", "vdd", *IO, "ivdd"), measure.bias_figures, False),
+    "line": (("time", "vdd", *IO), measure.line_figures, False),
+    "startup": (("time", "vdd", "pd", *IO), measure.startup_figures, True),
+    "kick": (("time", "ik"), measure.kick_figures, False),
+    "gm": (("temp", "gm"), measure.gm_figures, False),
+    "function": (("time", "vdd", "pd", "rdy", *IO, "ivdd"), measure.function_figures, True),
+}
+
+# printed as integers, or with 4 significant digits; the rest with 6
+INTEGER = {"errors", "settled"}
+DIGITS4 = {"rdy_frac"}
+
+
+def _env(name: str) -> str:
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasureError(f"environment variable {name} is not set")
+    return value
+
+
+def _vdd() -> float:
+    text = _env("SIGNOFF_VDD")
+    try:
+        vnom = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not math.isfinite(vnom) or vnom <= 0:
+        raise MeasureError(f"SIGNOFF_VDD must be a positive voltage, not {text!r}")
+    return vnom
+
+
+def _line(name: str, value) -> str:
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number ({value})")
+    if name in INTEGER:
+        return f"{name} = {int(value)}"
+    return f"{name} = {value:.4g}" if name in DIGITS4 else f"{name} = {value:.6g}"
+
+
+def figures(bench: str) -> tuple[list[str], list[measure.Issue]]:
+    """The printed lines and the issues of one bench run, from the environment's run folder."""
+    columns, fn, needs_vdd = BENCHES[bench]
+    wave = read_wave(Path(_env("SIGNOFF_DIR")) / f"{bench}.dat", required=columns)
+    found, issues = fn(wave, _vdd()) if needs_vdd else fn(wave)
+    lines = []
+    for name, value in found.items():
+        for v in value if isinstance(value, list) else [value]:
+            lines.append(_line(name, v))
+    return lines, issues
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m poibias.post BENCH  (BENCH: {' '.join(BENCHES)})",
+              file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        lines, issues = figures(bench)
+    except (WaveError, MeasureError) as err:
+        print(f"poibias.post {bench}: error: {err}", file=sys.stderr)
+        return 1
+    label = "error" if bench == "function" else "note"
+    for issue in issues:
+        print(f"poibias.post {bench}: {label}: {issue}", file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

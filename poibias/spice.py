@@ -1,0 +1,130 @@
+"""Run plain ngspice decks on the IHP SG13G2 kit and read their `wrdata` output.
+
+A deck is written into a scratch folder with the kit's `.spiceinit` beside it and run as
+`ngspice -b` with PDK=ihp-sg13g2 (the `.spiceinit` loads the PSP OSDI models from there).
+Anything that stops a result from being read is an error: a missing kit, a non-zero exit,
+an error line in the log, a missing or empty output file, a short row, NaN.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+PDK = "ihp-sg13g2"
+
+# Log lines that mean the run cannot be trusted even when ngspice exits 0.
+_FATAL = re.compile(
+    r"(^|\W)(error|fatal|aborted|timestep too small|singular matrix|"
+    r"no such vector|can't find|cannot find|could not find|unknown (subckt|model|parameter))",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(RuntimeError):
+    """A deck did not run, or its output could not be read."""
+
+
+def kit() -> Path:
+    """The kit folder, `$PDK_ROOT/ihp-sg13g2`; an error when it is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / PDK
+    init = path / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SpiceError(f"no kit at {path} (missing {init})")
+    return path
+
+
+def models() -> Path:
+    """The kit's ngspice model folder (cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib)."""
+    return kit() / "libs.tech" / "ngspice" / "models"
+
+
+@dataclass
+class Deck:
+    """One deck: its name (file stem), its text, and the `wrdata` files it writes."""
+
+    name: str
+    text: str
+    outputs: list[str] = field(default_factory=list)
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    """Read a file written with `wr_singlescale` and `wr_vecnames`: one header row of
+    vector names, then rows of numbers. Returns name -> column."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no output file")
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise SpiceError(f"{path}: no data rows")
+    names = lines[0].split()
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise SpiceError(f"{path}:{n}: {len(parts)} fields, header has {len(names)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError as exc:
+            raise SpiceError(f"{path}:{n}: unparsed line: {ln!r}") from exc
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: NaN or infinite value")
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{path}: repeated vector name in header {names}")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def run(deck: Deck, workdir: Path) -> dict[str, dict[str, np.ndarray]]:
+    """Write and run one deck in `workdir`; return output file name -> vectors."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    init = kit() / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copyfile(init, workdir / ".spiceinit")
+    if "num_threads=1" not in deck.text:
+        raise SpiceError(f"{deck.name}: deck does not set num_threads=1")
+    for out in deck.outputs:
+        (workdir / out).unlink(missing_ok=True)
+    sp = workdir / f"{deck.name}.sp"
+    sp.write_text(deck.text)
+    env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
+    proc = subprocess.run(
+        ["ngspice", "-b", sp.name],
+        cwd=workdir,
+        env=env,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+    log = proc.stdout + proc.stderr
+    (workdir / f"{deck.name}.log").write_text(log)
+    bad = [ln for ln in log.splitlines() if _FATAL.search(ln)]
+    if proc.returncode != 0 or bad:
+        detail = "\n".join(bad[:10]) or log[-2000:]
+        raise SpiceError(
+            f"{deck.name}: ngspice exit {proc.returncode}; see {workdir / deck.name}.log\n{detail}"
+        )
+    return {out: read_wrdata(workdir / out) for out in deck.outputs}
+
+
+def run_all(decks: list[Deck], workdir: Path, jobs: int = 2) -> dict[str, dict]:
+    """Run decks, at most `jobs` (1 or 2) ngspice at a time; deck name -> its outputs."""
+    if jobs not in (1, 2):
+        raise ValueError("jobs must be 1 or 2")
+    names = [d.name for d in decks]
+    if len(set(names)) != len(names):
+        raise ValueError(f"deck names repeat: {names}")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {d.name: pool.submit(run, d, workdir) for d in decks}
+        return {name: fut.result() for name, fut in futures.items()}

@@ -1,0 +1,144 @@
+"""`python3 -m poibias.post BENCH` end to end: what signoff reads on stdout, and loud failures."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from poibias import post
+
+ROOT = Path(__file__).resolve().parents[1]
+FUNCTION = ["errors", "wake_us", "rdy_us", "rdy_frac", "off_na", "off_rdy_pct", "pd_ivdd_na"]
+
+
+def run_post(bench, folder, vdd="1.2"):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, "-m", "poibias.post", bench], cwd=ROOT, env=env,
+                          capture_output=True, text=True, check=False)
+
+
+def parse(stdout):
+    out = []
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        out.append((name, float(value)))
+    return out
+
+
+def test_function_end_to_end(tmp_path, sequence, dat):
+    dat(tmp_path / "function.dat", sequence()[0])
+    res = run_post("function", tmp_path)
+    assert res.returncode == 0, res.stderr
+    figs = parse(res.stdout)
+    assert [n for n, _ in figs] == FUNCTION
+    got = dict(figs)
+    assert got["errors"] == 0 and res.stderr == ""
+    assert got["wake_us"] == pytest.approx(0.5 * math.log(50), abs=0.01)
+    assert "rdy_frac = 0.799" in res.stdout                    # 4 significant digits
+
+
+def test_function_outputs_never_start_prints_seven_and_lists_errors(tmp_path, sequence, dat):
+    dat(tmp_path / "function.dat", sequence(dead=True)[0])
+    res = run_post("function", tmp_path)
+    assert res.returncode == 0
+    got = dict(parse(res.stdout))
+    assert list(got) == FUNCTION and got["errors"] > 0 and got["rdy_frac"] == 0
+    assert "error: window at 50.001 us: final outside 9 to 45 uA" in res.stderr
+    assert res.stderr.count("\n") == got["errors"]
+
+
+def test_missing_file_exits_non_zero(tmp_path):
+    res = run_post("bias", tmp_path)
+    assert res.returncode == 1 and res.stdout == ""
+    assert "bias.dat: no such file" in res.stderr
+
+
+def test_truncated_file_exits_non_zero(tmp_path, sequence, dat):
+    path = dat(tmp_path / "function.dat", sequence()[0])
+    text = path.read_text()
+    path.write_text(text[: text.rstrip().rfind(" ")] + "\n")      # the last row loses a value
+    res = run_post("function", tmp_path)
+    assert res.returncode == 1 and res.stdout == ""
+    assert "truncated or garbled row" in res.stderr
+
+
+def test_empty_off_window_exits_non_zero(tmp_path, sequence, dat):
+    w = sequence()[0]
+    w["pd"] = np.zeros_like(w["pd"])                                # PD never high
+    dat(tmp_path / "function.dat", w)
+    res = run_post("function", tmp_path)
+    assert res.returncode == 1 and res.stdout == ""
+    assert "no PD-high window of at least 5 us" in res.stderr
+
+
+def test_missing_column_exits_non_zero(tmp_path, sequence, dat):
+    w = sequence()[0]
+    del w["rdy"]
+    dat(tmp_path / "function.dat", w)
+    res = run_post("function", tmp_path)
+    assert res.returncode == 1 and "missing column(s): rdy" in res.stderr
+
+
+@pytest.mark.parametrize("vdd, message", [(None, "SIGNOFF_VDD is not set"),
+                                          ("1.2V", "not a number"), ("-1.2", "positive")])
+def test_bad_corner_vdd_exits_non_zero(tmp_path, sequence, dat, vdd, message):
+    dat(tmp_path / "function.dat", sequence()[0])
+    res = run_post("function", tmp_path, vdd=vdd)
+    assert res.returncode == 1 and message in res.stderr and res.stdout == ""
+
+
+def test_main_bias_gm_and_usage(tmp_path, monkeypatch, capsys, cases, dat):
+    t = np.linspace(0, 20e-6, 201)
+    cols = {"time": t, "vdd": np.full_like(t, 1.2)}
+    for k, f in enumerate((20.0e-6, 20.2e-6, 19.8e-6, 20.1e-6)):
+        cols[f"io{k}"] = np.full_like(t, f)
+    cols["ivdd"] = np.full_like(t, 130.1e-6)
+    dat(tmp_path / "bias.dat", cols)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert post.main(["bias"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["iout_ua = 20", "iout_ua = 20.2", "iout_ua = 19.8", "iout_ua = 20.1",
+                   "ovh_ua = 50", "pair_pct = -0.498753", "settled = 1"]
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(cases))
+    assert post.main(["gm"]) == 0
+    assert capsys.readouterr().out == "dev_pct = 10\n"
+
+    assert post.main(["nosuch"]) == 2
+    assert "usage" in capsys.readouterr().err
+    assert post.main([]) == 2
+
+
+def _bench_case(bench):
+    """Small runs of the line, startup and kick benches, with their expected printed lines."""
+    t = np.arange(0, 100e-6 + 1e-12, 50e-9)
+    if bench == "kick":
+        return {"time": t, "ik": np.full_like(t, -2e-9)}, ["leak_na = 2"]
+    if bench == "startup":
+        cols = {"time": t, "vdd": np.interp(t, [0, 10e-6, 1], [0, 1.2, 1.2]),
+                "pd": np.zeros_like(t)}
+        lines = ["iout_min_ua = 19"]
+    else:
+        cols = {"time": t, "vdd": np.interp(t, [0, 30e-6, 31e-6, 60e-6, 61e-6, 1],
+                                            [1.08, 1.08, 1.2, 1.2, 1.32, 1.32])}
+        lines = ["change_pct = 1.2"] * 4                 # 5 %/V over 0.24 V
+    for k in range(4):
+        cols[f"io{k}"] = (19e-6 + k * 1e-6) * (1 + 0.05 * (cols["vdd"] - 1.2))
+    return cols, lines
+
+
+@pytest.mark.parametrize("bench", ["line", "startup", "kick"])
+def test_other_benches_end_to_end(tmp_path, dat, bench):
+    cols, lines = _bench_case(bench)
+    dat(tmp_path / f"{bench}.dat", cols)
+    res = run_post(bench, tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert res.stdout.splitlines() == lines
