@@ -19,10 +19,18 @@ $(VENV)/.done: requirements.txt
 pytest: venv
 	$(PY) -m pytest -q tests
 
+# signoff run, whole, on each configuration in signoff/ (the project's sign-off; only SIGNOFF PASS
+# is signed off). It prints signoff/pending, the list of what is not met yet.
 signoff: venv
-	signoff run signoff/poibias.toml
+	@echo "== signoff/pending (not met yet, each with its reason)"; cat signoff/pending
+	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
+
+# gm/ID, inverter delay and core-supply tables from the kit's models (committed in sizing/)
+sizing: venv
+	$(PY) -m poibias.sizing all
 
 clean:
 	rm -rf build

@@ -55,7 +55,7 @@ let ti = ip/(ip + 1)
 let tl = (ac1.tv*ti - 1)/(ac1.tv + ti - 2)
 let tmag = mag(tl)
 let pk = vecmax(tmag)
-if iout < 5
+if op1.iout < 5
   let pk = 99
 end
 echo "peak = $&pk"

@@ -2,7 +2,7 @@
 * brought out so that benches can open the loop or meter the kick. Joined in `poibias`.
 * Ports: VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY NBD NBG KO
 .subckt poibias_open VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY NBD NBG KO
-XCORE VDD VSS NBD NBG PB poibias_core
+XCORE VDD VSS NBD NBG PB PDB poibias_core
 XKICK VDD VSS PB PDB KO poibias_kick
 XPD   VDD VSS PD PDI PDB NBG PB poibias_pd
 XMIR  VDD PB IOUT0 IOUT1 IOUT2 IOUT3 poibias_mirror

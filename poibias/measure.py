@@ -7,7 +7,7 @@ time-weighted (trapezoidal) mean, since ngspice steps are uneven. A window that 
 outside the run raises MeasureError; so does an edge of the wrong direction.
 
 Definitions (architecture, "Benches and rows"; design review, R7):
-- PD is high where pd > vnom/2, VDD is steady where vdd >= 0.97 vnom, RDY is high where
+- PD is high where pd > vnom/2, VDD is steady where vdd >= 0.995 vnom, RDY is high where
   rdy > vnom/2 (vnom: the corner's nominal VDD).
 - A PD-high window is a maximal interval with PD high and VDD steady; a PD-low window likewise
   with PD low. A window starts at a PD edge (for a PD-low window: a wake), where VDD became steady
@@ -27,7 +27,10 @@ OUTPUTS = ("io0", "io1", "io2", "io3")
 SPAN = 5e-6          # a final value is the mean of the last 5 us ...
 FLAT = 0.002         # ... flat within 0.2% of that mean
 TOL = 0.02           # wake-up: every output within +-2% of its final value
-STEADY = 0.97        # VDD is steady from 0.97 of the corner's nominal VDD
+# VDD is steady from 0.995 of the corner's nominal VDD. The supply comes through 1 ohm and moves well
+# under 1 mV in use; a looser bound (0.97) let a window's last 5 us run tens of ns into a brown-out's
+# ramp, where the outputs already move, and a settled window read as never settling.
+STEADY = 0.995
 ELIGIBLE = 20e-6     # a PD-low window has a final value from 20 us on
 WAKE_FROM = 5e-6     # a wake counts after a PD-high window of at least 5 us; off windows likewise
 OFF_DELAY = 1e-6     # off figures start 1 us after a PD-high window starts
@@ -38,6 +41,9 @@ PD_IVDD_SPAN = 10e-6     # power-down supply current: mean over the last 10 us .
 PD_IVDD_WINDOW = 30e-6   # ... of the first PD-high window, which must be at least 30 us long
 PD_GUARD = 50e-9     # RDY is judged up to 50 ns before a PD rise ends a window: RDY follows PD
                      # through the input buffer, whose threshold is not exactly vnom/2
+END_GUARD = 50e-9    # a window's final value is taken over the span that ends this long before a
+                     # PD edge or a VDD drop ends it: the outputs follow a supply ramp within one
+                     # sample, before VDD has left its steady band
 LINE_BAND = 2e-3     # line bench: a VDD plateau stays within 2 mV of its level ...
 LINE_MIN = 10e-6     # ... for at least 10 us
 GM_TEMPS = (-20.0, 27.0, 85.0)
@@ -80,6 +86,12 @@ class Window:
     @property
     def length(self) -> float:
         return self.end - self.start
+
+    @property
+    def settled_end(self) -> float:
+        """Where the final value's span ends: END_GUARD before a PD edge or VDD drop ends the
+        window, the window's end when the run ends it."""
+        return self.end - END_GUARD if self.end_cause in ("pd", "vdd") else self.end
 
 
 # ---- edges, windows and values --------------------------------------------------------------
@@ -304,7 +316,7 @@ def line_figures(w) -> tuple[dict, list[Issue]]:
     for name in OUTPUTS:
         finals = []
         for start, end, level in found:
-            f, ok = final_value(t, w[name], end)
+            f, ok = final_value(t, w[name], end - END_GUARD)
             if not ok:
                 raise MeasureError(f"{name} not flat within 0.2% over the last 5 us of the "
                                    f"{level:.4f} V plateau (ending {end * 1e6:.3f} us)")
@@ -323,7 +335,7 @@ def startup_figures(w, vnom) -> tuple[dict, list[Issue]]:
             if not x.pd_high and x.length >= ELIGIBLE]
     if not lows:
         return {"iout_min_ua": 0.0}, [Issue(float(t[0]), "no PD-low window of at least 20 us")]
-    least = min(final_value(t, w[name], x.end)[0] for x in lows for name in OUTPUTS)
+    least = min(final_value(t, w[name], x.settled_end)[0] for x in lows for name in OUTPUTS)
     return {"iout_min_ua": least * 1e6}, []
 
 
@@ -363,9 +375,9 @@ def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
       else the last before; a final <= 0 gives a share of 0. No settled window, or RDY never high:
       0 and an error.
     - off_na, off_rdy_pct: largest |io_k| (nA) and |rdy| (% of vnom) from 1 us after the start of
-      each PD-high window of at least 5 us to its end. None: MeasureError.
-    - pd_ivdd_na: |mean ivdd| over the last 10 us of the first PD-high window (at least 30 us, else
-      MeasureError).
+      each PD-high window of at least 5 us to END_GUARD before its end. None: MeasureError.
+    - pd_ivdd_na: |mean ivdd| over the last 10 us of the first PD-high window, ending END_GUARD
+      before the PD fall (the window at least 30 us, else MeasureError).
     - errors, once per window: output above 10 nA or RDY above vnom/2 in an off stretch; RDY high
       with an output below half its final (the window holding the instant, else the next); an
       eligible window with a final outside 9 to 45 uA; one that never settles; RDY low at an
@@ -386,7 +398,7 @@ def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
     for x in lows:
         if x.length < ELIGIBLE:
             continue
-        finals, flats = zip(*(final_value(t, y, x.end) for y in outs))
+        finals, flats = zip(*(final_value(t, y, x.settled_end) for y in outs))
         good = all(flats)
         if good:
             settled.append((x, list(finals)))
@@ -448,8 +460,9 @@ def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
     off_a = off_v = 0.0
     for x in offs:
         a = x.start + OFF_DELAY
-        worst = max(float(np.abs(stretch(t, y, a, x.end)[1]).max()) for y in outs)
-        v = stretch(t, rdy, a, x.end)[1]
+        # up to END_GUARD before the PD fall: the buffer switches before the pin crosses vnom/2
+        worst = max(float(np.abs(stretch(t, y, a, x.settled_end)[1]).max()) for y in outs)
+        v = stretch(t, rdy, a, x.settled_end)[1]
         off_a, off_v = max(off_a, worst), max(off_v, float(np.abs(v).max()))
         if worst > OFF_MAX:
             issues.append(Issue(x.start, f"output at {worst * 1e9:.3f} nA while PD is high"))
@@ -458,7 +471,7 @@ def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
     if not highs or highs[0].length < PD_IVDD_WINDOW:
         raise MeasureError("the first PD-high window is shorter than 30 us: no pd_ivdd_na")
     first = highs[0]
-    pd_ivdd = abs(mean_over(t, w["ivdd"], first.end - PD_IVDD_SPAN, first.end))
+    pd_ivdd = abs(mean_over(t, w["ivdd"], first.settled_end - PD_IVDD_SPAN, first.settled_end))
 
     issues.sort(key=lambda i: i.t)
     return {"errors": len(issues),
@@ -468,3 +481,75 @@ def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
             "off_na": off_a * 1e9,
             "off_rdy_pct": 100 * off_v / vnom,
             "pd_ivdd_na": pd_ivdd * 1e9}, issues
+
+
+# ---- trip: the ready detector's DC trip shares ------------------------------------------------
+
+TRIP_COLUMNS = ("v-sweep", "rdy", "io0", "io0ref", "fo", "lo", "hb")
+# RDY = F and L and H and not PD: the comparators' restored outputs, the gate's inputs
+GATE_INPUTS = ("fo", "lo", "hb")
+TRIP_REF_TOL = 0.01  # a sweep's last point must give the reference's final IOUT0 within 1%
+
+
+def trip_share(w, vnom, comparator, rising, sweep="sweep") -> float:
+    """IOUT0 where RDY first rises through vnom/2 in one DC sweep, over IOUT0 at the sweep's last
+    point (the reference's operating point). `comparator` is the gate input ("fo" or "lo") that the
+    sweep trips; `rising` says whether the swept voltage (column v-sweep) increases. IOUT0 at the
+    crossing is interpolated linearly between the two points around it, at RDY's fraction.
+
+    MeasureError, naming `sweep`: fewer than two points, a sweep that is not strictly monotonic in
+    its direction, RDY high at the first point, never rising, rising more than once or falling
+    back, a last IOUT0 <= 0 or more than 1% off the reference's final IOUT0 (io0ref), and a rise
+    that is not the comparator's: at the last point before it, `comparator` must be low and the
+    other gate inputs high."""
+    v, rdy, io0 = w["v-sweep"], w["rdy"], w["io0"]
+    level = vnom / 2
+    if len(v) < 2:
+        raise MeasureError(f"{sweep}: {len(v)} point(s), need a sweep")
+    step = np.diff(v) if rising else -np.diff(v)
+    if (step <= 0).any():
+        k = int(np.argmax(step <= 0)) + 1
+        raise MeasureError(f"{sweep}: the swept voltage does not {'rise' if rising else 'fall'} "
+                           f"at point {k} ({v[k - 1]:.9g} V, then {v[k]:.9g} V)")
+    final, ref = float(io0[-1]), float(w["io0ref"][-1])
+    if final <= 0:
+        raise MeasureError(f"{sweep}: IOUT0 at the sweep's end is {final:.4g} A, not positive")
+    if ref <= 0 or abs(final / ref - 1) > TRIP_REF_TOL:
+        raise MeasureError(f"{sweep}: IOUT0 at the sweep's end ({final:.6g} A) is not the "
+                           f"reference's final IOUT0 ({ref:.6g} A) within 1%")
+    if rdy[0] > level:
+        raise MeasureError(f"{sweep}: RDY is high ({rdy[0]:.4g} V) at the sweep's start "
+                           f"({v[0]:.6g} V)")
+    high = rdy > level
+    change = np.nonzero(high[1:] != high[:-1])[0]
+    rises = [int(i) for i in change if high[i + 1]]
+    falls = [int(i) for i in change if not high[i + 1]]
+    if not rises:
+        raise MeasureError(f"{sweep}: RDY never crosses {level:.4g} V (largest {rdy.max():.4g} V)")
+    if len(rises) > 1:
+        at = ", ".join(f"{v[i + 1]:.6g} V" for i in rises)
+        raise MeasureError(f"{sweep}: RDY rises through {level:.4g} V {len(rises)} times "
+                           f"(at {at})")
+    if falls:
+        raise MeasureError(f"{sweep}: RDY falls back below {level:.4g} V at "
+                           f"{v[falls[0] + 1]:.6g} V")
+    i = rises[0]
+    for name in GATE_INPUTS:
+        x = float(w[name][i])
+        if (name == comparator) == (x > level):
+            state = "high" if x > level else "low"
+            raise MeasureError(f"{sweep}: RDY's rise at {v[i + 1]:.6g} V is not {comparator}'s: "
+                               f"{name} is {state} ({x:.4g} V) just before it")
+    f = (level - rdy[i]) / (rdy[i + 1] - rdy[i])
+    return float((io0[i] + f * (io0[i + 1] - io0[i])) / final)
+
+
+def trip_figures(wf, wl, vnom) -> tuple[dict, list[Issue]]:
+    """trip: the ready detector's trip shares in DC (benches/trip.sp), from its two sweeps of a
+    forced copy of the macro at the reference's final NBG and PB.
+    - f_share: NBG rising to its final value with PB left to the core (F trips; L and H high).
+    - l_share: NBG at its final value, PB falling from VDD to its final value (L trips; F and H
+      high: the outputs lagging NBG).
+    Each is trip_share: IOUT0 at RDY's rising crossing of vnom/2 over IOUT0 at the sweep's end."""
+    return {"f_share": trip_share(wf, vnom, "fo", rising=True, sweep="F sweep"),
+            "l_share": trip_share(wl, vnom, "lo", rising=False, sweep="L sweep")}, []

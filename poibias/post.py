@@ -1,11 +1,11 @@
 """Figures of one bench run: `python3 -m poibias.post BENCH`, from the repository root.
 
-signoff sets SIGNOFF_DIR (the run folder holding BENCH.dat), SIGNOFF_VDD (the corner's nominal VDD
-in volts) and SIGNOFF_TEMP. The figures print to stdout as `name = number`, one judged figure a
-line. Anything that keeps a figure from being measured (a missing, truncated or garbled file, a
-missing column, an empty window) prints a message on stderr and exits with status 1, with nothing
-on stdout; a broken invariant of the function bench is a figure (`errors`) and is also listed on
-stderr. A bad command line exits with status 2.
+signoff sets SIGNOFF_DIR (the run folder holding BENCH.dat; for trip, trip_f.dat and trip_l.dat),
+SIGNOFF_VDD (the corner's nominal VDD in volts) and SIGNOFF_TEMP. The figures print to stdout as
+`name = number`, one judged figure a line. Anything that keeps a figure from being measured (a
+missing, truncated or garbled file, a missing column, an empty window) prints a message on stderr
+and exits with status 1, with nothing on stdout; a broken invariant of the function bench is a
+figure (`errors`) and is also listed on stderr. A bad command line exits with status 2.
 """
 
 from __future__ import annotations
@@ -29,11 +29,14 @@ BENCHES = {
     "kick": (("time", "ik"), measure.kick_figures, False),
     "gm": (("temp", "gm"), measure.gm_figures, False),
     "function": (("time", "vdd", "pd", "rdy", *IO, "ivdd"), measure.function_figures, True),
+    # two DC sweeps, a file each ({file stem: columns}); the function takes them in this order
+    "trip": ({"trip_f": measure.TRIP_COLUMNS, "trip_l": measure.TRIP_COLUMNS},
+             measure.trip_figures, True),
 }
 
 # printed as integers, or with 4 significant digits; the rest with 6
 INTEGER = {"errors", "settled"}
-DIGITS4 = {"rdy_frac"}
+DIGITS4 = {"rdy_frac", "f_share", "l_share"}
 
 
 def _env(name: str) -> str:
@@ -65,8 +68,10 @@ def _line(name: str, value) -> str:
 def figures(bench: str) -> tuple[list[str], list[measure.Issue]]:
     """The printed lines and the issues of one bench run, from the environment's run folder."""
     columns, fn, needs_vdd = BENCHES[bench]
-    wave = read_wave(Path(_env("SIGNOFF_DIR")) / f"{bench}.dat", required=columns)
-    found, issues = fn(wave, _vdd()) if needs_vdd else fn(wave)
+    files = columns if isinstance(columns, dict) else {bench: columns}
+    folder = Path(_env("SIGNOFF_DIR"))
+    waves = [read_wave(folder / f"{stem}.dat", required=cols) for stem, cols in files.items()]
+    found, issues = fn(*waves, _vdd()) if needs_vdd else fn(*waves)
     lines = []
     for name, value in found.items():
         for v in value if isinstance(value, list) else [value]:

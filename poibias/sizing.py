@@ -39,7 +39,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "sizing"
 BUILD = ROOT / "build" / "sizing"
 CORE_NETLIST = ROOT / "ip" / "poibias_core.sp"
-CORE_PORTS = ["VDD", "VSS", "NBD", "NBG", "PB"]
+CORE_PORTS = ["VDD", "VSS", "NBD", "NBG", "PB", "PDB"]  # PDB: the N2 footer, high (PD low) here
 
 
 @dataclass(frozen=True)
@@ -554,7 +554,7 @@ def core_deck(c: Corner, netlist: Path, pb_diodes: list[str]) -> Deck:
         f"vdd vsup 0 {_pwl(CORE_VDD_PWL)}",
         "rvdd vsup vdd 1",
         f"istart 0 nbg {_pwl(kick)}",
-        "xcore vdd 0 nbg nbg pb poibias_core",
+        "xcore vdd 0 nbg nbg pb vdd poibias_core",
         ".options method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",

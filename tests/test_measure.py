@@ -122,7 +122,7 @@ def test_windows_of_the_sequence(sequence):
     wins = measure.windows(w["time"], w["pd"], w["vdd"], VNOM)
     highs = [x for x in wins if x.pd_high]
     lows = [x for x in wins if not x.pd_high]
-    assert highs[0].cause == "vdd" and highs[0].start == pytest.approx(9.7 * US)
+    assert highs[0].cause == "vdd" and highs[0].start == pytest.approx(measure.STEADY * 10 * US)
     assert highs[0].end == pytest.approx(ev["wake1"])
     assert [round(x.length / US) for x in highs if x.length > 5 * US] == [40, 20, 20]
     assert [x.cause for x in lows].count("vdd") == 3                   # three power-ups
@@ -369,3 +369,66 @@ def test_gm_deviation(cases):
 def test_gm_bad_table_is_an_error(cases, name, message):
     with pytest.raises(MeasureError, match=message):
         measure.gm_figures(read_wave(cases / name))
+
+
+# ---- trip: the ready detector's DC trip shares -------------------------------------------------
+
+def _trip(rising=True, share=0.85, final=20e-6, n=401, comparator="fo"):
+    """A DC sweep of the forced copy on a known model: the sweep's progress s runs 0 to 1 over n
+    points (NBG 0 to 0.4 V rising, PB 1.2 to 0.6 V falling), IOUT0 = final s, RDY a linear ramp
+    1% of s wide through VNOM/2 at s = share (so the interpolated share is exact), the tripping
+    comparator's output equal to RDY, the other gate inputs high throughout."""
+    s = np.linspace(0.0, 1.0, n)
+    rdy = VNOM * np.clip((s - share) / 0.01 + 0.5, 0.0, 1.0)
+    w = {"v-sweep": 0.4 * s if rising else 1.2 - 0.6 * s, "rdy": rdy, "io0": final * s,
+         "io0ref": np.full(n, final * 1.002)}
+    for name in measure.GATE_INPUTS:
+        w[name] = rdy.copy() if name == comparator else np.full(n, VNOM)
+    return w
+
+
+@pytest.mark.parametrize("f, l", [(0.8583, 0.9109), (0.85, 0.45)])    # 0.45: L at quarter scale
+def test_trip_shares_are_known(f, l):
+    fig, issues = measure.trip_figures(_trip(share=f), _trip(False, l, comparator="lo"), VNOM)
+    assert issues == [] and list(fig) == ["f_share", "l_share"]
+    assert fig["f_share"] == pytest.approx(f, abs=1e-9)
+    assert fig["l_share"] == pytest.approx(l, abs=1e-9)
+
+
+def test_trip_interpolates_iout0_at_rdys_fraction():
+    w = _trip(n=5)                                      # s = 0, 0.25, 0.5, 0.75, 1
+    w["rdy"] = np.array([0.0, 0.0, 0.3, 1.2, 1.2])      # crosses 0.6 one third of the way
+    w["fo"] = w["rdy"].copy()
+    assert measure.trip_share(w, VNOM, "fo", True) == pytest.approx((0.5 + 0.25 / 3))
+
+
+def _rdy(w, values):
+    w["rdy"] = np.asarray(values, dtype=float)
+    return w
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda w: _rdy(w, np.zeros(401)), "RDY never crosses 0.6 V"),
+    (lambda w: _rdy(w, np.where((np.arange(401) > 100) & (np.arange(401) < 120), VNOM, 0)
+                    + np.where(np.arange(401) > 340, VNOM, 0)), "rises through 0.6 V 2 times"),
+    (lambda w: _rdy(w, np.where((np.arange(401) > 340) & (np.arange(401) < 390), VNOM, 0)),
+     "falls back below 0.6 V"),
+    (lambda w: _rdy(w, np.full(401, VNOM)), "RDY is high"),
+    (lambda w: w.update({"io0": -w["io0"]}) or w, "not positive"),
+    (lambda w: w.update({"io0ref": w["io0ref"] * 1.02}) or w, "reference's final IOUT0"),
+    (lambda w: w.update({"v-sweep": w["v-sweep"][::-1].copy()}) or w, "does not rise at point 1"),
+    (lambda w: w.update({"v-sweep": w["v-sweep"][:1], "rdy": w["rdy"][:1]}) or w, "1 point"),
+    (lambda w: w.update({"lo": np.where(np.arange(401) > 345, VNOM, 0.0)}) or w,
+     "not fo's: lo is low"),
+    (lambda w: w.update({"fo": np.full(401, VNOM)}) or w, "not fo's: fo is high"),
+])
+def test_trip_failures_are_errors(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.trip_share(change(_trip()), VNOM, "fo", True, sweep="F sweep")
+
+
+def test_trip_l_sweep_must_fall_and_be_ls():
+    with pytest.raises(MeasureError, match="L sweep: the swept voltage does not fall"):
+        measure.trip_figures(_trip(), _trip(True, comparator="lo"), VNOM)
+    with pytest.raises(MeasureError, match="L sweep: RDY's rise at .* is not lo's: fo is low"):
+        measure.trip_figures(_trip(), _trip(False, comparator="fo"), VNOM)

@@ -142,3 +142,44 @@ def test_other_benches_end_to_end(tmp_path, dat, bench):
     res = run_post(bench, tmp_path)
     assert res.returncode == 0, res.stderr
     assert res.stdout.splitlines() == lines
+
+
+def _trip_files(folder, dat, f_share=0.8583, l_share=0.9109, n=801):
+    """trip_f.dat and trip_l.dat on a known model: IOUT0 proportional to the sweep's progress s, RDY
+    a ramp 1% of s wide through VDD/2 at s = the share, the tripping comparator equal to RDY."""
+    s = np.linspace(0.0, 1.0, n)
+    for stem, share, v, comparator in (("trip_f", f_share, 0.39 * s, "fo"),
+                                       ("trip_l", l_share, 1.2 - 0.59 * s, "lo")):
+        rdy = 1.2 * np.clip((s - share) / 0.01 + 0.5, 0.0, 1.0)
+        cols = {"v-sweep": v, "rdy": rdy, "io0": 20.9e-6 * s, "io0ref": np.full(n, 20.9e-6)}
+        for name in ("fo", "lo", "hb"):
+            cols[name] = rdy if name == comparator else np.full(n, 1.2)
+        dat(folder / f"{stem}.dat", cols)
+
+
+def test_trip_end_to_end(tmp_path, dat):
+    _trip_files(tmp_path, dat)
+    res = run_post("trip", tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert res.stdout.splitlines() == ["f_share = 0.8583", "l_share = 0.9109"]
+    assert res.stderr == ""
+
+
+def test_trip_missing_file_or_column_exits_non_zero(tmp_path, dat):
+    _trip_files(tmp_path, dat)
+    (tmp_path / "trip_l.dat").unlink()
+    res = run_post("trip", tmp_path)
+    assert res.returncode == 1 and res.stdout == "" and "trip_l.dat: no such file" in res.stderr
+    path = tmp_path / "trip_f.dat"
+    _trip_files(tmp_path, dat)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(" ".join(line.split()[:-1]) + "\n" for line in lines))   # no hb
+    res = run_post("trip", tmp_path)
+    assert res.returncode == 1 and res.stdout == "" and "missing column(s): hb" in res.stderr
+
+
+def test_trip_rdy_never_crossing_exits_non_zero(tmp_path, dat):
+    _trip_files(tmp_path, dat, l_share=2.0)             # RDY's ramp lies beyond the sweep
+    res = run_post("trip", tmp_path)
+    assert res.returncode == 1 and res.stdout == ""
+    assert "L sweep: RDY never crosses 0.6 V" in res.stderr

@@ -1,0 +1,105 @@
+# Design failures met, with cause and fix
+
+Each entry names the run or bench that showed it (block benches were one-off ngspice decks in a scratch
+folder; `signoff sim` runs are named by bench and corner). Figures are from the schematic.
+
+## F1. The core moved 2 to 3% with supply on its own (review finding R2)
+- **Failed:** in the first core (N2 as four plain units, P1 and P2 at L 4 um), the core current moved
+  more than its 2% share over 1.08 to 1.32 V.
+- **Cause:** the kit's lv NMOS has a low output resistance even when long. A block bench at 5 uA a
+  unit, tt, measured gds/ID of 0.16 /V (W 2 / L 4), 0.20 /V (W 4 / L 4) and 0.13 /V (W 4 / L 8).
+  The PMOS at L 4 measured 0.03 /V. N2's drain follows VDD, and the loop passes that change on.
+- **Fix:** a cascode NC2 on N2's drain, biased by one PMOS unit from PB into a long NMOS diode.
+  Core-only change (the sizing code's core supply run, `sizing/core_supply.tsv`): 1.37% (tt),
+  1.58% (slow) and 1.49% (fast) in the PB branch.
+
+## F2. The cascode bias deadlocked start-up
+- **Failed:** with the PB-fed cascode bias, a tt wake bench never started. The kick lifted NBG to
+  0.37 V, and PB stayed at VDD.
+- **Cause:** at zero current PB sits at VDD, so the bias PMOS is off and NCB = 0. NC2 is then off, and
+  N2 cannot pull PB down, however high the kick drives NBG. The core's ports can't tell zero current
+  from PD, so an always-on bias would have drawn current in PD.
+- **Attempts:**
+  1. A self-cascode (stacked N units, gates joined). No bias is needed, but the core moved 4 to 10%
+     over supply (tt). Dropped.
+  2. A level-shift diode NX between P1 and N1, with its top node as the cascode's gate. Its line was
+     2.1 to 2.8% over the corners (worse, since P1 lost VSD). It still did not start at slow: NX only
+     conducts from NCB down to NBD, so NCB does not follow NBD up. At tt and fast it had started only
+     through leakage.
+- **Fix:** a start path NS (NMOS from PB to ND2, gate NBG) in parallel with the cascode. With NBG
+  lifted and ND2 near 0 it pulls PB down and the bias lights. Running, its VGS is 0.1 to 0.2 V, so it
+  is off. In PD NBG = 0. The wake bench then started at tt, slow and fast.
+
+## F3. The kick never released
+- **Failed:** tt wake: IOUT0 settled at 34.8 uA (not 21 uA) with MK still on.
+- **Cause:** the S pull-down (two W 0.3 / L 8 devices in series) sank about 1.8 uA. The sense
+  (W 2 / L 4) carried only 1.3 uA at final.
+- **Fix:** the sense is one core PMOS unit (5.2 uA at final, tt), and the pull-down is three
+  W 0.3 / L 10 devices in series (1.44 uA at tt, 1.27 uA at slow, 1.44 uA at fast). By block bench,
+  the kick releases with the outputs at 0.37 (tt), 0.49 (slow) and 0.25 (fast) of final (R9 asks
+  0.10 to 0.60).
+
+## F4. Settled windows read as never settling (measurement)
+- **Failed:** `function` at tt printed errors = 3 on outputs that were flat to 1e-6.
+- **Cause:** a window ended only when VDD fell below 0.97 of nominal. In a brown-out's 1 us ramp, the
+  outputs follow VDD within one 4 ns sample, before that point, so the last 5 us held a 0.25% step.
+- **Fix:** VDD is steady from 0.995 of nominal, and every final value, off figure and PD current is
+  taken up to 50 ns (END_GUARD) before the PD edge or VDD drop that ends its window
+  (`poibias/measure.py`). The same guard ended `off_na`'s stretch at 6.4 nA: that peak fell on the
+  PD fall's crossing sample, where the input buffer had already switched.
+
+## F5. Power-down current at fast was over its limit
+- **Failed:** `function` at fast: pd_ivdd_na = 167 nA (limit 100 nA). A static PD-high bench split
+  it by block: the PD block drew 83 nA, of which 75.5 nA went through the PB clamp.
+- **Cause:** in PD, PB sits at VDD and N2's gates at VSS. Even so, the four N2 units (16 um of
+  L 2 um lv NMOS) leak about 70 nA at ff, 85 C, and the cascode above them can't block it. The kit's
+  lv NMOS leaks 13 nA/um at L 0.5, 8.4 nA/um at L 2 and 1.9 nA/um at L 0.13 (VDS 1.32 V): the halo
+  gives the shortest device the highest VT.
+- **Attempts:**
+  1. NC2 and NS at L 0.13 (W 4 and W 1). Leakage fell to 20 nA, but the core ran at 1.9 uA (tt).
+  2. NC2 at W 16 / L 0.13. Slow did not start, the line was 4.7% at tt, and the leak was 44 nA.
+- **Fix:** a footer switch NF (W 4 / L 0.13, gate PDB) between PB and the N2 branch, with NS below
+  it. This adds a port, PDB, to `poibias_core`. Static PD-high bench at fast: the PB clamp carries
+  10.5 nA, and the macro draws about 32 nA in all.
+
+## F6. RDY stayed high through a brown-out with the outputs below half (rdy_early at slow)
+- **Failed:** `function` at slow: rdy_frac = 0.463. In the brown-out with PD low (VDD to 0 V in
+  1 us), RDY was still above half the nominal VDD at 288.01 us, with the outputs at 0.46 of final.
+- **Cause:** F and L compare currents on NBG and PB, which still look right while VDD falls. Neither
+  sees an output's own headroom: the outputs sag on their load diodes once
+  VDD < V(load) + VSD,sat.
+- **Attempts:**
+  1. Comparator H as a current comparison: a quarter-unit output replica into a replica load
+     diode, with a capacitor that holds its drain as the 1 pF holds an output. It was mirrored
+     against a full-headroom quarter unit. It never tripped: the mirror read the held drain
+     voltage, not the falling current.
+  2. H as a PMOS on the replica's load voltage, against a sink mirrored from the detector's
+     PDI-switched reference. It never tripped either: that reference collapses with VDD.
+- **Fix:** H is a ratioed inverter on the load replica's voltage HD (PMOS W 1 / L 1, NMOS
+  W 0.15 / L 10). Its threshold scales with VDD. DC sweeps with HD held trip it at VDD 0.91 V
+  (slow), 0.83 V (tt) and 0.76 V (fast); there the outputs are still above 0.9 of final. RDY is
+  F and L and H and not PD. `function` at slow then gave rdy_frac = 0.92 (schematic, nominal run).
+
+## F7. ngspice stops with "timestep too small" at node VDD
+- **Failed:** the function bench stopped at some corners and in most mismatch samples at slow.
+  Early on it was 24 of 30 samples, with "Timestep too small ... trouble with node vdd".
+- **What was found:** the stops fall where RDY's path switches on a slow input: a comparator node
+  crossing its inverter during a wake, or H's node during the 1 ms supply ramp. The same chain
+  simulated alone ran clean for every seed. In a failing deck, many single unrelated edits each
+  moved or removed the stop (a sink, a reset, a wire capacitor, an inverter's size). No one
+  element is the cause; the stops follow the step sequence.
+- **Tried:**
+  - `reltol` from 1e-3 to 1e-5, `abstol`, `vntol`, `chgtol`, `gmin` 1e-9 to 1e-14, `itl4` 50 to
+    100, `maxord=2`, a 0.1 us maximum step, KLU, and `cshunt` 1e-17 to 1e-15 F: no help.
+  - `method=trap`: it ran, but rang (307 nA in PD and windows that never settle), so it was
+    refused.
+  - Local changes that did not help: a 2 pF VDD decoupling cap_cmim, cap_cmim in place of the MOS
+    capacitors on the comparator nodes, and widening the readout inverters.
+  - Hysteresis on H by a PMOS on VN, gated by VB: it passed more samples, but was refused. At full
+    strength it would have held VN up until VDD reached about 0.5 V, which defeats H's purpose.
+    A quarter-strength version did not help.
+- **Now:** the configuration uses backward Euler (`method=gear maxord=1 reltol=3e-5 itl4=50
+  rshunt=1e11`). That cleared the wake-time stops in the tested samples. `rshunt` adds
+  10 pA per volt at every node, which counts against the leakage rows, so it errs on the safe side.
+  The samples that still stop are counted and listed in `signoff/pending` (rdy_early_mc,
+  rdy_time_mc), not dropped.
