@@ -1,10 +1,11 @@
-* line: the macro with PD low, VDD held at 1.08, 1.2 and 1.32 V in turn; figures by poibias.post line
+* line: the macro with PD low, powered up at the corner's VDD (10 us ramp, held 5 us: too short to count
+* as a plateau), then held at 1.08, 1.2 and 1.32 V in turn (40 us each); figures by poibias.post line
 .include ip/poibias_open.sp
 .include ip/poibias.sp
 * VDD from its source through 1 ohm; PD from a source swinging 0 to the corner VDD, 2 ns edges, through 10 kohm.
 rsup vsrc vdd 1
 rpd pdsrc pd 10k
-vsup vsrc 0 pwl(0 0 10u 1.08 50u 1.08 51u 1.2 90u 1.2 91u 1.32 130u 1.32)
+vsup vsrc 0 pwl(0 0 10u {vdd} 15u {vdd} 16u 1.08 56u 1.08 57u 1.2 96u 1.2 97u 1.32 136u 1.32)
 vpd pdsrc 0 0
 xdut vdd 0 pd io0 io1 io2 io3 rdy poibias
 * Each output metered at the pin by a 0 V source; after it the next stage: a diode-connected
@@ -32,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10n 130u 0 200n
+tran 10n 136u 0 200n
 let io0 = i(vm0)
 let io1 = i(vm1)
 let io2 = i(vm2)

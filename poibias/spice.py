@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from poibias.wave import WaveError, read_wave
+
 PDK = "ihp-sg13g2"
 
 # Log lines that mean the run cannot be trusted even when ngspice exits 0.
@@ -59,30 +61,12 @@ class Deck:
 
 
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
-    """Read a file written with `wr_singlescale` and `wr_vecnames`: one header row of
-    vector names, then rows of numbers. Returns name -> column."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path}: no output file")
-    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
-    if len(lines) < 2:
-        raise SpiceError(f"{path}: no data rows")
-    names = lines[0].split()
-    rows = []
-    for n, ln in enumerate(lines[1:], start=2):
-        parts = ln.split()
-        if len(parts) != len(names):
-            raise SpiceError(f"{path}:{n}: {len(parts)} fields, header has {len(names)}")
-        try:
-            rows.append([float(p) for p in parts])
-        except ValueError as exc:
-            raise SpiceError(f"{path}:{n}: unparsed line: {ln!r}") from exc
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise SpiceError(f"{path}: NaN or infinite value")
-    if len(set(names)) != len(names):
-        raise SpiceError(f"{path}: repeated vector name in header {names}")
-    return {name: data[:, i] for i, name in enumerate(names)}
+    """Read a file written with `wr_singlescale` and `wr_vecnames` (the product's reader,
+    `poibias.wave.read_wave`); any fault in it is a SpiceError here."""
+    try:
+        return read_wave(path)
+    except WaveError as exc:
+        raise SpiceError(str(exc)) from None
 
 
 def run(deck: Deck, workdir: Path) -> dict[str, dict[str, np.ndarray]]:

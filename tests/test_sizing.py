@@ -114,12 +114,12 @@ def test_read_wrdata(tmp_path):
     v = read_wrdata(p)
     assert np.allclose(v["@n.xm0.nsg13_lv_nmos[gm]"], [2e-8, 3e-8])
     p.write_text(" time  v(a)\n 0 1\n 1e-9\n")
-    with pytest.raises(SpiceError, match="fields"):
+    with pytest.raises(SpiceError, match="truncated or garbled row"):
         read_wrdata(p)
     p.write_text(" time  v(a)\n 0 nan\n")
-    with pytest.raises(SpiceError, match="NaN"):
+    with pytest.raises(SpiceError, match="not a finite number"):
         read_wrdata(p)
-    with pytest.raises(SpiceError, match="no output file"):
+    with pytest.raises(SpiceError, match="no such file"):
         read_wrdata(tmp_path / "none.txt")
 
 

@@ -80,26 +80,38 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   (slow), 0.83 V (tt) and 0.76 V (fast); there the outputs are still above 0.9 of final. RDY is
   F and L and H and not PD. `function` at slow then gave rdy_frac = 0.92 (schematic, nominal run).
 
-## F7. ngspice stops with "timestep too small" at node VDD
-- **Failed:** the function bench stopped at some corners and in most mismatch samples at slow.
-  Early on it was 24 of 30 samples, with "Timestep too small ... trouble with node vdd".
-- **What was found:** the stops fall where RDY's path switches on a slow input: a comparator node
-  crossing its inverter during a wake, or H's node during the 1 ms supply ramp. The same chain
-  simulated alone ran clean for every seed. In a failing deck, many single unrelated edits each
-  moved or removed the stop (a sink, a reset, a wire capacitor, an inverter's size). No one
-  element is the cause; the stops follow the step sequence.
-- **Tried:**
-  - `reltol` from 1e-3 to 1e-5, `abstol`, `vntol`, `chgtol`, `gmin` 1e-9 to 1e-14, `itl4` 50 to
-    100, `maxord=2`, a 0.1 us maximum step, KLU, and `cshunt` 1e-17 to 1e-15 F: no help.
-  - `method=trap`: it ran, but rang (307 nA in PD and windows that never settle), so it was
-    refused.
-  - Local changes that did not help: a 2 pF VDD decoupling cap_cmim, cap_cmim in place of the MOS
-    capacitors on the comparator nodes, and widening the readout inverters.
-  - Hysteresis on H by a PMOS on VN, gated by VB: it passed more samples, but was refused. At full
-    strength it would have held VN up until VDD reached about 0.5 V, which defeats H's purpose.
-    A quarter-strength version did not help.
-- **Now:** the configuration uses backward Euler (`method=gear maxord=1 reltol=3e-5 itl4=50
-  rshunt=1e11`). That cleared the wake-time stops in the tested samples. `rshunt` adds
-  10 pA per volt at every node, which counts against the leakage rows, so it errs on the safe side.
-  The samples that still stop are counted and listed in `signoff/pending` (rdy_early_mc,
-  rdy_time_mc), not dropped.
+## F7. ngspice stopped with "timestep too small" at node VDD
+- **Failed:** the function bench stopped at some corners and in up to 27 of 30 mismatch samples at
+  slow, with "Timestep too small ... trouble with node vdd".
+- **Cause:** the detector's output gate, a NAND4 with four NMOS in series. Every stop fell where RDY
+  rose on slow inputs: a comparator node crossing its inverter in a wake, or H's node during the 1 ms
+  supply ramp at VDD near 0.8 V. Bisection on four failing runs (tt nominal, three slow samples),
+  replacing one block at a time by a smooth behavioural stand-in (diagnostic copies only), cleared
+  all four only when the NAND4 was replaced. Replacing the output inverter alone cleared two of four.
+  The likely mechanism is the stack's floating mid-nodes at VDS near 0 while its inputs arrive one by
+  one at low VDD.
+- **Tried first, without effect:**
+  - Tolerances (`reltol` 1e-3 to 1e-5, `abstol`, `vntol`, `chgtol`, `trtol`, `gmin`), `itl4`, a
+    0.1 us maximum step, KLU, and `cshunt`.
+  - A VDD decoupling cap_cmim, and cap_cmim in place of the MOS capacitors on the comparator nodes.
+  - `method=trap`: it rang (307 nA in PD), so it was refused.
+  - Hysteresis on H by a full-strength PMOS: refused, since it would hold VN up until VDD reached
+    about 0.5 V and defeat H.
+- **Fix:** RDY = NOR(NAND(F, L), NAND(H, PDB)), with no stack higher than two and about 1 fF of wire
+  on each mid-node. With backward Euler (`method=gear maxord=1 reltol=3e-5 itl4=50 rshunt=1e11`) all
+  63 runs of the function bench completed (3 corners and 30 seeds at tt and at slow). With the
+  default second-order gear, 6 of 60 samples still stopped, so the configuration keeps backward
+  Euler. `rshunt` adds 10 pA per volt at every node, which counts against the leakage rows, so it
+  errs on the safe side.
+
+## F8. A 3 ns PD pulse left RDY high over collapsed outputs
+- **Failed:** in 3 of 6 slow mismatch samples RDY rose 0.5 ns after the 3 ns PD pulse, with the
+  outputs at 0.08 of final (rdy_frac 0.084).
+- **Cause:** the NBG and PB clamps are strong: a 3 ns PDI pulse discharged NBG (2.9 pF) and the core
+  collapsed. The detector's node resets (W 0.3 NMOS on nodes of about 0.2 pF, fighting the F mirror)
+  did not finish in the same 3 ns. F and L stayed set, and RDY came back as soon as PDB did.
+- **Fix:** the PD buffer holds PDI for a release delay: PDI = NAND(PDN, PDN delayed). PDN is the
+  buffered complement of PD, and it is delayed by a weak inverter (NMOS W 0.15 / L 4) into a 150 fF
+  cap_cmim, about 25 ns at tt. Assertion is immediate. Every PD pulse lasts at least the delay inside,
+  so the resets complete and the kick restarts a stopped core. The wake grows by the delay: the
+  function bench read wake_us of 1.37 us at tt (it was 1.34 us).
