@@ -7,8 +7,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: all venv test pytest signoff sizing clean
 
 all: venv
-	signoff sim signoff/poibias.toml bias --corner tt
-	signoff sim signoff/poibias.toml function --corner tt
+	signoff sim signoff/poibias.toml bias --corner tt --samples 0
+	signoff sim signoff/poibias.toml function --corner tt --samples 0
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
