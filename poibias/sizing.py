@@ -297,6 +297,22 @@ def _pwl(points) -> str:
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def _control(name: str, vecs: list[str], analysis: str) -> list[str]:
+    """The deck's control block: one thread, save only `vecs`, run `analysis`, write them to name.txt."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(vecs),
+        analysis,
+        f"wrdata {name}.txt " + " ".join(vecs),
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 # --------------------------------------------------------------------------- gm/ID
 
 
@@ -315,16 +331,7 @@ def gmid_deck(kind: str, c: Corner) -> Deck:
         f"vd d 0 {s * GMID_VDS:g}",
         "vg g 0 0",
         *inst,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vecs),
-        f"dc vg {s * GMID_VGS[0]:g} {s * GMID_VGS[-1]:g} {s * 0.01:g}",
-        f"wrdata {name}.txt " + " ".join(vecs),
-        ".endc",
-        ".end",
-        "",
+        *_control(name, vecs, f"dc vg {s * GMID_VGS[0]:g} {s * GMID_VGS[-1]:g} {s * 0.01:g}"),
     ])
     return Deck(name, text, [f"{name}.txt"])
 
@@ -421,16 +428,7 @@ def inv_deck(c: Corner) -> Deck:
         f"vdd vdd 0 {v:g}",
         f"vin in 0 {_pwl(src)}",
         *body,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vecs),
-        f"tran 1p {INV_T_STOP:g} 0 2p",
-        f"wrdata {name}.txt " + " ".join(vecs),
-        ".endc",
-        ".end",
-        "",
+        *_control(name, vecs, f"tran 1p {INV_T_STOP:g} 0 2p"),
     ])
     return Deck(name, text, [f"{name}.txt"])
 
@@ -556,16 +554,7 @@ def core_deck(c: Corner, netlist: Path, pb_diodes: list[str]) -> Deck:
         f"istart 0 nbg {_pwl(kick)}",
         "xcore vdd 0 nbg nbg pb vdd poibias_core",
         ".options method=gear reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vecs),
-        f"tran 10n {t_end:g} 0 100n",
-        f"wrdata {name}.txt " + " ".join(vecs),
-        ".endc",
-        ".end",
-        "",
+        *_control(name, vecs, f"tran 10n {t_end:g} 0 100n"),
     ])
     return Deck(name, text, [f"{name}.txt"])
 
