@@ -1,11 +1,13 @@
-* kick: poibias_open with a 0 V meter from KO to the gate node, powered up with PD low and settled;
-* the kick's leakage into NBG once running; figures by poibias.post kick
+* kick: poibias_open with a 0 V meter from KO to the gate node. VDD ramps to the corner VDD in 10 us
+* with PD high; PD falls at 15 us (a wake) and the macro settles to 60 us. Figures by poibias.post kick:
+* the kick's leakage into NBG once running (leak_na), and the output share at which the kick releases
+* on the wake (release_share, review finding R9), read at MK's gate KG rising through VDD/2.
 .include ip/poibias_open.sp
 * VDD from its source through 1 ohm; PD from a source swinging 0 to the corner VDD, 2 ns edges, through 10 kohm.
 rsup vsrc vdd 1
 rpd pdsrc pd 10k
 vsup vsrc 0 pwl(0 0 10u {vdd})
-vpd pdsrc 0 0
+vpd pdsrc 0 pwl(0 {vdd} 15u {vdd} 15.002u 0)
 xdut vdd 0 pd io0 io1 io2 io3 rdy nb nb ko poibias_open
 vk ko nb 0
 * Each output metered at the pin by a 0 V source; after it the next stage: a diode-connected
@@ -33,8 +35,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 10n 60u 0 200n
+tran 10n 60u 0 20n
 let ik = i(vk)
-wrdata kick.dat ik
+let kg = v(xdut.xkick.kg)
+let io0 = i(vm0)
+let io1 = i(vm1)
+let io2 = i(vm2)
+let io3 = i(vm3)
+wrdata kick.dat pd kg ik io0 io1 io2 io3
 .endc
 .end

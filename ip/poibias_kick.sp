@@ -16,12 +16,16 @@ XRK  KM  KO  VSS rhigh w=0.5u l=20u
 * MS: sense PMOS, one core PMOS unit on PB (W 8 / L 4): 5.2 uA at final, tt, once S is released it
 * sits in triode and carries only the pull-down's current.
 XMS  S   PB  VDD VDD sg13_lv_pmos w=8u l=4u
-* Pull-down on S: long NMOS gated by PDB, sized to release at about 25 to 30% of the final core current
-* at tt (review finding R9): three in series, W 0.3 / L 10 um each, sink 1.44 uA at tt (0.28 of MS's
-* final current), 1.27 uA at slow (0.35) and 1.44 uA at fast (0.17). It is the kick's static current.
+* Pull-down on S: long NMOS gated by PDB, sized so that the kick releases on a wake at about 25 to 30%
+* of the final output current at tt, 27 C (review finding R9): five in series, W 0.3 / L 10 um each.
+* Kick bench, release_share at a wake (schematic): 0.30 at tt 27 C; 0.18 at ss 85 C 1.08 V (R9: at
+* least 0.10) and 0.47 at ff -20 C 1.32 V (R9: at most 0.60). Three in series released at 0.36 at tt
+* (docs/failures.md F9). Its current is the kick's static current while the core runs.
 XPD1 S   PDB SM1 VSS sg13_lv_nmos w=0.3u l=10u
 XPD2 SM1 PDB SM2 VSS sg13_lv_nmos w=0.3u l=10u
-XPD3 SM2 PDB VSS VSS sg13_lv_nmos w=0.3u l=10u
+XPD3 SM2 PDB SM3 VSS sg13_lv_nmos w=0.3u l=10u
+XPD4 SM3 PDB SM4 VSS sg13_lv_nmos w=0.3u l=10u
+XPD5 SM4 PDB VSS VSS sg13_lv_nmos w=0.3u l=10u
 * S held high in PD.
 XPU  S   PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * Two small inverters from S to MK's gate KG (S high -> KG high -> MK off).

@@ -55,7 +55,7 @@ class MeasureError(Exception):
 
 @dataclass(frozen=True)
 class Issue:
-    """A broken invariant (or, for the bias bench, an unsettled output), found at time `t`."""
+    """A broken invariant (or, for the bias and kick benches, a note on the run), found at time `t`."""
     t: float
     kind: str
 
@@ -339,10 +339,44 @@ def startup_figures(w, vnom) -> tuple[dict, list[Issue]]:
     return {"iout_min_ua": least * 1e6}, []
 
 
-def kick_figures(w) -> tuple[dict, list[Issue]]:
-    """kick: leak_na = |mean of ik over the last 5 us| in nA."""
-    t = w["time"]
-    return {"leak_na": abs(mean_over(t, w["ik"], float(t[-1]) - SPAN, float(t[-1]))) * 1e9}, []
+KICK_NEVER = 99.0    # kick bench: release_share printed when the kick fires and never releases
+
+
+def kick_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """kick: one wake (PD falls once, VDD steady) and the run settled after it.
+    leak_na = |mean of ik over the last 5 us| in nA.
+    release_share (review finding R9) = the mean of the four outputs at the instant MK's gate KG
+    rises through vnom/2 (the kick releases), over the mean of their finals (last 5 us). KG must fall
+    through vnom/2 after PD falls (the kick fires; otherwise MeasureError). If it never rises again,
+    release_share = KICK_NEVER (a fail value) and an issue says so."""
+    t, level = w["time"], vnom / 2
+    falls = crossings(t, w["pd"], level, "fall")
+    if falls.size != 1 or crossings(t, w["pd"], level, "rise").size:
+        raise MeasureError(f"kick: PD must fall once and stay low; it falls {falls.size} times")
+    t_pd = float(falls[0])
+    end = float(t[-1])
+    leak = abs(mean_over(t, w["ik"], end - SPAN, end)) * 1e9
+    fired = crossings(t, w["kg"], level, "fall")
+    fired = fired[fired > t_pd]
+    if not fired.size:
+        raise MeasureError(f"kick: KG never falls through {level:.3g} V after PD falls: the kick does not fire")
+    released = crossings(t, w["kg"], level, "rise")
+    released = released[released > fired[0]]
+    issues = []
+    finals = []
+    for name in OUTPUTS:
+        value, flat = final_value(t, w[name], end)
+        if value <= 0:
+            raise MeasureError(f"kick: {name} has no positive final value ({value:.4g} A)")
+        if not flat:
+            issues.append(Issue(end, f"{name} is not flat over the last 5 us"))
+        finals.append(value)
+    if not released.size:
+        issues.append(Issue(float(fired[0]), "the kick fired and never released"))
+        return {"leak_na": leak, "release_share": KICK_NEVER}, issues
+    t_rel = float(released[0])
+    now = np.mean([np.interp(t_rel, t, w[name]) for name in OUTPUTS])
+    return {"leak_na": leak, "release_share": float(now / np.mean(finals))}, issues
 
 
 def gm_figures(w) -> tuple[dict, list[Issue]]:

@@ -26,7 +26,7 @@ BENCHES = {
     "bias": (("time", "vdd", *IO, "ivdd"), measure.bias_figures, False),
     "line": (("time", "vdd", *IO), measure.line_figures, False),
     "startup": (("time", "vdd", "pd", *IO), measure.startup_figures, True),
-    "kick": (("time", "ik"), measure.kick_figures, False),
+    "kick": (("time", "pd", "kg", "ik", *IO), measure.kick_figures, True),
     "gm": (("temp", "gm"), measure.gm_figures, False),
     "function": (("time", "vdd", "pd", "rdy", *IO, "ivdd"), measure.function_figures, True),
     # two DC sweeps, a file each ({file stem: columns}); the function takes them in this order
@@ -36,7 +36,7 @@ BENCHES = {
 
 # printed as integers, or with 4 significant digits; the rest with 6
 INTEGER = {"errors", "settled"}
-DIGITS4 = {"rdy_frac", "f_share", "l_share"}
+DIGITS4 = {"rdy_frac", "f_share", "l_share", "release_share"}
 
 
 def _env(name: str) -> str:

@@ -350,10 +350,42 @@ def test_startup_without_window_prints_zero():
     assert fig["iout_min_ua"] == 0 and "no PD-low window" in issues[0].kind
 
 
-def test_kick_leak():
-    t = np.linspace(0, 20 * US, 201)
-    fig, _ = measure.kick_figures({"time": t, "ik": np.where(t > 10 * US, -3e-9, 5e-6)})
+def _kick(fire=True, release=True, pd_falls=1):
+    """A kick run: PD falls at 15 us; KG falls 50 ns later and rises through VDD/2 at 15.5 us; the
+    outputs ramp from 0 at 15 us to their finals at 16 us, so the kick releases at half of final."""
+    t = np.arange(0, 40 * US + 1e-12, 10e-9)
+    pd_pts = [(0, VNOM), (15 * US, VNOM), (15.002 * US, 0), (40 * US, 0)]
+    if pd_falls == 2:
+        pd_pts = [(0, VNOM), (15 * US, VNOM), (15.002 * US, 0), (20 * US, 0), (20.002 * US, VNOM),
+                  (25 * US, VNOM), (25.002 * US, 0), (40 * US, 0)]
+    kg_pts = [(0, VNOM), (15.04 * US, VNOM), (15.06 * US, 0)]
+    kg_pts += [(15.49 * US, 0), (15.51 * US, VNOM), (40 * US, VNOM)] if release else [(40 * US, 0)]
+    kg = np.interp(t, *zip(*kg_pts)) if fire else np.full_like(t, VNOM)
+    w = {"time": t, "pd": np.interp(t, *zip(*pd_pts)), "kg": kg,
+         "ik": np.where(t > 20 * US, -3e-9, 5e-6)}
+    ramp = np.clip((t - 15 * US) / US, 0.0, 1.0)
+    for k in range(4):
+        w[f"io{k}"] = (19e-6 + k * 1e-6) * ramp
+    return w
+
+
+def test_kick_leak_and_release_share():
+    fig, issues = measure.kick_figures(_kick(), VNOM)
+    assert issues == []
     assert fig["leak_na"] == pytest.approx(3.0)
+    assert fig["release_share"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_kick_never_releasing_prints_the_fail_value():
+    fig, issues = measure.kick_figures(_kick(release=False), VNOM)
+    assert fig["release_share"] == measure.KICK_NEVER and "never released" in issues[0].kind
+
+
+@pytest.mark.parametrize("case, message", [({"fire": False}, "does not fire"),
+                                           ({"pd_falls": 2}, "PD must fall once")])
+def test_kick_without_one_wake_refused(case, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.kick_figures(_kick(**case), VNOM)
 
 
 def test_gm_deviation(cases):

@@ -121,7 +121,14 @@ def _bench_case(bench):
     """Small runs of the line, startup and kick benches, with their expected printed lines."""
     t = np.arange(0, 100e-6 + 1e-12, 50e-9)
     if bench == "kick":
-        return {"time": t, "ik": np.full_like(t, -2e-9)}, ["leak_na = 2"]
+        # PD falls at 10 us; KG fires and rises through VDD/2 at 10.25 us; outputs ramp over 1 us
+        cols = {"time": t, "pd": np.interp(t, [0, 10e-6, 10.002e-6, 1], [1.2, 1.2, 0, 0]),
+                "kg": np.interp(t, [0, 10.05e-6, 10.1e-6, 10.2e-6, 10.3e-6, 1],
+                                [1.2, 1.2, 0, 0, 1.2, 1.2]),
+                "ik": np.full_like(t, -2e-9)}
+        for k in range(4):
+            cols[f"io{k}"] = (19e-6 + k * 1e-6) * np.clip((t - 10e-6) / 1e-6, 0, 1)
+        return cols, ["leak_na = 2", "release_share = 0.25"]
     if bench == "startup":
         cols = {"time": t, "vdd": np.interp(t, [0, 10e-6, 1], [0, 1.2, 1.2]),
                 "pd": np.zeros_like(t)}

@@ -45,6 +45,10 @@ The design departs from the plan in these places, each with its reason in `docs/
 - The detector's gate is NAND2s and a NOR2 (F7).
 - The PD buffer holds PDI high for about 25 ns after PD falls (F8).
 - Comparator L uses a half-scale N2 replica, following the second review (`docs/review.md`, S1).
+- The detector's weak sinks come from a small reference that PDI switches off, not an always-on
+  sink (`docs/review.md`, R5): an always-on sink gated by VDD broke the PD budget by gate leakage.
+- The kick's pull-down on S is five long NMOS in series, so that it releases at about 0.30 of final
+  at tt (F9); the project's own row `kick_release` holds the release band of finding R9.
 
 ## Results
 
@@ -79,6 +83,7 @@ each named corner.
 | model | `model.err_pct` | - | - | at most 3 % | pending: no model yet |
 | rdy_trip_f (own row) | `trip.f_share` | 0.858 | 0.854 to 0.860 | 0.80 to 0.92 | met (schematic) |
 | rdy_trip_l (own row) | `trip.l_share` | 0.911 | 0.907 to 0.914 | 0.85 to 0.95 | met (schematic) |
+| kick_release (own row) | `kick.release_share` | 0.30 (27 C); 0.20 (85 C) to 0.43 (-20 C) | 0.18 (slow, 85 C); highest 0.47 (fast, -20 C) | 0.10 to 0.60 | met (schematic) |
 
 Every row above comes from `signoff run signoff/poibias.toml`, run whole on this commit (2026-12-25,
 this machine). The exception is `line`, whose figures come from `signoff sim signoff/poibias.toml

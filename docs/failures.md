@@ -115,3 +115,20 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   cap_cmim, about 25 ns at tt. Assertion is immediate. Every PD pulse lasts at least the delay inside,
   so the resets complete and the kick restarts a stopped core. The wake grows by the delay: the
   function bench read wake_us of 1.37 us at tt (it was 1.34 us).
+
+## F9. The kick released late, and later when cold (review finding R9)
+- **Failed:** the kick bench, which now wakes the macro from PD and reads the output share at the
+  instant MK's gate KG rises through VDD/2, read 0.36 of final at tt, 27 C with the pull-down on S
+  made of three W 0.3 / L 10 NMOS in series (the finding asks about 0.25 to 0.30). Cold it rose to
+  0.55 (tt, -20 C) and 0.58 (ff, -20 C, 1.32 V); at tt, -20 C, 1.32 V it read 0.64, over the
+  finding's 0.60 at the fast cold end.
+- **Cause:** the pull-down sank about 1.44 uA at tt, 0.28 of the sense unit's final current (its design note),
+  and the two inverters and the release of S add a lag in which the outputs climb further. The release is set by
+  the ratio of the pull-down's current to the sense unit's; the runs show the share rising as the
+  part gets colder (the mechanism was not taken further).
+- **Fix:** five in series (W 0.3 / L 10 each), so S flips at a smaller sense current. Kick bench
+  (`signoff sim signoff/poibias.toml kick`, schematic): 0.30 at tt 27 C, 0.20 to 0.43 at tt, 0.18 at
+  ss 85 C 1.08 V and 0.47 at ff -20 C 1.32 V; kick leak in PD is unchanged (0.087 nA at most). The
+  project's own row `kick_release` holds 0.10 to 0.60 at both temperature ends of every corner. The
+  cost is wake time, since the core climbs the last part without the kick: the function bench read
+  wake_us 1.44 us at tt (1.37 us before), 1.77 us at slow (1.66 us) and 1.27 us at fast.
