@@ -16,7 +16,10 @@ XI1P PDN PD  VDD VDD sg13_lv_pmos w=1u   l=0.5u
 XI1N PDN PD  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Release delay: a weak inverter (NMOS W 0.15 / L 4, about 3.5 uA at tt) discharges a 10 x 10 um
 * cap_cmim (150 fF) when PD falls, so DA falls in about 25 ns (tt); the next inverter squares it.
-XD1P DA  PDN VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+* Its PMOS must set DA within a PD pulse of 3 ns at the pin. At W 0.5 / L 0.5 it did not at ss, -20 C,
+* and the pulse came through unstretched (F10); at W 2 / L 0.13 PDI held it for about 35 ns there. It
+* is on in PD, so its short L adds no PD leakage.
+XD1P DA  PDN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XD1N DA  PDN VSS VSS sg13_lv_nmos w=0.15u l=4u
 XDC  DA  VSS cap_cmim w=10u l=10u
 XD2P PDND DA VDD VDD sg13_lv_pmos w=0.6u l=0.5u

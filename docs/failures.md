@@ -132,3 +132,17 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   project's own row `kick_release` holds 0.10 to 0.60 at both temperature ends of every corner. The
   cost is wake time, since the core climbs the last part without the kick: the function bench read
   wake_us 1.44 us at tt (1.37 us before), 1.77 us at slow (1.66 us) and 1.27 us at fast.
+
+## F10. The release delay let a 3 ns PD pulse through unstretched (rdy_early_mc at slow)
+- **Failed:** in the clean-clone CI run after F9, slow sample 8 read rdy_frac 0.053: RDY rose for
+  about 20 ns, 67 ns after the 3 ns PD pulse, with the outputs at 0.05 of final. The run before F9
+  had passed all 30 slow samples with the same PD buffer.
+- **Cause:** a diagnostic copy of that run, with the internal nodes saved, showed PDI high for only
+  about 4 ns: the PMOS that sets the delay node DA (W 0.5 / L 0.5) could not charge its 150 fF within
+  the pulse at ss, -20 C, so PDND never fell and the delay of F8 did not hold PDI. The clamps still
+  collapsed the core, the resets of FN and LN did not finish (LN stopped at 0.51 V) and L drifted
+  high. With three pull-down devices the kick had fired sooner and lifted NBG before L crossed;
+  five (F9) lost that race, which showed the fault.
+- **Fix:** the set PMOS is W 2 / L 0.13 (it is on in PD, so its short L adds no PD leakage). In the
+  same diagnostic copy PDI then held the pulse for about 35 ns, FN and LN reset to ground, and RDY
+  rose 1.3 us later with the outputs at 0.92 of final.
