@@ -43,7 +43,7 @@ The design departs from the plan in these places, each with its reason in `docs/
 - N2 is cascoded, with a start path NS past the cascode (F1, F2).
 - The detector has a third comparator, H, for output headroom in a brown-out (F6).
 - The detector's gate is NAND2s and a NOR2 (F7).
-- The PD buffer holds PDI high for about 25 ns after PD falls (F8).
+- The PD buffer holds PDI high for about 25 ns after PD falls, even after a 3 ns PD pulse (F8, F10).
 - Comparator L uses a half-scale N2 replica, following the second review (`docs/review.md`, S1).
 - The detector's weak sinks come from a small reference that PDI switches off, not an always-on
   sink (`docs/review.md`, R5): an always-on sink gated by VDD broke the PD budget by gate leakage.
@@ -52,7 +52,7 @@ The design departs from the plan in these places, each with its reason in `docs/
 
 ## Results
 
-Made by `signoff run signoff/poibias.toml` (the run of this commit, recorded below), all from the
+Made by `signoff run signoff/poibias.toml` (the run named below the table), all from the
 **schematic** with estimated wire loads. No row is extracted yet and there is no model yet. "Worst"
 is the worst over the corners tt, slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), and over
 both temperature ends where the row asks. For the mismatch rows it is the worst of 30 fixed seeds at
@@ -63,19 +63,19 @@ each named corner.
 | iout_typ | `bias.iout_ua` | 20.92 uA | 20.92 uA (tt only) | 18 to 22 uA | met (schematic; asked extracted: pending) |
 | iout_range | `bias.iout_ua` | 16.20 (-20 C) to 27.97 (85 C) uA | 13.58 uA (slow, -20 C); highest 33.24 uA (fast) | 9 to 45 uA | met (schematic; asked extracted: pending) |
 | line | `line.change_pct` | 1.83 % | 2.14 % (slow) | at most 5 % | met (schematic; asked extracted: pending) |
-| wakeup | `function.wake_us` | 1.37 us | 1.66 us (slow) | at most 5 us | met (schematic; asked extracted: pending) |
-| wakeup_2us (stretch) | `function.wake_us` | 1.37 us | 1.66 us (slow) | at most 2 us | met (schematic) |
-| pd_supply | `function.pd_ivdd_na` | 2.1 nA | 41.4 nA (fast, the row's corner) | at most 100 nA | met (schematic) |
-| mismatch | `bias.pair_pct` | sigma 0.26 % (30 seeds) | same (tt only) | at most 2 % | met (schematic) |
-| overhead | `bias.ovh_ua` | 58.7 uA | same (tt only) | at most 75 uA | met (schematic) |
-| gm_temp (stretch) | `gm.dev_pct` | 0.80 % | 1.38 % (slow) | at most 15 % | met (schematic) |
-| off_iout | `function.off_na` | 1.07 nA | 2.59 nA (fast) | at most 10 nA | met (schematic) |
+| wakeup | `function.wake_us` | 1.44 us | 1.77 us (slow) | at most 5 us | met (schematic; asked extracted: pending) |
+| wakeup_2us (stretch) | `function.wake_us` | 1.44 us | 1.77 us (slow) | at most 2 us | met (schematic) |
+| pd_supply | `function.pd_ivdd_na` | 2.06 nA (`signoff sim`, tt) | 41.3 nA (fast, the row's corner) | at most 100 nA | met (schematic) |
+| mismatch | `bias.pair_pct` | sigma 0.20 % (30 seeds) | same (tt only) | at most 2 % | met (schematic) |
+| overhead | `bias.ovh_ua` | 58.1 uA | same (tt only) | at most 75 uA | met (schematic) |
+| gm_temp (stretch) | `gm.dev_pct` | 0.79 % | 1.36 % (slow) | at most 15 % | met (schematic) |
+| off_iout | `function.off_na` | 1.06 nA | 2.59 nA (fast) | at most 10 nA | met (schematic) |
 | off_rdy | `function.off_rdy_pct` | 5e-6 % | 2.3e-5 % (fast) | at most 10 % of VDD | met (schematic) |
 | rdy_early | `function.rdy_frac` | 0.871 | 0.654 (fast) | at least 0.5 | met (schematic) |
-| rdy_time | `function.rdy_us` | 1.11 us | 1.29 us (slow) | at most 5 us | met (schematic) |
+| rdy_time | `function.rdy_us` | 1.19 us | 1.51 us (slow) | at most 5 us | met (schematic) |
 | startup | `startup.iout_min_ua` | 16.20 uA (-20 C) | 13.58 uA (slow, -20 C) | at least 9 uA | met (schematic) |
-| rdy_early_mc | `function.rdy_frac`, 30 seeds | 0.851 (tt sample 17) | 0.851 | at least 0.5 | met (schematic) |
-| rdy_time_mc | `function.rdy_us`, 30 seeds | up to 1.49 us | 2.21 us (slow sample 9) | at most 5 us | met (schematic) |
+| rdy_early_mc | `function.rdy_frac`, 30 seeds | 0.840 (tt sample 17) | 0.840 (slow: 0.900, sample 24) | at least 0.5 | met (schematic) |
+| rdy_time_mc | `function.rdy_us`, 30 seeds | up to 1.46 us | 2.06 us (slow sample 16) | at most 5 us | met (schematic) |
 | loop_gain | `loopgain.peak` | 0.596 | 0.605 (slow) | below 1 | met (schematic) |
 | kick_leak | `kick.leak_na` | 0.015 nA (-20 C) | 0.087 nA (fast, 85 C) | at most 10 nA | met (schematic) |
 | function_tt | `function.errors` | 0 | 0 (tt only) | 0 | met (schematic) |
@@ -83,12 +83,14 @@ each named corner.
 | model | `model.err_pct` | - | - | at most 3 % | pending: no model yet |
 | rdy_trip_f (own row) | `trip.f_share` | 0.858 | 0.854 to 0.860 | 0.80 to 0.92 | met (schematic) |
 | rdy_trip_l (own row) | `trip.l_share` | 0.911 | 0.907 to 0.914 | 0.85 to 0.95 | met (schematic) |
-| kick_release (own row) | `kick.release_share` | 0.30 (27 C); 0.20 (85 C) to 0.43 (-20 C) | 0.18 (slow, 85 C); highest 0.47 (fast, -20 C) | 0.10 to 0.60 | met (schematic) |
+| kick_release (own row) | `kick.release_share` | 0.30 (27 C, `signoff sim --at temp=27`); 0.20 (85 C) to 0.43 (-20 C) | 0.18 (slow, 85 C); highest 0.47 (fast, -20 C) | 0.10 to 0.60 | met (schematic) |
 
-Every row above comes from `signoff run signoff/poibias.toml`, run whole on this commit (2026-12-25,
-this machine). The exception is `line`, whose figures come from `signoff sim signoff/poibias.toml
-line` after its deck was fixed to power up at the corner's VDD. All figures are schematic
-simulations; the model and the extracted layout do not exist yet.
+Every row above comes from one `.ci/run` on a clean clone of the commit that fixed the PD release
+delay (F10), which ran `signoff run signoff/poibias.toml` whole (2026-12-25, this machine; SIGNOFF
+OPEN, with only `model` failing, as listed). The figures at tt that the run does not make (pd_supply
+at tt, kick_release at 27 C) come from `signoff sim signoff/poibias.toml function --corner tt` and
+`signoff sim signoff/poibias.toml kick --corner tt --at temp=27`, as marked. All figures are
+schematic simulations; the model and the extracted layout do not exist yet.
 
 ## Commands
 

@@ -115,6 +115,7 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   cap_cmim, about 25 ns at tt. Assertion is immediate. Every PD pulse lasts at least the delay inside,
   so the resets complete and the kick restarts a stopped core. The wake grows by the delay: the
   function bench read wake_us of 1.37 us at tt (it was 1.34 us).
+  At ss, -20 C the delay's set path later proved too weak to catch a 3 ns pulse (F10).
 
 ## F9. The kick released late, and later when cold (review finding R9)
 - **Failed:** the kick bench, which now wakes the macro from PD and reads the output share at the
