@@ -261,10 +261,9 @@ def _locate(times, wins) -> np.ndarray:
 
 # ---- benches ------------------------------------------------------------------------------
 
-def bias_figures(w) -> tuple[dict, list[Issue]]:
-    """bias: finals over the last 5 us of the run. iout_ua per output; ovh_ua = mean ivdd less the
-    four outputs; pair_pct = 100 (I0 - I3) / ((I0 + I3)/2), signed; settled = 1 when every output
-    is flat within 0.2% there, else 0 (the figures print anyway)."""
+def run_finals(w) -> tuple[list[float], list[Issue]]:
+    """The four outputs' finals over the last 5 us of the run, and an issue for each output that
+    is not flat within 0.2% there."""
     t = w["time"]
     t_end = float(t[-1])
     finals, issues = [], []
@@ -273,6 +272,16 @@ def bias_figures(w) -> tuple[dict, list[Issue]]:
         finals.append(f)
         if not ok:
             issues.append(Issue(t_end - SPAN, f"{name} not flat within 0.2% over the last 5 us"))
+    return finals, issues
+
+
+def bias_figures(w) -> tuple[dict, list[Issue]]:
+    """bias: finals over the last 5 us of the run. iout_ua per output; ovh_ua = mean ivdd less the
+    four outputs; pair_pct = 100 (I0 - I3) / ((I0 + I3)/2), signed; settled = 1 when every output
+    is flat within 0.2% there, else 0 (the figures print anyway)."""
+    t = w["time"]
+    t_end = float(t[-1])
+    finals, issues = run_finals(w)
     ivdd = mean_over(t, w["ivdd"], t_end - SPAN, t_end)
     pair_mean = (finals[0] + finals[3]) / 2
     if pair_mean <= 0:
@@ -362,15 +371,10 @@ def kick_figures(w, vnom) -> tuple[dict, list[Issue]]:
         raise MeasureError(f"kick: KG never falls through {level:.3g} V after PD falls: the kick does not fire")
     released = crossings(t, w["kg"], level, "rise")
     released = released[released > fired[0]]
-    issues = []
-    finals = []
-    for name in OUTPUTS:
-        value, flat = final_value(t, w[name], end)
+    finals, issues = run_finals(w)
+    for name, value in zip(OUTPUTS, finals):
         if value <= 0:
             raise MeasureError(f"kick: {name} has no positive final value ({value:.4g} A)")
-        if not flat:
-            issues.append(Issue(end, f"{name} is not flat over the last 5 us"))
-        finals.append(value)
     if not released.size:
         issues.append(Issue(float(fired[0]), "the kick fired and never released"))
         return {"leak_na": leak, "release_share": KICK_NEVER}, issues
