@@ -85,9 +85,10 @@ each named corner.
 | rdy_trip_l (own row) | `trip.l_share` | 0.911 | 0.907 to 0.914 | 0.85 to 0.95 | met (schematic) |
 | kick_release (own row) | `kick.release_share` | 0.30 (27 C, `signoff sim --at temp=27`); 0.20 (85 C) to 0.43 (-20 C) | 0.18 (slow, 85 C); highest 0.47 (fast, -20 C) | 0.10 to 0.60 | met (schematic) |
 
-Every row above comes from one `.ci/run` on a clean clone of the commit that fixed the PD release
-delay (F10), which ran `signoff run signoff/poibias.toml` whole (2026-12-25, this machine; SIGNOFF
-OPEN, with only `model` failing, as listed). The figures at tt that the run does not make (pd_supply
+Every row above comes from `.ci/run` on a clean clone, which ran `signoff run
+signoff/poibias.toml` whole (2026-12-25, this machine; SIGNOFF OPEN, with only `model` failing, as
+listed). It ran twice, on the commit that fixed the PD release delay (F10) and on the commit that
+tidied the measurement code and CI after it, and gave the same figures both times. The figures at tt that the run does not make (pd_supply
 at tt, kick_release at 27 C) come from `signoff sim signoff/poibias.toml function --corner tt` and
 `signoff sim signoff/poibias.toml kick --corner tt --at temp=27`, as marked. All figures are
 schematic simulations; the model and the extracted layout do not exist yet.
