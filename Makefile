@@ -1,12 +1,17 @@
-# poibias: `make` builds every view and simulates the macro at typical; `make test` is CI.
+# ================================================================================================
+# Makefile   poibias views, simulations and CI
+# ================================================================================================
 SHELL := /bin/bash
 VENV  := .venv
 PY    := $(VENV)/bin/python
+CELLS := poibias_core poibias_mirror
+RULES := lu_b m1_wide mx_wide mx_wide_long tm2_wide
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test pytest signoff sizing clean
+.PHONY: all venv layout plots rules pytest signoff test sizing clean
 
-all: venv
+# ---- main job: every view, and the macro simulated at typical ----------------------------------
+all: layout
 	signoff sim signoff/poibias.toml bias --corner tt --samples 0
 	signoff sim signoff/poibias.toml function --corner tt --samples 0
 
@@ -16,18 +21,41 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# ---- layout ------------------------------------------------------------------------------------
+# The kit's PCells run under KLayout's own python (PYTHON_EXE); the script itself under the venv.
+layout: venv
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name the klayout-enabled python (/opt/eda/bin/python3)))
+	$(PY) layout/poibias_layout.py
+
+# Layout pictures for the datasheet (committed in docs/)
+plots: layout
+	$(PYTHON_EXE) layout/render.py build/layout/poibias_core.gds docs/layout_core.png 960 720
+	$(PYTHON_EXE) layout/render.py build/layout/poibias_mirror.gds docs/layout_mirror.png 960 480
+
+# The specification's own rule counts, each held at zero.
+rules: layout
+	@set -eo pipefail; for cell in $(CELLS); do \
+	  echo "== rules $$cell"; \
+	  $(PY) -m poibias.rules build/layout/$$cell.gds $$cell > build/layout/$$cell.rules; \
+	  cat build/layout/$$cell.rules; \
+	  [ "$$(cat build/layout/$$cell.rules)" = "$$(printf '%s = 0\n' $(RULES))" ] || \
+	    { echo "rules: $$cell has violations or an unread count" >&2; exit 1; }; \
+	done
+
+# ---- CI ----------------------------------------------------------------------------------------
 pytest: venv
 	$(PY) -m pytest -q tests
 
-# signoff run, whole, on each configuration in signoff/ (the project's sign-off; only SIGNOFF PASS
-# is signed off). It prints signoff/pending, the list of what is not met yet.
-signoff: venv
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is in signoff/pending.
+signoff: layout
 	@echo "== signoff/pending (not met yet, each with its reason)"; cat signoff/pending
-	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; start=$$SECONDS; signoff run $$config; \
+	  echo "== $$config took $$((SECONDS - start)) s"; done
 
-test: pytest signoff
+test: pytest rules signoff
 
+# ---- tables ------------------------------------------------------------------------------------
 # gm/ID, inverter delay and core-supply tables from the kit's models (committed in sizing/)
 sizing: venv
 	$(PY) -m poibias.sizing all

@@ -7,8 +7,13 @@ time-weighted (trapezoidal) mean, since ngspice steps are uneven. A window that 
 outside the run raises MeasureError; so does an edge of the wrong direction.
 
 Definitions (architecture, "Benches and rows"; design review, R7):
-- PD is high where pd > vnom/2, VDD is steady where vdd >= 0.995 vnom, RDY is high where
-  rdy > vnom/2 (vnom: the corner's nominal VDD).
+- PD is high where pd > vnom/2 and VDD is steady where vdd >= 0.995 vnom (vnom: the corner's
+  nominal VDD). RDY is a logic signal on VDD, so the invariant judges it high where
+  rdy > vdd(t)/2 and VDD is at or above the corner's RDY floor (design review R11); below the
+  floor no logic on that supply has a meaning. Within windows VDD is steady, and RDY times are
+  taken at vnom/2.
+- The RDY floor is measured in the same run, by a slow DC sweep of VDD down from vnom with PD low:
+  the lowest VDD at which the detector still holds RDY below VDD/2 once F, L or H calls for low.
 - A PD-high window is a maximal interval with PD high and VDD steady; a PD-low window likewise
   with PD low. A window starts at a PD edge (for a PD-low window: a wake), where VDD became steady
   (a power-up) or at the start of the run, and ends at a PD edge, a VDD drop or the end of the run.
@@ -398,7 +403,37 @@ def gm_figures(w) -> tuple[dict, list[Issue]]:
     return {"dev_pct": float(100 * np.max(np.abs(gm / g27 - 1)))}, []
 
 
-def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
+def rdy_floor(wf) -> float:
+    """The RDY floor from a DC sweep of VDD falling (columns v-sweep, rdy): past the points at the
+    top where RDY is high (rdy >= VDD/2, the core running), the lowest VDD of the run of points
+    that follows with rdy < VDD/2. The sweep's last point when that run reaches it. MeasureError:
+    fewer than two points, a sweep that does not fall, or RDY never below VDD/2."""
+    v, rdy = wf["v-sweep"], wf["rdy"]
+    if len(v) < 2:
+        raise MeasureError(f"floor sweep: {len(v)} point(s), need a sweep")
+    if (np.diff(v) >= 0).any():
+        k = int(np.argmax(np.diff(v) >= 0)) + 1
+        raise MeasureError(f"floor sweep: VDD does not fall at point {k} ({v[k - 1]:.9g} V, "
+                           f"then {v[k]:.9g} V)")
+    low = rdy < v / 2
+    if not low.any():
+        raise MeasureError("floor sweep: RDY is never below VDD/2")
+    first = int(np.argmax(low))
+    run = low[first:]
+    last = first + (int(np.argmin(run)) - 1 if not run.all() else len(run) - 1)
+    return float(v[last])
+
+
+def function_run_figures(w, wf, vnom) -> tuple[dict, list[Issue]]:
+    """function: the sequence's figures with RDY judged above the floor that the same run's DC
+    sweep gives, and that floor as rdy_floor_v."""
+    floor = rdy_floor(wf)
+    fig, issues = function_figures(w, vnom, floor)
+    fig["rdy_floor_v"] = floor
+    return fig, issues
+
+
+def function_figures(w, vnom, floor) -> tuple[dict, list[Issue]]:
     """function: the power-down, wake, ready and power-up sequence. Returns the seven figures and
     the broken invariants (errors = their count). Definitions, beyond the module docstring:
     - wake_us: over wakes from a PD-high window of at least 5 us into an eligible window, PD
@@ -409,7 +444,7 @@ def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
       low (judged up to PD_GUARD before a PD rise); RDY low at the end counts the whole length and
       an error, which eligible power-up windows also get. None: as wake_us's failure value.
     - rdy_frac: the least min_k io_k/final_k over every sample (and every rising RDY crossing) with
-      RDY high, final_k from the eligible settled window that contains the instant, else the next,
+      RDY high (rdy > vdd/2, VDD at or above `floor`), final_k from the eligible settled window that contains the instant, else the next,
       else the last before; a final <= 0 gives a share of 0. No settled window, or RDY never high:
       0 and an error.
     - off_na, off_rdy_pct: largest |io_k| (nA) and |rdy| (% of vnom) from 1 us after the start of
@@ -465,9 +500,11 @@ def function_figures(w, vnom) -> tuple[dict, list[Issue]]:
         issues.append(Issue(float(t[0]), "no wake to measure (no eligible PD-low window after a "
                                          "PD-high window of at least 5 us)"))
 
-    # RDY against the outputs, at every instant RDY is high.
-    high_idx = np.nonzero(rdy > level)[0]
-    rises = crossings(t, rdy, level, "rise")
+    # RDY against the outputs, at every instant RDY is high above the floor.
+    margin = rdy - vdd / 2
+    high_idx = np.nonzero((margin > 0) & (vdd >= floor))[0]
+    rises = crossings(t, margin, 0.0, "rise")
+    rises = rises[np.interp(rises, t, vdd) >= floor]
     when = np.concatenate((t[high_idx], rises))
     vals = [np.concatenate((y[high_idx], np.interp(rises, t, y))) for y in outs]
     rdy_frac = 0.0

@@ -1,6 +1,7 @@
 """Figures of one bench run: `python3 -m poibias.post BENCH`, from the repository root.
 
-signoff sets SIGNOFF_DIR (the run folder holding BENCH.dat; for trip, trip_f.dat and trip_l.dat),
+signoff sets SIGNOFF_DIR (the run folder holding BENCH.dat; for trip, trip_f.dat and trip_l.dat; for function,
+also floor.dat),
 SIGNOFF_VDD (the corner's nominal VDD in volts) and SIGNOFF_TEMP. The figures print to stdout as
 `name = number`, one judged figure a line. Anything that keeps a figure from being measured (a
 missing, truncated or garbled file, a missing column, an empty window) prints a message on stderr
@@ -28,7 +29,9 @@ BENCHES = {
     "startup": (("time", "vdd", "pd", *IO), measure.startup_figures, True),
     "kick": (("time", "pd", "kg", "ik", *IO), measure.kick_figures, True),
     "gm": (("temp", "gm"), measure.gm_figures, False),
-    "function": (("time", "vdd", "pd", "rdy", *IO, "ivdd"), measure.function_figures, True),
+    # the sequence and the DC sweep that gives the RDY floor
+    "function": ({"function": ("time", "vdd", "pd", "rdy", *IO, "ivdd"),
+                  "floor": ("v-sweep", "rdy")}, measure.function_run_figures, True),
     # two DC sweeps, a file each ({file stem: columns}); the function takes them in this order
     "trip": ({"trip_f": measure.TRIP_COLUMNS, "trip_l": measure.TRIP_COLUMNS},
              measure.trip_figures, True),
@@ -36,7 +39,7 @@ BENCHES = {
 
 # printed as integers, or with 4 significant digits; the rest with 6
 INTEGER = {"errors", "settled"}
-DIGITS4 = {"rdy_frac", "f_share", "l_share", "release_share"}
+DIGITS4 = {"rdy_frac", "f_share", "l_share", "release_share", "rdy_floor_v"}
 
 
 def _env(name: str) -> str:

@@ -12,6 +12,7 @@ from poibias.wave import read_wave
 US = 1e-6
 VNOM = 1.2
 DT = 10e-9          # the synthetic grid near edges: the tolerance of a time figure
+FLOOR = 0.3         # RDY floor given to the function figures
 
 
 # ---- edges and values ------------------------------------------------------------------
@@ -136,7 +137,7 @@ def test_windows_of_the_sequence(sequence):
 
 def test_clean_sequence_has_no_error_and_known_figures(sequence):
     w, _ = sequence()
-    fig, issues = measure.function_figures(w, VNOM)
+    fig, issues = measure.function_figures(w, VNOM, FLOOR)
     assert issues == [] and fig["errors"] == 0
     assert fig["wake_us"] == pytest.approx(0.5 * math.log(50), abs=DT / US)
     assert fig["rdy_us"] == pytest.approx(0.5 * math.log(5), abs=DT / US)
@@ -150,12 +151,12 @@ def test_clean_sequence_has_no_error_and_known_figures(sequence):
 
 @pytest.mark.parametrize("share", [0.6, 0.7, 0.9])
 def test_rdy_rising_at_a_known_share_gives_that_rdy_frac(sequence, share):
-    fig, issues = measure.function_figures(sequence(rdy_at=share)[0], VNOM)
+    fig, issues = measure.function_figures(sequence(rdy_at=share)[0], VNOM, FLOOR)
     assert fig["rdy_frac"] == pytest.approx(share, abs=0.005) and fig["errors"] == 0
 
 
 def test_rdy_early_is_an_error_once_per_window(sequence):
-    fig, issues = measure.function_figures(sequence(rdy_at=0.3)[0], VNOM)
+    fig, issues = measure.function_figures(sequence(rdy_at=0.3)[0], VNOM, FLOOR)
     assert fig["rdy_frac"] == pytest.approx(0.3, abs=0.01)
     early = [i for i in issues if "RDY high at" in i.kind]
     assert len(early) == fig["errors"] == 9
@@ -165,7 +166,7 @@ def test_rdy_early_is_an_error_once_per_window(sequence):
 def test_rdy_high_in_overshoot_only_is_an_error_and_counts_the_window(sequence):
     # The issue case: RDY rises during the overshoot and is low again at the settled end.
     w, ev = sequence(rdy_fallback=True)
-    fig, issues = measure.function_figures(w, VNOM)
+    fig, issues = measure.function_figures(w, VNOM, FLOOR)
     assert fig["errors"] == 1 and "RDY not high once settled" in issues[0].kind
     assert issues[0].t == pytest.approx(ev["wake1"])
     assert fig["rdy_us"] == pytest.approx((ev["wake1_end"] - ev["wake1"]) / US, abs=1e-6)
@@ -178,7 +179,7 @@ def test_rdy_falling_just_before_a_pd_rise_is_not_judged(sequence, early, errors
     w, ev = sequence()
     t = w["time"]
     w["rdy"] = np.where((t >= ev["wake1_end"] - early) & (t < ev["wake1_end"]), 1e-3, w["rdy"])
-    fig, issues = measure.function_figures(w, VNOM)
+    fig, issues = measure.function_figures(w, VNOM, FLOOR)
     assert fig["errors"] == errors
     if errors:
         assert "RDY not high once settled" in issues[0].kind
@@ -189,7 +190,7 @@ def test_rdy_falling_just_before_a_pd_rise_is_not_judged(sequence, early, errors
 
 def test_window_that_never_settles_counts_its_length_and_an_error(sequence):
     w, ev = sequence(slow_wake1=True)
-    fig, issues = measure.function_figures(w, VNOM)
+    fig, issues = measure.function_figures(w, VNOM, FLOOR)
     kinds = [i.kind for i in issues]
     assert any(k.startswith("never settles") for k in kinds)
     assert fig["errors"] == len(issues) >= 1
@@ -197,7 +198,7 @@ def test_window_that_never_settles_counts_its_length_and_an_error(sequence):
 
 
 def test_outputs_that_never_start_still_give_seven_failing_figures(sequence):
-    fig, issues = measure.function_figures(sequence(dead=True)[0], VNOM)
+    fig, issues = measure.function_figures(sequence(dead=True)[0], VNOM, FLOOR)
     assert len(fig) == 7 and all(math.isfinite(v) for v in fig.values())
     assert fig["errors"] >= 10
     assert fig["wake_us"] >= 20 and fig["rdy_us"] >= 20 and fig["rdy_frac"] == 0
@@ -206,7 +207,7 @@ def test_outputs_that_never_start_still_give_seven_failing_figures(sequence):
 
 
 def test_output_on_while_pd_high_is_an_error_per_window(sequence):
-    fig, issues = measure.function_figures(sequence(leak=20e-9)[0], VNOM)
+    fig, issues = measure.function_figures(sequence(leak=20e-9)[0], VNOM, FLOOR)
     assert fig["off_na"] == pytest.approx(20, abs=0.01)
     assert fig["errors"] == 3 and all("while PD is high" in i.kind for i in issues)
 
@@ -215,7 +216,7 @@ def test_rdy_high_while_pd_high_is_an_error(sequence):
     w, _ = sequence()
     t = w["time"]
     w["rdy"] = np.where((t > 85 * US) & (t < 86 * US), VNOM, w["rdy"])
-    fig, issues = measure.function_figures(w, VNOM)
+    fig, issues = measure.function_figures(w, VNOM, FLOOR)
     # two invariants broken in that window: RDY high in PD, and RDY high with the outputs off
     assert fig["errors"] == 2 and fig["off_rdy_pct"] == pytest.approx(100)
     kinds = sorted(i.kind for i in issues)
@@ -223,6 +224,56 @@ def test_rdy_high_while_pd_high_is_an_error(sequence):
     assert kinds[1].startswith("RDY high at 85.0") and "an output at 0.000 of" in kinds[1]
     assert issues[0].t == issues[1].t == pytest.approx(80 * US, abs=0.01 * US)
     assert fig["rdy_frac"] == pytest.approx(0, abs=1e-4)
+
+
+def _sag(sequence, rdy_level):
+    """The clean sequence with the 0.6 V brown-out's bottom rewritten: RDY at rdy_level, the
+    outputs at 0.3 of final, for 2 us in the middle of the 10 us at 0.6 V."""
+    w, _ = sequence()
+    t, vdd = w["time"], w["vdd"]
+    bottom = np.nonzero((np.abs(vdd - 0.6) < 1e-9) & (t > 100 * US) & (t < 600 * US))[0]
+    mid = float(np.median(t[bottom]))          # inside the 10 us plateau
+    inside = (t > mid - 1 * US) & (t < mid + 1 * US)
+    w["rdy"] = np.where(inside, rdy_level, w["rdy"])
+    for k in range(4):
+        w[f"io{k}"] = np.where(inside, 0.3 * w[f"io{k}"][-1], w[f"io{k}"])
+    return w
+
+
+@pytest.mark.parametrize("floor, errors", [(0.5, 1), (0.7, 0)])
+def test_rdy_above_half_of_vdd_counts_only_above_the_floor(sequence, floor, errors):
+    # RDY at 0.45 V with VDD at 0.6 V: above VDD(t)/2 yet below vnom/2 = 0.6 V. With an output at
+    # 0.3 of final it is early where VDD (0.6 V) is at or above the floor, and not judged below it.
+    fig, issues = measure.function_figures(_sag(sequence, 0.45), VNOM, floor)
+    assert fig["errors"] == errors
+    if errors:
+        assert "RDY high at" in issues[0].kind and fig["rdy_frac"] < 0.5
+    else:
+        assert fig["rdy_frac"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_rdy_below_half_of_vdd_is_low_in_a_sag(sequence):
+    fig, _ = measure.function_figures(_sag(sequence, 0.25), VNOM, 0.5)
+    assert fig["errors"] == 0
+
+
+def test_rdy_floor_is_the_lowest_vdd_of_the_low_run():
+    v = np.linspace(1.2, 0.05, 231)
+    rdy = np.where(v > 0.8, v, 0.001)                   # high while the core runs, then low
+    rdy = np.where(v < 0.2, v, rdy)                     # follows VDD below 0.2 V
+    got = measure.rdy_floor({"v-sweep": v, "rdy": rdy})
+    assert got == pytest.approx(v[v >= 0.2][-1])
+    assert measure.rdy_floor({"v-sweep": v, "rdy": np.full_like(v, 1e-4)}) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("v, rdy, message", [
+    ([1.2], [0.0], "need a sweep"),
+    ([0.5, 1.0], [0.0, 0.0], "does not fall"),
+    ([1.2, 1.0], [1.2, 1.0], "never below"),
+])
+def test_rdy_floor_failures(v, rdy, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.rdy_floor({"v-sweep": np.array(v), "rdy": np.array(rdy)})
 
 
 def _short(step, t_fall, end, tau=0.5 * US):
@@ -237,7 +288,7 @@ def _short(step, t_fall, end, tau=0.5 * US):
 
 def test_no_wake_to_measure_is_an_error_with_a_failing_value(step):
     w = _short(step, t_fall=40 * US, end=50 * US)      # the PD-low window is 10 us: not eligible
-    fig, issues = measure.function_figures(w, VNOM)
+    fig, issues = measure.function_figures(w, VNOM, FLOOR)
     kinds = " / ".join(i.kind for i in issues)
     assert "no wake to measure" in kinds and "no settled window" in kinds
     assert fig["errors"] == 2 and fig["rdy_frac"] == 0
@@ -247,13 +298,13 @@ def test_no_wake_to_measure_is_an_error_with_a_failing_value(step):
 def test_no_off_window_is_an_error(step):
     w = _short(step, t_fall=3 * US, end=40 * US)       # PD high 3 us only
     with pytest.raises(MeasureError, match="no PD-high window of at least 5 us"):
-        measure.function_figures(w, VNOM)
+        measure.function_figures(w, VNOM, FLOOR)
 
 
 def test_short_first_pd_high_window_is_an_error(step):
     w = _short(step, t_fall=20 * US, end=50 * US)
     with pytest.raises(MeasureError, match="shorter than 30 us"):
-        measure.function_figures(w, VNOM)
+        measure.function_figures(w, VNOM, FLOOR)
 
 
 # ---- the other benches ----------------------------------------------------------------------

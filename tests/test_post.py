@@ -12,7 +12,8 @@ import pytest
 from poibias import post
 
 ROOT = Path(__file__).resolve().parents[1]
-FUNCTION = ["errors", "wake_us", "rdy_us", "rdy_frac", "off_na", "off_rdy_pct", "pd_ivdd_na"]
+FUNCTION = ["errors", "wake_us", "rdy_us", "rdy_frac", "off_na", "off_rdy_pct", "pd_ivdd_na",
+            "rdy_floor_v"]
 
 
 def run_post(bench, folder, vdd="1.2"):
@@ -32,8 +33,15 @@ def parse(stdout):
     return out
 
 
+def write_function(dat, folder, w):
+    """function.dat, and floor.dat: a DC sweep whose RDY follows VDD below 0.25 V."""
+    dat(folder / "function.dat", w)
+    v = np.linspace(1.2, 0.05, 231)
+    return dat(folder / "floor.dat", {"v-sweep": v, "rdy": np.where(v < 0.25, v, 1e-3)})
+
+
 def test_function_end_to_end(tmp_path, sequence, dat):
-    dat(tmp_path / "function.dat", sequence()[0])
+    write_function(dat, tmp_path, sequence()[0])
     res = run_post("function", tmp_path)
     assert res.returncode == 0, res.stderr
     figs = parse(res.stdout)
@@ -42,10 +50,18 @@ def test_function_end_to_end(tmp_path, sequence, dat):
     assert got["errors"] == 0 and res.stderr == ""
     assert got["wake_us"] == pytest.approx(0.5 * math.log(50), abs=0.01)
     assert "rdy_frac = 0.799" in res.stdout                    # 4 significant digits
+    assert got["rdy_floor_v"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_function_without_floor_sweep_exits_non_zero(tmp_path, sequence, dat):
+    write_function(dat, tmp_path, sequence()[0])
+    (tmp_path / "floor.dat").unlink()
+    res = run_post("function", tmp_path)
+    assert res.returncode == 1 and res.stdout == "" and "floor.dat: no such file" in res.stderr
 
 
 def test_function_outputs_never_start_prints_seven_and_lists_errors(tmp_path, sequence, dat):
-    dat(tmp_path / "function.dat", sequence(dead=True)[0])
+    write_function(dat, tmp_path, sequence(dead=True)[0])
     res = run_post("function", tmp_path)
     assert res.returncode == 0
     got = dict(parse(res.stdout))
@@ -61,7 +77,8 @@ def test_missing_file_exits_non_zero(tmp_path):
 
 
 def test_truncated_file_exits_non_zero(tmp_path, sequence, dat):
-    path = dat(tmp_path / "function.dat", sequence()[0])
+    write_function(dat, tmp_path, sequence()[0])
+    path = tmp_path / "function.dat"
     text = path.read_text()
     path.write_text(text[: text.rstrip().rfind(" ")] + "\n")      # the last row loses a value
     res = run_post("function", tmp_path)
@@ -72,7 +89,7 @@ def test_truncated_file_exits_non_zero(tmp_path, sequence, dat):
 def test_empty_off_window_exits_non_zero(tmp_path, sequence, dat):
     w = sequence()[0]
     w["pd"] = np.zeros_like(w["pd"])                                # PD never high
-    dat(tmp_path / "function.dat", w)
+    write_function(dat, tmp_path, w)
     res = run_post("function", tmp_path)
     assert res.returncode == 1 and res.stdout == ""
     assert "no PD-high window of at least 5 us" in res.stderr
@@ -81,7 +98,7 @@ def test_empty_off_window_exits_non_zero(tmp_path, sequence, dat):
 def test_missing_column_exits_non_zero(tmp_path, sequence, dat):
     w = sequence()[0]
     del w["rdy"]
-    dat(tmp_path / "function.dat", w)
+    write_function(dat, tmp_path, w)
     res = run_post("function", tmp_path)
     assert res.returncode == 1 and "missing column(s): rdy" in res.stderr
 
@@ -89,7 +106,7 @@ def test_missing_column_exits_non_zero(tmp_path, sequence, dat):
 @pytest.mark.parametrize("vdd, message", [(None, "SIGNOFF_VDD is not set"),
                                           ("1.2V", "not a number"), ("-1.2", "positive")])
 def test_bad_corner_vdd_exits_non_zero(tmp_path, sequence, dat, vdd, message):
-    dat(tmp_path / "function.dat", sequence()[0])
+    write_function(dat, tmp_path, sequence()[0])
     res = run_post("function", tmp_path, vdd=vdd)
     assert res.returncode == 1 and message in res.stderr and res.stdout == ""
 

@@ -1,0 +1,120 @@
+.. ================================================================================================
+.. design_review.rst   review findings and what answers each
+.. ================================================================================================
+
+poibias design review
+=====================
+
+1. Findings
+-----------
+
+The table below answers the findings of the design review of the plan (R1 to R9), of the
+second review of the plan (S1, S2) and of the review of the built first cut (R10, R11). Each row
+gives the failing case, its severity, the fix and the test or run that covers it. Severity is
+*high* where a row of the specification would be judged wrong or fail in use, *medium* where a
+margin or a figure's meaning was at stake, and *low* for measurement hygiene. Figures come from the
+runs named in the README's results table unless a run is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 33 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Outputs metered at the load diode: after PD rises the 1 pF load drains through the diode
+       (30 to 40 nA at 1 us), so off_na fails on a correct macro and rdy_frac reads low at wake.
+     - high
+     - Every bench meters each output with a 0 V source at the pin; the W 4 / L 1 diode, 1 pF and
+       50 fF of wire sit after it (``benches/load.inc``).
+     - Every deck in ``benches/``; ``function.off_na``, ``function.rdy_frac``, ``bias.iout_ua``.
+   * - R2
+     - Supply change at slow and fast, 1.08 to 1.32 V: the core's own share was left out of the
+       5% budget (4 to 6% expected).
+     - high
+     - N2 cascoded by NC2 (docs/failures.md F1); P1, P2 and the mirror at L 4 um.
+     - ``line.change_pct`` at every corner, extracted; ``sizing/core_supply.tsv`` for the core
+       alone; NC2's margin at the hot low-supply crossings in ``docs/crossings.md``.
+   * - R3
+     - A loop break at NBD|NBG with N1's gate on NBG also opens N1's own diode (T of 20 to 40).
+     - high
+     - N1's gate and drain both on NBD; the probe sits in series from NBD to NBG.
+     - ``loopgain.peak`` at every corner.
+   * - R4
+     - Both planted circuit faults of the plan missed their rows (the sense gate on NBG never
+       fired; the PB clamp on the wrong phase left the outputs at nA).
+     - medium
+     - Fault 1 ties the sense gate to VDD; fault 2 swaps PDI and PDB at the buffer's outputs, so in
+       PD the clamps release and the footer conducts.
+     - Fault 2: ``signoff/faults/fault_2.patch``, caught by ``spec:off_iout`` (20.9 uA in PD at tt,
+       ``signoff sim`` on a patched copy). Fault 1 waits for the model (``signoff/pending``).
+   * - R5
+     - RDY had no defined low at zero current with PD low: a 1 us ramp or a brown-out could raise
+       RDY with the outputs at zero.
+     - high
+     - Weak sinks from a PDI-switched reference and grounded MOS capacitors on FN and LN; PDI
+       resets both nodes.
+     - ``function`` (1 us and 1 ms ramps, the brown-outs, the collapse and the sag with PD low):
+       ``function.errors``, ``function.rdy_frac``.
+   * - R6
+     - Quarter-scale replicas gave a trip-share sigma near 10%: rdy_early and rdy_time fail in the
+       mismatch tails.
+     - high
+     - F from the core's own units, g = g_L = 0.9; L on a half-scale replica (S1).
+     - ``rdy_early_mc`` and ``rdy_time_mc`` (30 fixed seeds at tt and slow); ``bias.ovh_ua``.
+   * - R7
+     - Windows and figures undefined at edges (a window that never settles read as a fast wake; an
+       empty off window; a value a hair below zero failing a lone max).
+     - medium
+     - Definitions in ``poibias/measure.py``: finals over the last 5 us, flat within 0.2%; windows
+       of 20 us; off windows of 5 us; empty windows fail loudly.
+     - ``tests/test_measure.py``, ``tests/test_wave.py``, ``tests/test_post.py``.
+   * - R8
+     - The kick fired and released in 0.25 to 0.5 us at slow because S carried MK's gate.
+     - medium
+     - MK's gate driven from S through two small inverters (S carries about 10 fF).
+     - ``function.wake_us``; ``kick.release_share``.
+   * - R9
+     - The kick's release share spread 1.7x at ff, -20 C, 1.32 V; a kick set at 50 to 60% never
+       released there.
+     - medium
+     - Sense of one PMOS unit, pull-down of five W 0.3 / L 10 NMOS in series (F9).
+     - Own row ``kick_release`` (0.10 to 0.60 at both temperature ends of every corner);
+       ``kick.leak_na``.
+   * - S1
+     - Comparator L at quarter scale tripped at 0.45 of final; comparator delay hid it in
+       transient wakes.
+     - high
+     - L compares one output-type PMOS, drawn 1/g_L wide, with a half-scale N2 replica.
+     - DC trip bench ``trip``: own rows ``rdy_trip_f`` and ``rdy_trip_l`` at every corner.
+   * - S2
+     - Nothing required RDY to stay high once the outputs had settled.
+     - medium
+     - RDY low at a settled window's end counts the window's length and an error.
+     - ``tests/test_measure.py`` (RDY high only during an overshoot); ``function.errors``,
+       ``function.rdy_us``.
+   * - R10
+     - ff, 85 C, PD low, VDD falling to 0 V in 200 ns: H's replica hung from PB and starved with
+       VDD, so RDY stayed above VDD(t)/2 until the outputs were at 0.40 of final.
+     - high
+     - H reads NBG, which the cap_cmim holds while VDD falls, through a ratioed inverter with a
+       1.3 uA sink (VN falls in ns). H falling also resets F and L, so RDY re-qualifies.
+     - 200 ns collapse at ff, 85 C, 1.32 V (core and mirror extracted): RDY below VDD(t)/2 at VDD
+       0.636 V with the outputs at 0.746 of final; the outputs halve at 0.496 V. One-off run with
+       H's input tied off: RDY stays above VDD(t)/2 down to VDD near 0 (F12). The function
+       sequence carries the same collapse at every corner and in the 30-seed runs.
+   * - R11
+     - ``rdy_frac`` judged RDY only above half the nominal VDD, so nothing below VDD 0.66 V was
+       judged at fast, and a late RDY in a collapse passed.
+     - high
+     - RDY is judged against VDD(t)/2 wherever VDD is at or above the corner's RDY floor, measured
+       in the same run by a DC sweep of VDD down with PD low (``poibias/measure.py``). The
+       sequence gains a 200 ns collapse to 0 V and a sag to 0.4 V over 50 us, both with PD low,
+       and the climb back is judged the same way.
+     - ``function.rdy_frac`` and ``function.rdy_floor_v`` at every corner;
+       ``tests/test_measure.py`` (RDY above VDD(t)/2 but below vnom/2 with an output under half
+       is early above the floor and not judged below it; floor sweep known answers and
+       failures).

@@ -147,3 +147,41 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
 - **Fix:** the set PMOS is W 2 / L 0.13 (it is on in PD, so its short L adds no PD leakage). In the
   same diagnostic copy PDI then held the pulse for about 35 ns, FN and LN reset to ground, and RDY
   rose 1.3 us later with the outputs at 0.92 of final.
+
+## F11. Comparator H tripped after the outputs had halved at ff, 85 C (design review R10)
+- **Failed:** a 200 ns collapse of VDD from 1.32 V to 0 V with PD low at the fast corner (a scratch
+  deck through `signoff sim --corner fast`, schematic): RDY fell below VDD(t)/2 at VDD 0.458 V with
+  the outputs at 0.412 of final. They had halved at VDD 0.500 V.
+- **Cause:** H's load replica (a quarter PMOS unit from PB into a W 0.25 / L 1 diode) starves as VDD
+  falls, so its threshold slid down with the supply. Reading NBG instead, with the old weak
+  inverter (W 0.15 / L 10 sink), changed nothing: VN follows VDD down and the sink moved it by nA.
+- **Fix:** H's inverter reads NBG, which the cap_cmim holds while VDD falls, and its sink is
+  W 0.5 / L 2 (N1/8, 1.3 uA at tt) against a W 4 / L 0.5 PMOS, so VN falls within ns once
+  VDD - NBG drops below a PMOS threshold. H falling also resets FN and LN. The same collapse with
+  the core and mirror extracted: RDY below VDD(t)/2 at VDD 0.636 V, outputs at 0.746 of final.
+  In a 200 us sag at slow (extracted core and mirror), H trips at VDD 0.831 V, well under the
+  1.08 V corner.
+
+## F12. With H's input tied off, RDY followed VDD down (R10, one-off run)
+- **Failed (as intended):** the F11 collapse with the first inverter after VN fed from VDD (so H
+  never calls and never resets F and L): RDY stayed above VDD(t)/2 all the way to VDD near 0 V,
+  while the outputs halved at VDD 0.496 V.
+- **Cause:** F and L compare currents on PB and NBG, which a fast collapse carries down together.
+- **Fix:** none needed: the run shows that H alone catches the fast collapse. A first try at
+  resetting F and L from H also showed that tying off only H's gate input is not enough, because
+  the resets then still act (RDY fell at 0.703 of final).
+
+## F13. Two devices shared one instance name
+- **Failed:** after F11, the F and L reset from H was named XLRH, which `poibias_rdy` already used
+  for the last strip of 2R''. ngspice gave no error.
+- **Cause:** a name chosen by pattern without a search of the file.
+- **Fix:** the resets are XHRF and XHRL; the function runs at tt, slow and fast were repeated with
+  the renamed cell (errors 0 at each).
+
+## F14. Layout: Via1 at the tie-ring corners and a small Metal2 island (DRC)
+- **Failed:** the mirror's first layout had eight V1.b errors at the ring corners; the core's had
+  one Metal2 area error under a stacked gate via.
+- **Cause:** vias placed on the corner squares of the ring straps, too close to the neighbour
+  strap's vias; a via stack's Metal2 landing drawn at the via's own size.
+- **Fix:** the corner vias are left out; the landing is widened to the minimum Metal2 area.
+  Both layouts then pass the kit's DRC with no violation (`signoff run` on each configuration).
