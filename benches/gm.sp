@@ -1,36 +1,49 @@
-* gm: the constant-gm property. IOUT0 feeds a diode of two core NMOS units (W 4 / L 2 each: the
-* density of N1); a 1% current step into that diode gives its small-signal gm (dI/dV through the diode,
-* metered apart from the step). Run at -20, 27 and 85 C at the corner's process and VDD; the deck writes
-* gm.dat (temp, gm) and poibias.post gm prints the largest deviation from 27 C.
+* poibias constant-gm property
+* ================================================================================================
+* gm.sp   replica NMOS gm at three temperatures
+* ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
-* VDD from its source through 1 ohm; PD from a source swinging 0 to the corner VDD, 2 ns edges, through 10 kohm.
-rsup vsrc vdd 1
-rpd pdsrc pd 10k
-vsup vsrc 0 pwl(0 0 10u {vdd})
-vpd pdsrc 0 0
-xdut vdd 0 pd io0 io1 io2 io3 rdy poibias
-vm0 io0 l0 0
-vmd l0 ld 0
-xga ld ld 0 0 sg13_lv_nmos w=4u l=2u
-xgb ld ld 0 0 sg13_lv_nmos w=4u l=2u
-cl0 l0 0 1p
-cw0 l0 0 50f
-* The step: 1% of the 20 uA output, 10 ns edge at 40 us.
-istep 0 l0 pwl(0 0 40u 0 40.01u 0.2u)
-vm1 io1 l1 0
-vm2 io2 l2 0
-vm3 io3 l3 0
-xl1 l1 l1 0 0 sg13_lv_nmos w=4u l=1u
-xl2 l2 l2 0 0 sg13_lv_nmos w=4u l=1u
-xl3 l3 l3 0 0 sg13_lv_nmos w=4u l=1u
-cl1 l1 0 1p
-cl2 l2 0 1p
-cl3 l3 0 1p
-crdy rdy 0 20f
+
+* ---- supply and PD -----------------------------------------------------------------------------
+RSUP    VSRC   VDD   1
+RPD     PDSRC  PD    10k
+VSUP    VSRC   0     pwl(0 0 10u {vdd})
+VPD     PDSRC  0     0
+
+* ---- device under test -------------------------------------------------------------------------
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
+
+* ---- IOUT0 into two core NMOS units at N1's density --------------------------------------------
+VM0     IO0    L0    0
+VMD     L0     LD    0
+XGA     LD     LD    0     0     sg13_lv_nmos  w=4u    l=2u
+XGB     LD     LD    0     0     sg13_lv_nmos  w=4u    l=2u
+CL0     L0     0     1p
+CW0     L0     0     50f
+
+* The step (1% of the output, 10 ns edge at 40 us) joins IOUT0 between VM0 and VMD, so VMD
+* meters the whole diode current.
+ISTEP   0      L0    pwl(0 0 40u 0 40.01u 0.2u)
+
+* ---- other outputs and RDY ---------------------------------------------------------------------
+VM1     IO1    L1    0
+VM2     IO2    L2    0
+VM3     IO3    L3    0
+XL1     L1     L1    0     0     sg13_lv_nmos  w=4u    l=1u
+XL2     L2     L2    0     0     sg13_lv_nmos  w=4u    l=1u
+XL3     L3     L3    0     0     sg13_lv_nmos  w=4u    l=1u
+CL1     L1     0     1p
+CL2     L2     0     1p
+CL3     L3     0     1p
+CRDY    RDY    0     20f
+
+* ---- run ---------------------------------------------------------------------------------------
+* The deck sets its own three temperatures, which replace the corner's.
 .control
 set num_threads=1
 echo "temp gm" > gm.dat
+* gm = dI/dV of the diode, 35 to 40 us against 55 to 60 us
 foreach t -20 27 85
   option temp=$t
   tran 10n 60u 0 200n

@@ -1,33 +1,24 @@
-* line: the macro with PD low, powered up at the corner's VDD (10 us ramp, held 5 us: too short to count
-* as a plateau), then held at 1.08, 1.2 and 1.32 V in turn (40 us each); figures by poibias.post line
+* poibias line regulation
+* ================================================================================================
+* line.sp   outputs held at 1.08, 1.2 and 1.32 V
+* ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
-* VDD from its source through 1 ohm; PD from a source swinging 0 to the corner VDD, 2 ns edges, through 10 kohm.
-rsup vsrc vdd 1
-rpd pdsrc pd 10k
-vsup vsrc 0 pwl(0 0 10u {vdd} 15u {vdd} 16u 1.08 56u 1.08 57u 1.2 96u 1.2 97u 1.32 136u 1.32)
-vpd pdsrc 0 0
-xdut vdd 0 pd io0 io1 io2 io3 rdy poibias
-* Each output metered at the pin by a 0 V source; after it the next stage: a diode-connected
-* sg13_lv_nmos W 4 / L 1, 1 pF and the wire load (review finding R1).
-vm0 io0 l0 0
-vm1 io1 l1 0
-vm2 io2 l2 0
-vm3 io3 l3 0
-xl0 l0 l0 0 0 sg13_lv_nmos w=4u l=1u
-xl1 l1 l1 0 0 sg13_lv_nmos w=4u l=1u
-xl2 l2 l2 0 0 sg13_lv_nmos w=4u l=1u
-xl3 l3 l3 0 0 sg13_lv_nmos w=4u l=1u
-cl0 l0 0 1p
-cl1 l1 0 1p
-cl2 l2 0 1p
-cl3 l3 0 1p
-cw0 l0 0 50f
-cw1 l1 0 50f
-cw2 l2 0 50f
-cw3 l3 0 50f
-* RDY into 20 fF.
-crdy rdy 0 20f
+
+* ---- supply and PD -----------------------------------------------------------------------------
+* The 5 us hold at the corner's VDD after power-up is kept shorter than the 10 us that
+* poibias.post needs for a plateau, so that only the three 40 us steps are read.
+RSUP    VSRC   VDD   1
+RPD     PDSRC  PD    10k
+VSUP    VSRC   0     pwl(0 0 10u {vdd} 15u {vdd}
++                    16u 1.08 56u 1.08 57u 1.2 96u 1.2 97u 1.32 136u 1.32)
+VPD     PDSRC  0     0
+
+* ---- device under test -------------------------------------------------------------------------
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
+.include benches/load.inc
+
+* ---- run ---------------------------------------------------------------------------------------
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,6 +29,8 @@ let io0 = i(vm0)
 let io1 = i(vm1)
 let io2 = i(vm2)
 let io3 = i(vm3)
+
+* figures by poibias.post line
 wrdata line.dat vdd io0 io1 io2 io3
 .endc
 .end

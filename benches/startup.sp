@@ -1,35 +1,30 @@
-* startup: the loop leaves the zero-current state after a 1 us and a 1 ms supply ramp with PD low,
-* and after PD falls following a ramp with PD high; figures by poibias.post startup
+* poibias start-up from the zero-current state
+* ================================================================================================
+* startup.sp   start-up after supply ramps and after PD falls
+* ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
-* VDD from its source through 1 ohm; PD from a source swinging 0 to the corner VDD, 2 ns edges, through 10 kohm.
-rsup vsrc vdd 1
-rpd pdsrc pd 10k
-* 1 us ramp (PD low), 40 us; off 10 us; 1 ms ramp (PD low), 40 us; off 10 us; 10 us ramp with PD
-* high, 20 us, PD falls, 40 us.
-vsup vsrc 0 pwl(0 0 1u {vdd} 41u {vdd} 42u 0 52u 0 1052u {vdd} 1092u {vdd} 1093u 0 1103u 0 1113u {vdd})
-vpd pdsrc 0 pwl(0 0 1093u 0 1093.002u {vdd} 1133u {vdd} 1133.002u 0)
-xdut vdd 0 pd io0 io1 io2 io3 rdy poibias
-* Each output metered at the pin by a 0 V source; after it the next stage: a diode-connected
-* sg13_lv_nmos W 4 / L 1, 1 pF and the wire load (review finding R1).
-vm0 io0 l0 0
-vm1 io1 l1 0
-vm2 io2 l2 0
-vm3 io3 l3 0
-xl0 l0 l0 0 0 sg13_lv_nmos w=4u l=1u
-xl1 l1 l1 0 0 sg13_lv_nmos w=4u l=1u
-xl2 l2 l2 0 0 sg13_lv_nmos w=4u l=1u
-xl3 l3 l3 0 0 sg13_lv_nmos w=4u l=1u
-cl0 l0 0 1p
-cl1 l1 0 1p
-cl2 l2 0 1p
-cl3 l3 0 1p
-cw0 l0 0 50f
-cw1 l1 0 50f
-cw2 l2 0 50f
-cw3 l3 0 50f
-* RDY into 20 fF.
-crdy rdy 0 20f
+
+* ---- sequence (us) -----------------------------------------------------------------------------
+*    0        VDD ramps in 1 us with PD low, 40 us
+*   41        VDD to 0 V in 1 us, 10 us off
+*   52        VDD ramps in 1 ms with PD low, 40 us
+* 1092        VDD to 0 V in 1 us, PD high at 1093, 10 us off
+* 1103        VDD ramps in 10 us with PD high, 20 us
+* 1133        PD falls, 40 us (end 1173)
+
+* ---- supply and PD -----------------------------------------------------------------------------
+RSUP    VSRC   VDD   1
+RPD     PDSRC  PD    10k
+VSUP    VSRC   0     pwl(0 0 1u {vdd} 41u {vdd} 42u 0 52u 0 1052u {vdd} 1092u {vdd}
++                    1093u 0 1103u 0 1113u {vdd})
+VPD     PDSRC  0     pwl(0 0 1093u 0 1093.002u {vdd} 1133u {vdd} 1133.002u 0)
+
+* ---- device under test -------------------------------------------------------------------------
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
+.include benches/load.inc
+
+* ---- run ---------------------------------------------------------------------------------------
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,6 +36,8 @@ let io0 = i(vm0)
 let io1 = i(vm1)
 let io2 = i(vm2)
 let io3 = i(vm3)
+
+* figures by poibias.post startup
 wrdata startup.dat vdd pd io0 io1 io2 io3
 .endc
 .end

@@ -1,88 +1,61 @@
-* trip: the ready detector's trip shares in DC, at the macro's own final bias; figures by
-* poibias.post trip (f_share, l_share). A guard on the detector's ratios: an L replica at the wrong
-* scale trips L at 0.45 of final instead of 0.9 (review), and comparator delay hides it in a wake.
-* xref, the closed macro, is powered up (10 us ramp, settled to 60 us) for its final NBG and PB. A
-* forced copy of the macro then takes two DC sweeps, its outputs and RDY loaded as xref's:
-*   F: NBG (= NBD = KO) from 0 up to xref's final NBG, PB left to the core's P2 diode: F trips,
-*      L and H already high. Written to trip_f.dat.
-*   L: NBG held at xref's final NBG, PB from VDD down to xref's final PB (the outputs lagging NBG):
-*      L trips, F and H already high. Written to trip_l.dat.
-* Each file: v-sweep, rdy, io0 (IOUT0), io0ref (xref's final IOUT0, which the sweep's end must
-* meet) and fo, lo, hb (the detector's gate inputs: the others must be high where RDY rises).
-* Resolution: RDY crosses the rail within one step, where IOUT0 moves 0.04 to 0.08% of final (F)
-* and 0.08 to 0.14% (L) over tt, slow and fast. With the L replica at an earlier plan's quarter
-* scale (one unit on 4R'', tried on a scratch copy of poibias_rdy) this bench gave l_share 0.45 at
-* tt; as drawn, 0.91.
+* poibias ready detector trip points
+* ================================================================================================
+* trip.sp   ready detector trip shares, swept in DC
+* ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
 
-*** xref: the closed macro with the plan's bench surroundings
-* VDD from its source through 1 ohm (a ramp: in the DC sweeps it is 0 V and xref is off); PD through
-* 10 kohm from a 0 V source.
-rsup vsrc vdd 1
-rpd pdsrc pd 10k
-vsup vsrc 0 pwl(0 0 10u {vdd})
-vpd pdsrc 0 0
-xref vdd 0 pd io0 io1 io2 io3 rdy poibias
-* Each output metered at the pin by a 0 V source; after it the next stage: a diode-connected
-* sg13_lv_nmos W 4 / L 1, 1 pF and the wire load (review finding R1).
-vm0 io0 l0 0
-vm1 io1 l1 0
-vm2 io2 l2 0
-vm3 io3 l3 0
-xl0 l0 l0 0 0 sg13_lv_nmos w=4u l=1u
-xl1 l1 l1 0 0 sg13_lv_nmos w=4u l=1u
-xl2 l2 l2 0 0 sg13_lv_nmos w=4u l=1u
-xl3 l3 l3 0 0 sg13_lv_nmos w=4u l=1u
-cl0 l0 0 1p
-cl1 l1 0 1p
-cl2 l2 0 1p
-cl3 l3 0 1p
-cw0 l0 0 50f
-cw1 l1 0 50f
-cw2 l2 0 50f
-cw3 l3 0 50f
-* RDY into 20 fF.
-crdy rdy 0 20f
+* ---- reference macro ---------------------------------------------------------------------------
+* VSUP is a ramp, so it sits at 0 V in the DC sweeps and xref is off there.
+RSUP    VSRC   VDD   1
+RPD     PDSRC  PD    10k
+VSUP    VSRC   0     pwl(0 0 10u {vdd})
+VPD     PDSRC  0     0
+XREF    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
+.include benches/load.inc
 
-*** The forced copy: poibias_open's instance lines at the top level (a test fixture, not IP), so
-*** that NBG and PB are bench nodes. NBD and KO are joined to NBG, as in poibias.
-* Its own VDD, {vdd} through 1 ohm; PD through 10 kohm from a 0 V source.
-rsupd vsrcd vddd 1
-vsupd vsrcd 0 {vdd}
-rpdd pdsrcd pdd 10k
-vpdd pdsrcd 0 0
-XCORE vddd 0 nbg nbg pb pdb poibias_core
-XKICK vddd 0 pb pdb nbg poibias_kick
-XPD   vddd 0 pdd pdi pdb nbg pb poibias_pd
-XMIR  vddd pb iod0 iod1 iod2 iod3 poibias_mirror
-XRDY  vddd 0 nbg pb pdi pdb rdyd poibias_rdy
-CWNBG nbg 0 30f
-CWPB  pb  0 30f
-* NBG forced by vg (0 V until the sweeps). PB reaches vp through rpf: 1 Tohm (open, 1 pA at most)
-* while PB is left to the core, altered to 1 mohm for the L sweep.
-vg nbg 0 0
-rpf pb pbf 1e12
-vp pbf 0 {vdd}
-* The same loads as xref's.
-vmd0 iod0 ld0 0
-vmd1 iod1 ld1 0
-vmd2 iod2 ld2 0
-vmd3 iod3 ld3 0
-xld0 ld0 ld0 0 0 sg13_lv_nmos w=4u l=1u
-xld1 ld1 ld1 0 0 sg13_lv_nmos w=4u l=1u
-xld2 ld2 ld2 0 0 sg13_lv_nmos w=4u l=1u
-xld3 ld3 ld3 0 0 sg13_lv_nmos w=4u l=1u
-cld0 ld0 0 1p
-cld1 ld1 0 1p
-cld2 ld2 0 1p
-cld3 ld3 0 1p
-cwd0 ld0 0 50f
-cwd1 ld1 0 50f
-cwd2 ld2 0 50f
-cwd3 ld3 0 50f
-crdyd rdyd 0 20f
+* ---- forced copy -------------------------------------------------------------------------------
+* The leaves of poibias_open are placed at the top level as a test fixture, so that NBG and PB
+* are bench nodes. NBD and KO are joined to NBG, as in poibias.
+RSUPD   VSRCD  VDDD  1
+VSUPD   VSRCD  0     {vdd}
+RPDD    PDSRCD PDD   10k
+VPDD    PDSRCD 0     0
+XCORE   VDDD   0     NBG   NBG   PB    PDB   poibias_core
+XKICK   VDDD   0     PB    PDB   NBG   poibias_kick
+XPD     VDDD   0     PDD   PDI   PDB   NBG   PB    poibias_pd
+XMIR    VDDD   PB    IOD0  IOD1  IOD2  IOD3  poibias_mirror
+XRDY    VDDD   0     NBG   PB    PDI   PDB   RDYD  poibias_rdy
+CWNBG   NBG    0     30f
+CWPB    PB     0     30f
 
+* ---- forcing -----------------------------------------------------------------------------------
+* VG holds NBG at 0 V until the sweeps. RPF leaves PB to the core at 1 Tohm (1 pA at most) and is
+* altered to 1 mohm for the L sweep.
+VG      NBG    0     0
+RPF     PB     PBF   1e12
+VP      PBF    0     {vdd}
+
+* ---- loads, as on xref -------------------------------------------------------------------------
+VMD0    IOD0   LD0   0
+VMD1    IOD1   LD1   0
+VMD2    IOD2   LD2   0
+VMD3    IOD3   LD3   0
+XLD0    LD0    LD0   0     0     sg13_lv_nmos  w=4u    l=1u
+XLD1    LD1    LD1   0     0     sg13_lv_nmos  w=4u    l=1u
+XLD2    LD2    LD2   0     0     sg13_lv_nmos  w=4u    l=1u
+XLD3    LD3    LD3   0     0     sg13_lv_nmos  w=4u    l=1u
+CLD0    LD0    0     1p
+CLD1    LD1    0     1p
+CLD2    LD2    0     1p
+CLD3    LD3    0     1p
+CWD0    LD0    0     50f
+CWD1    LD1    0     50f
+CWD2    LD2    0     50f
+CWD3    LD3    0     50f
+CRDYD   RDYD   0     20f
+
+* ---- run ---------------------------------------------------------------------------------------
 .control
 set num_threads=1
 set wr_singlescale
@@ -90,14 +63,18 @@ set wr_vecnames
 set numdgt=12
 save v(xref.nb) v(xref.xopen.pb) vm0#branch vsrc
 save v(rdyd) vmd0#branch v(xrdy.fo) v(xrdy.lo) v(xrdy.hb)
-* xref's power-up; its final NBG, PB and IOUT0 and the corner's VDD from the last point.
+
+* xref powered up, finals from the last point
 tran 10n 60u 0 200n
 let nbgv = v(xref.nb)[length(time) - 1]
 let pbv = v(xref.xopen.pb)[length(time) - 1]
 let io0v = i(vm0)[length(time) - 1]
 let vddv = v(vsrc)[length(time) - 1]
-* Sweeps of 4000 equal steps. ngspice hands a vector to a command with 6 digits, so each sweep
-* stops 1e-5 of its span past its end: its last point is its 4000th step, within a few uV of xref's.
+
+* Each sweep takes 4000 equal steps, so RDY crosses the rail within one step, where IOUT0 moves
+* 0.04 to 0.08% of final (F) and 0.08 to 0.14% (L) over tt, slow and fast. ngspice hands a vector
+* to a command with 6 digits, so each sweep is stopped 1e-5 of its span past its end to keep its
+* 4000th step as its last point, within a few uV of xref's.
 let fstep = nbgv / 4000
 let fstop = nbgv * (1 + 1e-5)
 let lstep = (vddv - pbv) / 4000
@@ -110,7 +87,12 @@ set vddv = $&vddv
 set nbgv = $&nbgv
 set io0v = $&io0v
 echo trip: xref final NBG $nbgv V, PB $&pbv V, IOUT0 $io0v A
-* F: NBG up from 0, PB left to the core.
+
+* The trip shares are taken in DC because comparator delay in a wake hides a replica at the wrong
+* scale. With L's replica at a quarter of its scale, l_share read 0.45 at tt.
+* io0ref holds xref's final IOUT0, which the last point of each sweep must meet.
+
+* F sweep: NBG up from 0, PB left to the core
 dc vg 0 $fstop $fstep
 let rdy = v(rdyd)
 let io0 = i(vmd0)
@@ -119,7 +101,8 @@ let fo = v(xrdy.fo)
 let lo = v(xrdy.lo)
 let hb = v(xrdy.hb)
 wrdata trip_f.dat rdy io0 io0ref fo lo hb
-* L: NBG at its final value, PB forced down from VDD.
+
+* L sweep: NBG at its final value, PB forced down from VDD
 alter vg dc = $nbgv
 alter rpf = 1m
 dc vp $vddv $lstop -$lstep

@@ -1,3 +1,6 @@
+# ================================================================================================
+# measure.py   figures of the poibias benches from waveforms
+# ================================================================================================
 """Measures on poibias bench waveforms: the definitions of the figures the specification judges.
 
 Pure functions on numpy arrays in SI units (s, V, A); a figure's name carries its printed unit

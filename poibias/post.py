@@ -1,12 +1,14 @@
+# ================================================================================================
+# post.py   one bench run's figures for signoff
+# ================================================================================================
 """Figures of one bench run: `python3 -m poibias.post BENCH`, from the repository root.
 
-signoff sets SIGNOFF_DIR (the run folder holding BENCH.dat; for trip, trip_f.dat and trip_l.dat; for function,
-also floor.dat),
-SIGNOFF_VDD (the corner's nominal VDD in volts) and SIGNOFF_TEMP. The figures print to stdout as
-`name = number`, one judged figure a line. Anything that keeps a figure from being measured (a
-missing, truncated or garbled file, a missing column, an empty window) prints a message on stderr
-and exits with status 1, with nothing on stdout; a broken invariant of the function bench is a
-figure (`errors`) and is also listed on stderr. A bad command line exits with status 2.
+signoff sets SIGNOFF_DIR (the run folder holding BENCH.dat; for trip, trip_f.dat and trip_l.dat;
+for function, also floor.dat), SIGNOFF_VDD (the corner's nominal VDD in volts) and SIGNOFF_TEMP.
+Figures print to stdout as `name = number`, one a line. Anything that keeps a figure from being
+measured (a missing, truncated or garbled file, a missing column, an empty window) prints a message
+on stderr and exits with status 1, with nothing on stdout. A broken invariant of the function bench
+is a figure (`errors`) and is also listed on stderr. A bad command line exits with status 2.
 """
 
 from __future__ import annotations

@@ -1,3 +1,6 @@
+# ================================================================================================
+# test_measure.py   known-answer and failing cases of the measures
+# ================================================================================================
 """Measures: known-answer waveforms, swapped edges, empty windows and failing runs."""
 
 import math

@@ -1,3 +1,6 @@
+# ================================================================================================
+# test_post.py   bench post-processing end to end
+# ================================================================================================
 """`python3 -m poibias.post BENCH` end to end: what signoff reads on stdout, and loud failures."""
 
 import math
