@@ -6,7 +6,7 @@
 .include ip/poibias.sp
 
 * ---- supply and PD -----------------------------------------------------------------------------
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     0

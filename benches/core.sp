@@ -5,7 +5,7 @@
 
 * ---- supply ------------------------------------------------------------------------------------
 VSUP    VSRC   0     pwl(0 0 2u {vdd})
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 
 * ---- device under test, loop closed through a meter, PD low -----------------------------------
 XDUT    VDD    0     NBD   NBG   PB    VDD   poibias_core

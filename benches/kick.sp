@@ -5,7 +5,7 @@
 .include ip/poibias_open.sp
 
 * ---- supply and PD -----------------------------------------------------------------------------
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     pwl(0 {vdd} 15u {vdd} 15.002u 0)

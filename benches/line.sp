@@ -8,7 +8,7 @@
 * ---- supply and PD -----------------------------------------------------------------------------
 * The 5 us hold at the corner's VDD after power-up is kept shorter than the 10 us that
 * poibias.post needs for a plateau, so that only the three 40 us steps are read.
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd} 15u {vdd}
 +                    16u 1.08 56u 1.08 57u 1.2 96u 1.2 97u 1.32 136u 1.32)

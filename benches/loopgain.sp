@@ -5,7 +5,7 @@
 .include ip/poibias_open.sp
 
 * ---- supply and PD -----------------------------------------------------------------------------
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     {vdd}
 VPD     PDSRC  0     0

@@ -5,7 +5,7 @@
 
 * ---- supply ------------------------------------------------------------------------------------
 VSUP    VSRC   0     pwl(0 0 2u {vdd})
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 
 * ---- reference: 10 uA into a diode of two core PMOS units --------------------------------------
 IREF    PB     0     pwl(0 0 2u 10u)

@@ -14,7 +14,7 @@
 * 1133        PD falls, 40 us (end 1173)
 
 * ---- supply and PD -----------------------------------------------------------------------------
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 1u {vdd} 41u {vdd} 42u 0 52u 0 1052u {vdd} 1092u {vdd}
 +                    1093u 0 1103u 0 1113u {vdd})

@@ -7,7 +7,7 @@
 
 * ---- reference macro ---------------------------------------------------------------------------
 * VSUP is a ramp, so it sits at 0 V in the DC sweeps and xref is off there.
-RSUP    VSRC   VDD   1
+RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     0
@@ -17,7 +17,7 @@ XREF    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
 * ---- forced copy -------------------------------------------------------------------------------
 * The leaves of poibias_open are placed at the top level as a test fixture, so that NBG and PB
 * are bench nodes. NBD and KO are joined to NBG, as in poibias.
-RSUPD   VSRCD  VDDD  1
+RSUPD   VSRCD  VDDD  1m
 VSUPD   VSRCD  0     {vdd}
 RPDD    PDSRCD PDD   10k
 VPDD    PDSRCD 0     0

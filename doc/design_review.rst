@@ -111,10 +111,11 @@ runs named in the README's results table unless a run is named here.
        judged at fast, and a late RDY in a collapse passed.
      - high
      - RDY is judged against VDD(t)/2 wherever VDD is at or above the corner's RDY floor, measured
-       in the same run by a DC sweep of VDD down with PD low (``poibias/measure.py``). The
-       sequence gains a 200 ns collapse to 0 V and a sag to 0.4 V over 50 us, both with PD low,
-       and the climb back is judged the same way.
+       in the same run on a closing ramp of VDD to 0.05 V over 500 us with PD low
+       (``poibias/measure.py``). A DC sweep stopped at folds below 0.14 V (docs/failures.md F15).
+       The sequence gains a 200 ns collapse to 0 V and a sag to 0.4 V over 50 us, both with PD
+       low, and the climb back is judged the same way.
      - ``function.rdy_frac`` and ``function.rdy_floor_v`` at every corner;
        ``tests/test_measure.py`` (RDY above VDD(t)/2 but below vnom/2 with an output under half
        is early above the floor and not judged below it; floor sweep known answers and
-       failures).
+       failures, a sweep that stops above 0.051 V).

@@ -15,8 +15,10 @@ Definitions (architecture, "Benches and rows"; design review, R7):
   rdy > vdd(t)/2 and VDD is at or above the corner's RDY floor (design review R11); below the
   floor no logic on that supply has a meaning. Within windows VDD is steady, and RDY times are
   taken at vnom/2.
-- The RDY floor is measured in the same run, by a slow DC sweep of VDD down from vnom with PD low:
-  the lowest VDD at which the detector still holds RDY below VDD/2 once F, L or H calls for low.
+- The RDY floor is measured in the same run, by a slow sweep of VDD down from vnom to 0.05 V with
+  PD low: the lowest VDD at which the detector still holds RDY below VDD/2 once F, L or H calls
+  for low. The sweep is the run's closing ramp, quasi-static for the detector, because a DC sweep
+  of the macro stops at folds below 0.14 V.
 - A PD-high window is a maximal interval with PD high and VDD steady; a PD-low window likewise
   with PD low. A window starts at a PD edge (for a PD-low window: a wake), where VDD became steady
   (a power-up) or at the start of the run, and ends at a PD edge, a VDD drop or the end of the run.
@@ -35,9 +37,9 @@ OUTPUTS = ("io0", "io1", "io2", "io3")
 SPAN = 5e-6          # a final value is the mean of the last 5 us ...
 FLAT = 0.002         # ... flat within 0.2% of that mean
 TOL = 0.02           # wake-up: every output within +-2% of its final value
-# VDD is steady from 0.995 of the corner's nominal VDD. The supply comes through 1 ohm and moves well
-# under 1 mV in use; a looser bound (0.97) let a window's last 5 us run tens of ns into a brown-out's
-# ramp, where the outputs already move, and a settled window read as never settling.
+# VDD is steady from 0.995 of the corner's nominal VDD. The benches' supply is stiff; a looser bound
+# (0.97) let a window's last 5 us run tens of ns into a brown-out's ramp, where the outputs already
+# move, and a settled window read as never settling.
 STEADY = 0.995
 ELIGIBLE = 20e-6     # a PD-low window has a final value from 20 us on
 WAKE_FROM = 5e-6     # a wake counts after a PD-high window of at least 5 us; off windows likewise
@@ -55,6 +57,7 @@ END_GUARD = 50e-9    # a window's final value is taken over the span that ends t
 LINE_BAND = 2e-3     # line bench: a VDD plateau stays within 2 mV of its level ...
 LINE_MIN = 10e-6     # ... for at least 10 us
 GM_TEMPS = (-20.0, 27.0, 85.0)
+FLOOR_END = 0.051     # the floor sweep runs down to 0.05 V
 
 
 class MeasureError(Exception):
@@ -407,17 +410,20 @@ def gm_figures(w) -> tuple[dict, list[Issue]]:
 
 
 def rdy_floor(wf) -> float:
-    """The RDY floor from a DC sweep of VDD falling (columns v-sweep, rdy): past the points at the
-    top where RDY is high (rdy >= VDD/2, the core running), the lowest VDD of the run of points
-    that follows with rdy < VDD/2. The sweep's last point when that run reaches it. MeasureError:
-    fewer than two points, a sweep that does not fall, or RDY never below VDD/2."""
-    v, rdy = wf["v-sweep"], wf["rdy"]
+    """The RDY floor from a slow sweep of VDD falling (columns vsweep, rdysweep): past the points
+    at the top where RDY is high (rdy >= VDD/2, the core running), the lowest VDD of the run of
+    points that follows with rdy < VDD/2. The sweep's last point when that run reaches it.
+    MeasureError: fewer than two points, VDD rising anywhere, a sweep that stops above
+    FLOOR_END, or RDY never below VDD/2."""
+    v, rdy = wf["vsweep"], wf["rdysweep"]
     if len(v) < 2:
         raise MeasureError(f"floor sweep: {len(v)} point(s), need a sweep")
-    if (np.diff(v) >= 0).any():
-        k = int(np.argmax(np.diff(v) >= 0)) + 1
+    if (np.diff(v) > 0).any():
+        k = int(np.argmax(np.diff(v) > 0)) + 1
         raise MeasureError(f"floor sweep: VDD does not fall at point {k} ({v[k - 1]:.9g} V, "
                            f"then {v[k]:.9g} V)")
+    if v[-1] > FLOOR_END:
+        raise MeasureError(f"floor sweep: stops at {v[-1]:.9g} V, above {FLOOR_END:g} V")
     low = rdy < v / 2
     if not low.any():
         raise MeasureError("floor sweep: RDY is never below VDD/2")
@@ -428,8 +434,8 @@ def rdy_floor(wf) -> float:
 
 
 def function_run_figures(w, wf, vnom) -> tuple[dict, list[Issue]]:
-    """function: the sequence's figures with RDY judged above the floor that the same run's DC
-    sweep gives, and that floor as rdy_floor_v."""
+    """function: the sequence's figures with RDY judged above the floor that the same run's
+    closing sweep gives, and that floor as rdy_floor_v."""
     floor = rdy_floor(wf)
     fig, issues = function_figures(w, vnom, floor)
     fig["rdy_floor_v"] = floor

@@ -31,9 +31,9 @@ BENCHES = {
     "startup": (("time", "vdd", "pd", *IO), measure.startup_figures, True),
     "kick": (("time", "pd", "kg", "ik", *IO), measure.kick_figures, True),
     "gm": (("temp", "gm"), measure.gm_figures, False),
-    # the sequence and the DC sweep that gives the RDY floor
+    # the sequence, and its closing sweep that gives the RDY floor
     "function": ({"function": ("time", "vdd", "pd", "rdy", *IO, "ivdd"),
-                  "floor": ("v-sweep", "rdy")}, measure.function_run_figures, True),
+                  "floor": ("tsweep", "vsweep", "rdysweep")}, measure.function_run_figures, True),
     # two DC sweeps, a file each ({file stem: columns}); the function takes them in this order
     "trip": ({"trip_f": measure.TRIP_COLUMNS, "trip_l": measure.TRIP_COLUMNS},
              measure.trip_figures, True),

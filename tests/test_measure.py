@@ -264,19 +264,24 @@ def test_rdy_floor_is_the_lowest_vdd_of_the_low_run():
     v = np.linspace(1.2, 0.05, 231)
     rdy = np.where(v > 0.8, v, 0.001)                   # high while the core runs, then low
     rdy = np.where(v < 0.2, v, rdy)                     # follows VDD below 0.2 V
-    got = measure.rdy_floor({"v-sweep": v, "rdy": rdy})
+    got = measure.rdy_floor({"vsweep": v, "rdysweep": rdy})
     assert got == pytest.approx(v[v >= 0.2][-1])
-    assert measure.rdy_floor({"v-sweep": v, "rdy": np.full_like(v, 1e-4)}) == pytest.approx(0.05)
+    flat = measure.rdy_floor({"vsweep": v, "rdysweep": np.full_like(v, 1e-4)})
+    assert flat == pytest.approx(0.05)
+    # a transient sweep may repeat a point at a breakpoint
+    twice = np.insert(v, 10, v[10])
+    assert measure.rdy_floor({"vsweep": twice, "rdysweep": np.full_like(twice, 1e-4)}) == flat
 
 
 @pytest.mark.parametrize("v, rdy, message", [
     ([1.2], [0.0], "need a sweep"),
-    ([0.5, 1.0], [0.0, 0.0], "does not fall"),
-    ([1.2, 1.0], [1.2, 1.0], "never below"),
+    ([0.5, 1.0, 0.05], [0.0, 0.0, 0.0], "does not fall"),
+    ([1.2, 0.6, 0.3], [1.2, 0.0, 0.0], "stops at 0.3 V"),
+    ([1.2, 0.05], [1.2, 0.05], "never below"),
 ])
 def test_rdy_floor_failures(v, rdy, message):
     with pytest.raises(MeasureError, match=message):
-        measure.rdy_floor({"v-sweep": np.array(v), "rdy": np.array(rdy)})
+        measure.rdy_floor({"vsweep": np.array(v), "rdysweep": np.array(rdy)})
 
 
 def _short(step, t_fall, end, tau=0.5 * US):

@@ -37,10 +37,12 @@ def parse(stdout):
 
 
 def write_function(dat, folder, w):
-    """function.dat, and floor.dat: a DC sweep whose RDY follows VDD below 0.25 V."""
+    """function.dat, and floor.dat: a closing sweep whose RDY follows VDD below 0.25 V."""
     dat(folder / "function.dat", w)
     v = np.linspace(1.2, 0.05, 231)
-    return dat(folder / "floor.dat", {"v-sweep": v, "rdy": np.where(v < 0.25, v, 1e-3)})
+    t = np.linspace(0.0, 500e-6, 231)
+    return dat(folder / "floor.dat", {"tsweep": t, "vsweep": v,
+                                      "rdysweep": np.where(v < 0.25, v, 1e-3)})
 
 
 def test_function_end_to_end(tmp_path, sequence, dat):

@@ -185,3 +185,38 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   strap's vias; a via stack's Metal2 landing drawn at the via's own size.
 - **Fix:** the corner vias are left out; the landing is widened to the minimum Metal2 area.
   Both layouts then pass the kit's DRC with no violation (`signoff run` on each configuration).
+
+## F15. The DC floor sweep stopped at a fold below 0.14 V
+- **Failed:** in the first whole `signoff run` after R11, the floor sweep (`dc vsup` from the
+  corner's VDD down to 0.05 V in 5 mV steps, PD low) stopped with "Timestep too small ... trouble
+  with node vdd" at 0.100 and 0.105 V in slow samples 21 and 30. signoff counts a stopped analysis
+  as a run with no value, so both MC rows erred. The same sweep in 1 mV steps (DC only, one-off
+  decks) passed those two samples and stopped in five others, between 0.133 and 0.136 V.
+- **Cause:** at VDD near 0.1 V every device is deep in weak inversion and the PD buffer's output
+  moved 3.4 mV per 1 mV of VDD before the stop, which points to a fold of the DC solution there. A
+  sweep cannot pass a fold. Some starting points also needed ngspice's transient operating point.
+- **Fix:** the floor comes from the function run itself. The sequence closes with VDD falling from
+  the corner's VDD to 0.05 V over 500 us with PD low, 2.1 to 2.5 mV/us, which is slow against every
+  node of the detector, and `poibias.post` reads the floor from that ramp. The measurement fails
+  if the ramp stops above 0.051 V or VDD rises in it.
+
+## F16. Slow supply ramps stopped ngspice where a comparator switched
+- **Failed:** with the closing floor ramp in place (F15), the function bench at tt, slow and 30
+  seeds each stopped with "Timestep too small ... trouble with node vdd" in 4 of the first 44 runs:
+  slow nominal and slow samples 3 and 4 at VDD 0.833 to 0.835 V on the closing ramp, and tt sample
+  30 at 0.774 V on the 1 ms power-up ramp.
+- **Cause:** in each stop a comparator node was crossing its inverter's threshold in a 1.1 to
+  2.5 mV/us supply ramp (H's VN on the falls, F's FN on the rise) while ngspice took steps of 0.3
+  to 0.5 us, seen by saving every node in one-off copies of the slow and tt 30 runs.
+- **Tried first:**
+  - 1 fF on VB and HB, `cshunt` 1e-15, `abstol` 1e-11 and `itl4` 200: the slow run still stopped
+    at the same point.
+  - `reltol` 1e-4 with a 0.25 us step limit: 6 of 63 runs stopped, all at slow.
+  - Second-order gear: 5 of the first 9 slow samples stopped.
+  - The benches' supply through 1 mohm instead of 1 ohm, settings unchanged: the five runs that
+    had stopped passed in one-off copies, but 3 of 63 (slow samples 4, 15 and 18) still stopped
+    on the closing ramp. With 10 ohm, two of three one-off slow runs stopped.
+- **Fix:** the function bench limits the step to 0.25 us, with the supply through 1 mohm kept in
+  every bench. One-off copies of slow samples 4 and 15 then passed. Weak hysteresis on H (a
+  switched second N1/8 sink on VN) also let both pass, but it was not taken into the design. The
+  full set of 63 with the fix is the run named in the README.
