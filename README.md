@@ -2,17 +2,16 @@
 
 poibias is a power-down-capable constant-gm bias macro for IHP SG13G2 (sg13_lv devices only,
 VDD 1.08 to 1.32 V, -20 to 85 C). A local K = 4 beta-multiplier replaces a long bias line from the
-chip's main reference. It feeds four 20 uA PMOS outputs (IOUT0 to IOUT3) to the current-source arrays
-and amplifiers of a data-converter chip, and RDY says when they can be used. While PD is high, every
-output carries under 10 nA and RDY is low. Its selling figure is wake-up time: PD falling to all outputs
-within 2% of final. RDY needs no reference and no timer: it reads the core's own equilibrium (F), the
-outputs' PMOS lag (L) and the outputs' headroom (H).
+chip's main reference and feeds four 20 uA PMOS outputs (IOUT0 to IOUT3) to the current-source
+arrays and amplifiers of a data-converter chip. RDY says when the outputs can be used. While PD is
+high every output carries under 10 nA and RDY is low. The selling figure is wake-up time, from PD
+falling to every output within 2% of its final value.
 
-This is the first cut (schematic level). The layout of the core and the mirror, the extracted runs, the
-Verilog-A model, the planted faults and the datasheet are not built yet; `signoff/pending` lists them
-and every unmet row.
+The core and the output mirror are drawn and extracted. The kick, the PD buffer and the ready
+detector are simulated from their schematics. The Verilog-A model, fault 1 and the datasheet are
+not built yet, and `signoff/pending` lists them.
 
-## Block diagram
+## 1. Block diagram
 
 ```
             VDD ───────────────────────────────────────────────────────────┐
@@ -22,103 +21,195 @@ and every unmet row.
         PB->VDD           [ poibias_kick ] [ poibias_core ] [ poibias_rdy ]──► RDY
                            MK + rhigh ─KO─► N1 | 4 x N2 + NC2   F: N1' vs g N2'+R'
                            S -> 2 inverters  rppd 8.5 k, cmim   L: P' vs g_L N2''+2R''
-                           sense MS on PB    P1:P2 1:1 (L 4 um) H: VDD vs load replica
+                           sense MS on PB    P1:P2 1:1 (L 4 um) H: VDD - NBG vs |VTP|
                                                │ PB             RDY = F.L.H.!PD
                                                ▼
                                         [ poibias_mirror ] ──► IOUT0..IOUT3 (20 uA, gain 2)
 ```
 
-| cell | ports | file |
-|---|---|---|
-| `poibias` | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY | `ip/poibias.sp` |
-| `poibias_open` | VDD VSS PD IOUT0..3 RDY NBD NBG KO | `ip/poibias_open.sp` |
-| `poibias_core` | VDD VSS NBD NBG PB PDB | `ip/poibias_core.sp` |
-| `poibias_kick` | VDD VSS PB PDB KO | `ip/poibias_kick.sp` |
-| `poibias_pd` | VDD VSS PD PDI PDB NBG PB | `ip/poibias_pd.sp` |
-| `poibias_mirror` | VDD PB IOUT0 IOUT1 IOUT2 IOUT3 | `ip/poibias_mirror.sp` |
-| `poibias_rdy` | VDD VSS NBG PB PDI PDB RDY | `ip/poibias_rdy.sp` |
+## 2. Ports
 
-The design departs from the plan in these places, each with its reason in `docs/failures.md`:
-- `poibias_core` has a sixth port, PDB: a footer switch cuts the N2 branch in PD (F5).
-- N2 is cascoded, with a start path NS past the cascode (F1, F2).
-- The detector has a third comparator, H, for output headroom in a brown-out (F6).
+The macro `poibias` has eight ports.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground |
+| PD | input | power-down, active high, CMOS levels on VDD |
+| IOUT0 to IOUT3 | output | 20 uA PMOS current sources, into a diode-connected NMOS load |
+| RDY | output | high when every output is within use, a logic level on VDD |
+
+## 3. Blocks
+
+Each block is one hand-written SPICE subcircuit.
+
+| cell | ports | file | view |
+|---|---|---|---|
+| `poibias` | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY | `ip/poibias.sp` | schematic |
+| `poibias_open` | as `poibias`, plus NBD NBG KO for the loop and kick benches | `ip/poibias_open.sp` | schematic |
+| `poibias_core` | VDD VSS NBD NBG PB PDB | `ip/poibias_core.sp` | drawn, extracted |
+| `poibias_mirror` | VDD PB IOUT0 IOUT1 IOUT2 IOUT3 | `ip/poibias_mirror.sp` | drawn, extracted |
+| `poibias_kick` | VDD VSS PB PDB KO | `ip/poibias_kick.sp` | schematic |
+| `poibias_pd` | VDD VSS PD PDI PDB NBG PB | `ip/poibias_pd.sp` | schematic |
+| `poibias_rdy` | VDD VSS NBG PB PDI PDB RDY | `ip/poibias_rdy.sp` | schematic |
+
+The design departs from the plan in these places, each with its reason in `docs/failures.md` or
+`doc/design_review.rst`:
+- `poibias_core` has a sixth port, PDB. A footer switch cuts the N2 branch in PD (F5).
+- N2 is cascoded by NC2, with a start path NS past the cascode (F1, F2).
+- The detector has a third comparator, H, for output headroom in a brown-out (F6). H compares
+  VDD - NBG with a PMOS threshold, and when it falls it also resets F and L (R10, F11).
 - The detector's gate is NAND2s and a NOR2 (F7).
 - The PD buffer holds PDI high for about 25 ns after PD falls, even after a 3 ns PD pulse (F8, F10).
-- Comparator L uses a half-scale N2 replica, following the second review (`docs/review.md`, S1).
-- The detector's weak sinks come from a small reference that PDI switches off, not an always-on
-  sink (`docs/review.md`, R5): an always-on sink gated by VDD broke the PD budget by gate leakage.
-- The kick's pull-down on S is five long NMOS in series, so that it releases at about 0.30 of final
-  at tt (F9); the project's own row `kick_release` holds the release band of finding R9.
+- Comparator L uses a half-scale N2 replica (S1).
+- The detector's weak sinks come from a small reference that PDI switches off (R5).
+- The kick's pull-down on S is five long NMOS in series, so that it releases at about 0.30 of
+  final at tt (F9). The project's own row `kick_release` holds the release band of finding R9.
 
-## Results
+## 4. Operation
 
-Made by `signoff run signoff/poibias.toml` (the run named below the table), all from the
-**schematic** with estimated wire loads. No row is extracted yet and there is no model yet. "Worst"
-is the worst over the corners tt, slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), and over
-both temperature ends where the row asks. For the mismatch rows it is the worst of 30 fixed seeds at
-each named corner.
+With PD high the PD buffer clamps NBG to VSS and PB to VDD, opens the N2 footer and holds the kick
+off, so the outputs carry leakage only. When PD falls, the clamps release about 25 ns later, the
+kick pulls NBG up through rhigh until the sense PMOS on PB sees about 0.3 of the final core current,
+and the loop settles on its own. RDY rises when three comparators agree. F compares the N1 replica
+with the N2 replica and is set to trip at 0.80 to 0.92 of final. L compares one output-type PMOS with a
+half-scale N2 replica and holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks
+the outputs' headroom, and in a supply collapse it drops RDY before the outputs halve.
 
-| row | figure | at tt | worst (where) | limit | status |
+RDY is a logic signal on VDD, so the rows judge it against VDD(t)/2 wherever VDD is at or above the
+corner's RDY floor. The floor is the lowest supply at which the detector still holds RDY below
+VDD/2. Each function run measures it on its closing ramp, VDD falling to 0.05 V over 500 us with
+PD low (`poibias/measure.py`). At every corner the detector held RDY low down to the ramp's end,
+so the floor is 0.05 V (table in section 5).
+
+## 5. Results
+
+The table below gives every row of the specification and the project's own rows, from the
+schematic and with the core and the mirror extracted, side by side. "Worst" is the worst over the
+corners tt (1.2 V, 27 C), slow (ss, wcs, 1.08 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C), and
+over both temperature ends where the row asks. The mismatch rows take 30 fixed seeds at each named
+corner.
+
+- **Extracted:** `make test` on the sources of commit cfaaa7b (2026-12-25, this machine), which ran
+  `signoff run` whole on each configuration in `signoff/`. `signoff/poibias.toml` ended SIGNOFF OPEN
+  with only `model` failing, as listed in `signoff/pending`. The core and the mirror are simulated
+  from their extracted netlists (capacitance), and the kick, the PD buffer and the detector from
+  their schematics. signoff calls such a run "schematic", because three leaves are not drawn.
+- **Schematic:** `signoff sim ... --schematic --samples 0` on the same sources, one run per bench
+  and corner (no mismatch rows).
+
+| row | figure | limit | schematic: tt / worst (where) | extracted: tt / worst (where) | status |
 |---|---|---|---|---|---|
-| iout_typ | `bias.iout_ua` | 20.92 uA | 20.92 uA (tt only) | 18 to 22 uA | met (schematic; asked extracted: pending) |
-| iout_range | `bias.iout_ua` | 16.20 (-20 C) to 27.97 (85 C) uA | 13.58 uA (slow, -20 C); highest 33.24 uA (fast) | 9 to 45 uA | met (schematic; asked extracted: pending) |
-| line | `line.change_pct` | 1.83 % | 2.14 % (slow) | at most 5 % | met (schematic; asked extracted: pending) |
-| wakeup | `function.wake_us` | 1.44 us | 1.77 us (slow) | at most 5 us | met (schematic; asked extracted: pending) |
-| wakeup_2us (stretch) | `function.wake_us` | 1.44 us | 1.77 us (slow) | at most 2 us | met (schematic) |
-| pd_supply | `function.pd_ivdd_na` | 2.06 nA (`signoff sim`, tt) | 41.3 nA (fast, the row's corner) | at most 100 nA | met (schematic) |
-| mismatch | `bias.pair_pct` | sigma 0.20 % (30 seeds) | same (tt only) | at most 2 % | met (schematic) |
-| overhead | `bias.ovh_ua` | 58.1 uA | same (tt only) | at most 75 uA | met (schematic) |
-| gm_temp (stretch) | `gm.dev_pct` | 0.79 % | 1.36 % (slow) | at most 15 % | met (schematic) |
-| off_iout | `function.off_na` | 1.06 nA | 2.59 nA (fast) | at most 10 nA | met (schematic) |
-| off_rdy | `function.off_rdy_pct` | 5e-6 % | 2.3e-5 % (fast) | at most 10 % of VDD | met (schematic) |
-| rdy_early | `function.rdy_frac` | 0.871 | 0.654 (fast) | at least 0.5 | met (schematic) |
-| rdy_time | `function.rdy_us` | 1.19 us | 1.51 us (slow) | at most 5 us | met (schematic) |
-| startup | `startup.iout_min_ua` | 16.20 uA (-20 C) | 13.58 uA (slow, -20 C) | at least 9 uA | met (schematic) |
-| rdy_early_mc | `function.rdy_frac`, 30 seeds | 0.840 (tt sample 17) | 0.840 (slow: 0.900, sample 24) | at least 0.5 | met (schematic) |
-| rdy_time_mc | `function.rdy_us`, 30 seeds | up to 1.46 us | 2.06 us (slow sample 16) | at most 5 us | met (schematic) |
-| loop_gain | `loopgain.peak` | 0.596 | 0.605 (slow) | below 1 | met (schematic) |
-| kick_leak | `kick.leak_na` | 0.015 nA (-20 C) | 0.087 nA (fast, 85 C) | at most 10 nA | met (schematic) |
-| function_tt | `function.errors` | 0 | 0 (tt only) | 0 | met (schematic) |
-| function | `function.errors` | 0 | 0 at every corner | 0 | met (schematic) |
-| model | `model.err_pct` | - | - | at most 3 % | pending: no model yet |
-| rdy_trip_f (own row) | `trip.f_share` | 0.858 | 0.854 to 0.860 | 0.80 to 0.92 | met (schematic) |
-| rdy_trip_l (own row) | `trip.l_share` | 0.911 | 0.907 to 0.914 | 0.85 to 0.95 | met (schematic) |
-| kick_release (own row) | `kick.release_share` | 0.30 (27 C, `signoff sim --at temp=27`); 0.20 (85 C) to 0.43 (-20 C) | 0.18 (slow, 85 C); highest 0.47 (fast, -20 C) | 0.10 to 0.60 | met (schematic) |
+| iout_typ | `bias.iout_ua` | 18 to 22 uA at tt | 20.92 uA | 20.53 uA | met |
+| iout_range | `bias.iout_ua` | 9 to 45 uA | 16.20 to 27.98 / 13.58 (slow, -20 C) to 33.24 (fast, 85 C) | 15.84 to 27.57 / 13.19 (slow, -20 C) to 32.83 (fast, 85 C) | met |
+| line | `line.change_pct` | at most 5 % | 1.83 / 2.14 (slow) | 1.91 / 2.38 (slow) | met |
+| wakeup | `function.wake_us` | at most 5 us | 1.42 / 1.74 (slow) | 1.46 / 1.84 (slow) | met |
+| wakeup_2us (stretch) | `function.wake_us` | at most 2 us | 1.42 / 1.74 (slow) | 1.46 / 1.84 (slow) | met |
+| pd_supply | `function.pd_ivdd_na` | at most 100 nA at fast | 45.0 nA | 44.2 nA | met |
+| mismatch | `bias.pair_pct`, sigma of 30 seeds | at most 2 % at tt | not run | 0.246 % | met |
+| overhead | `bias.ovh_ua` | at most 75 uA at tt | 57.9 uA | 56.9 uA | met |
+| gm_temp (stretch) | `gm.dev_pct` | at most 15 % | 0.80 / 1.36 (slow) | 1.08 / 1.78 (slow) | met |
+| off_iout | `function.off_na` | at most 10 nA | 0.73 / 2.30 (fast) | 0.98 / 2.44 (fast) | met |
+| off_rdy | `function.off_rdy_pct` | at most 10 % of VDD | 4.7e-6 / 2.3e-5 (fast) | 4.7e-6 / 2.3e-5 (fast) | met |
+| rdy_early | `function.rdy_frac` | at least 0.5 | 0.847 / 0.652 (fast) | 0.849 / 0.660 (fast) | met |
+| rdy_time | `function.rdy_us` | at most 5 us | 1.18 / 1.49 (slow) | 1.25 / 1.64 (slow) | met |
+| startup | `startup.iout_min_ua` | at least 9 uA | 16.20 (-20 C) / 13.58 (slow, -20 C) | 15.84 (-20 C) / 13.19 (slow, -20 C) | met |
+| rdy_early_mc | `function.rdy_frac`, 30 seeds | at least 0.5 at tt and slow | not run | 0.813 (tt seed 10); slow 0.860 | met |
+| rdy_time_mc | `function.rdy_us`, 30 seeds | at most 5 us at tt and slow | not run | tt 1.44; 2.01 (slow seed 9) | met |
+| loop_gain | `loopgain.peak` | below 1 | 0.596 / 0.605 (slow) | 0.600 / 0.610 (slow) | met |
+| kick_leak | `kick.leak_na` | at most 10 nA | 0.015 (-20 C) / 0.087 (fast, 85 C) | 0.015 (-20 C) / 0.087 (fast, 85 C) | met |
+| function_tt | `function.errors` | 0 at tt | 0 | 0 | met |
+| function | `function.errors` | 0 | 0 at every corner | 0 at every corner and seed | met |
+| model | `model.err_pct` | at most 3 % | - | - | pending: no model yet |
+| kick_release (own) | `kick.release_share` | 0.10 to 0.60 | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | 0.43 (-20 C), 0.20 (85 C) / 0.17 (slow, 85 C) to 0.46 (fast, -20 C) | met |
+| rdy_trip_f (own) | `trip.f_share` | 0.80 to 0.92 | 0.858 / 0.854 to 0.860 | 0.867 / 0.860 to 0.876 | met |
+| rdy_trip_l (own) | `trip.l_share` | 0.85 to 0.95 | 0.911 / 0.907 to 0.914 | 0.918 / 0.918 to 0.919 | met |
 
-Every row above comes from `.ci/run` on a clean clone, which ran `signoff run
-signoff/poibias.toml` whole (2026-12-25, this machine; SIGNOFF OPEN, with only `model` failing, as
-listed). It ran twice, on the commit that fixed the PD release delay (F10) and on the commit that
-tidied the measurement code and CI after it, and gave the same figures both times. The figures at tt that the run does not make (pd_supply
-at tt, kick_release at 27 C) come from `signoff sim signoff/poibias.toml function --corner tt` and
-`signoff sim signoff/poibias.toml kick --corner tt --at temp=27`, as marked. All figures are
-schematic simulations; the model and the extracted layout do not exist yet.
+The drawn blocks have one row each, judged on the block alone with its next stage as load by
+`signoff/poibias_core.toml` and `signoff/poibias_mirror.toml`. Both ended SIGNOFF PASS in the same
+`make test`, with DRC, LVS and the row passing.
 
-## Commands
+| row | figure | limit | schematic | extracted | status |
+|---|---|---|---|---|---|
+| core_branch | `core.branch_ua` | 9 to 11 uA at tt | 10.47 uA | 10.28 uA | met |
+| mirror_gain | `mirror.gain_err_pct` | at most 5 %, every corner, -20 and 85 C | 0.930 % (fast, -20 C) | 0.930 % (fast, -20 C) | met |
 
-- `make` builds the Python environment (`.venv`, pinned in `requirements.txt`) and simulates the macro
-  at typical (`bias` and `function` benches through `signoff sim`) on a fresh machine.
-- `make test` is what CI runs (`.ci/run`): pytest on the product's Python code, then `signoff run`
-  whole on each configuration in `signoff/`. It prints `signoff/pending` first.
+The RDY floor (`function.rdy_floor_v`) was 0.05 V, the end of the closing ramp, at tt, slow and
+fast (schematic and extracted) and in every seed of the extracted mismatch runs. RDY stayed below
+VDD/2 all the way down.
+Extracted wiring adds 82.7 fF in the core and 143.9 fF in the mirror (signoff's `wiring_fF`).
+
+The crossings of process, passives, supply and temperature (slow and cold, fast and hot at low
+supply, slow and hot at low supply, fast and cold at high supply, and ss MOS with bcs passives and
+ff MOS with wcs passives at both supply ends) were run once outside CI and are in
+`docs/crossings.md`. No row held at those points missed. The cascode NC2 is in triode by 77 to 84
+mV at 85 C and 1.08 V, and the line row still holds there (at most 2.38 %).
+
+Faults planted by a patch on a copy, each caught in the same `make test`:
+
+| fault | patch | caught by |
+|---|---|---|
+| fault_2 | PDI and PDB swapped at the PD buffer's outputs (`signoff/faults/fault_2.patch`) | `spec:off_iout` on `signoff/poibias.toml` |
+| fault_3 | one mirror unit's drain left off its output track in the layout script (`signoff/faults/fault_3.patch`) | `lvs:poibias_mirror` |
+## 6. Layout
+
+The core and the mirror are drawn by one gdstk script, `layout/poibias_layout.py`, which places
+the kit's PCells through KLayout's Python (`$PYTHON_EXE`) one at a time and draws every wire,
+ring and label itself. `make layout` writes `build/layout/poibias_core.gds` and
+`build/layout/poibias_mirror.gds`, and `make plots` renders the two pictures below from them.
+
+| block | size (um) | area (um2) | devices in LVS | DRC (kit deck) | LVS |
+|---|---|---|---|---|---|
+| `poibias_core` | 42.56 x 31.38 | 1335.5 | 25 | 0 errors | match, 6 ports |
+| `poibias_mirror` | 59.06 x 28.26 | 1669.0 | 20 | 0 errors | match, 6 ports |
+
+The core places N1 amid the four N2 units in a common centroid, with the matched P1 and P2 units,
+the cascode, the footer, the rppd strips in one orientation with a dummy strip at each side, and
+the cap_cmim. Dummy devices with tied gates close every array, and wide metal runs from the N2
+sources to R. The mirror interleaves the units of its four outputs about one centre, with dummies
+at the row ends and a p+ guard ring. Every port is labelled on metal in the top cell.
+
+![poibias_core layout](docs/layout_core.png)
+
+![poibias_mirror layout](docs/layout_mirror.png)
+
+The project's own rule check, `python3 -m poibias.rules GDS CELL`, counts violations of LU.b (every
+part of an N+ area outside a well within 20 um of a substrate tie) and of the wide-metal spacing
+rules (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines
+wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2).
+`make rules` prints the five counts of each block and fails unless every one is 0. They were all 0
+in the run named in section 5.
+
+## 7. Commands
+
+- `make` builds the Python environment (`.venv`, pinned in `requirements.txt`), draws both layouts
+  and simulates the macro at typical (`bias` and `function` through `signoff sim`) on a fresh
+  machine. `make layout` and `make plots` need `PYTHON_EXE`, a Python with the klayout module.
+- `make test` is what CI runs (`.ci/run`): pytest on the product's Python code, the rule counts of
+  both layouts (`make rules`), then `signoff run` whole on each configuration in `signoff/`. It
+  prints `signoff/pending` first and the time of each configuration.
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-`signoff` is a tool this project needs (it is installed on the project's machines; `signoff help`).
-It is the project's sign-off: only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list, `signoff/pending`.
+`signoff` is a tool this project needs (installed on the project's machines, `signoff help`). It
+is the project's sign-off, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, `signoff/pending`.
 
-## Layout of the repository
+## 8. Repository
 
 - `ip/`: one hand-written SPICE subcircuit a file, with the reasons for sizes beside the devices.
 - `benches/`: plain ngspice decks (`bias`, `line`, `function`, `startup`, `loopgain`, `kick`, `gm`,
-  `trip`). They write only the waveforms that a figure needs. `python3 -m poibias.post BENCH` computes
-  the figures.
-- `poibias/`: product Python code. `wave.py` reads waveforms. `measure.py` holds the figure
-  definitions: windows, wake, RDY, off, supply, trip shares. `post.py` is the bench post-processor.
-  `sizing.py` and `spice.py` make the sizing tables.
-- `tests/`: pytest cases (known-answer waveforms, swapped edges, garbled input); inputs in
-  `tests/cases/`.
-- `sizing/`: generated tables (by `make sizing`; each says what made it).
-- `signoff/`: `poibias.toml` (the configuration), `poibias.limits.toml` (an equal copy of the
-  locked limits), `pending` (what is not met or not built, with reasons).
-- `docs/`: `review.md` (each design-review finding and what answers it) and `failures.md` (design
-  failures: cause and fix).
+  `trip`, and `core` and `mirror` for the drawn blocks), sharing the output loads in `load.inc`.
+  `python3 -m poibias.post BENCH` computes the figures.
+- `layout/`: the layout script, its PCell helper and the picture renderer.
+- `poibias/`: product Python code. `measure.py` holds the figure definitions, `post.py` is the
+  bench post-processor, `wave.py` reads waveforms, `rules.py` counts the rule violations of a GDS,
+  and `sizing.py` with `spice.py` makes the sizing tables.
+- `tests/`: pytest cases (known-answer waveforms, swapped edges, garbled input, small drawn GDS).
+- `sizing/`: generated tables (by `make sizing`, each says what made it).
+- `signoff/`: the three configurations, equal copies of the locked limits, the fault patches and
+  `pending`.
+- `doc/design_review.rst`: each design-review finding, its failing case, severity, fix and the run
+  that covers it.
+- `docs/`: `failures.md` (design failures, their causes and fixes), `crossings.md` and the layout
+  pictures.
