@@ -71,9 +71,9 @@ The design departs from the plan in these places, each with its reason in `docs/
 With PD high the PD buffer clamps NBG to VSS and PB to VDD, opens the N2 footer and holds the kick
 off, so the outputs carry leakage only. When PD falls, the clamps release about 25 ns later, the
 kick pulls NBG up through rhigh until the sense PMOS on PB sees about 0.3 of the final core current,
-and the loop settles on its own. RDY rises when three comparators agree. F compares the N1 replica
-with the N2 replica and is set to trip at 0.80 to 0.92 of final. L compares one output-type PMOS with a
-half-scale N2 replica and holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks
+and the loop settles on its own. RDY rises when three comparators agree. F compares the N1
+replica with the N2 replica and is set to trip at 0.80 to 0.92 of final. L compares one
+output-type PMOS with a half-scale N2 replica and holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks
 the outputs' headroom, and in a supply collapse it drops RDY before the outputs halve.
 
 RDY is a logic signal on VDD, so the rows judge it against VDD(t)/2 wherever VDD is at or above the
@@ -92,7 +92,9 @@ corner.
 
 - **Extracted:** `make test` on the sources of commit cfaaa7b (2026-12-25, this machine), which ran
   `signoff run` whole on each configuration in `signoff/`. `signoff/poibias.toml` ended SIGNOFF OPEN
-  with only `model` failing, as listed in `signoff/pending`. The core and the mirror are simulated
+  with only `model` failing, as listed in `signoff/pending`. `.ci/run` on a clean clone of commit
+  92be1cf (the same sources) gave the same verdicts and every figure in signoff's reports to the
+  last digit. The core and the mirror are simulated
   from their extracted netlists (capacitance), and the kick, the PD buffer and the detector from
   their schematics. signoff calls such a run "schematic", because three leaves are not drawn.
 - **Schematic:** `signoff sim ... --schematic --samples 0` on the same sources, one run per bench
@@ -190,6 +192,24 @@ in the run named in section 5.
   prints `signoff/pending` first and the time of each configuration.
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
+
+CI on a clean clone of commit 92be1cf took 1436 s on this 8-core machine, of which `make test`
+took 1427 s: 1402 s for `signoff/poibias.toml` (spec check 1289 s, fault 2 112 s), 5 s for
+`signoff/poibias_core.toml` and 7 s for `signoff/poibias_mirror.toml` (DRC, LVS, extraction, the
+row and fault 3). The spec check runs its benches side by side on the eight cores. The table below
+gives each bench's runs and their time in that check, summed over its runs (from each run
+folder's file times).
+
+| bench | runs | summed time (s) | longest run (s) |
+|---|---|---|---|
+| function | 63 | 9379 | 174 |
+| bias | 37 | 277 | 12 |
+| startup | 6 | 191 | 34 |
+| trip | 3 | 99 | 36 |
+| kick | 6 | 75 | 13 |
+| gm | 3 | 63 | 22 |
+| line | 3 | 23 | 9 |
+| loopgain | 3 | 3 | 1 |
 
 `signoff` is a tool this project needs (installed on the project's machines, `signoff help`). It
 is the project's sign-off, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
