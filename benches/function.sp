@@ -47,7 +47,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-* Steps of up to 1 us stopped ngspice where a comparator switched in a slow supply ramp (F16).
+* Steps of up to 1 us stopped ngspice where a comparator switched in a slow supply ramp
+* (Design failures, F16).
 tran 10n 2093.723u 0 0.25u
 let ivdd = -i(vsup)
 let io0 = i(vm0)

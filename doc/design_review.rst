@@ -35,7 +35,7 @@ runs named in the README's results table unless a run is named here.
      - Supply change at slow and fast, 1.08 to 1.32 V: the core's own share was left out of the
        5% budget (4 to 6% expected).
      - high
-     - N2 cascoded by NC2 (docs/failures.md F1); P1, P2 and the mirror at L 4 um.
+     - N2 cascoded by NC2 (Design failures, F1); P1, P2 and the mirror at L 4 um.
      - ``line.change_pct`` at every corner, extracted; ``sizing/core_supply.tsv`` for the core
        alone; NC2's margin at the hot low-supply crossings in ``docs/crossings.md``.
    * - R3
@@ -112,7 +112,7 @@ runs named in the README's results table unless a run is named here.
      - high
      - RDY is judged against VDD(t)/2 wherever VDD is at or above the corner's RDY floor, measured
        in the same run on a closing ramp of VDD to 0.05 V over 500 us with PD low
-       (``poibias/measure.py``). A DC sweep stopped at folds below 0.14 V (docs/failures.md F15).
+       (``poibias/measure.py``). A DC sweep stopped at folds below 0.14 V (Design failures, F15).
        The sequence gains a 200 ns collapse to 0 V and a sag to 0.4 V over 50 us, both with PD
        low, and the climb back is judged the same way.
      - ``function.rdy_frac`` and ``function.rdy_floor_v`` at every corner;

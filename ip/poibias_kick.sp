@@ -13,7 +13,7 @@ XMS     S      PB    VDD   VDD   sg13_lv_pmos  w=8u     l=4u     $ one core PMOS
 * ---- pull-down on S ----------------------------------------------------------------------------
 * Five long NMOS in series set the release on a wake at about 0.30 of final at tt, 27 C, 0.18 at
 * ss, 85 C, 1.08 V and 0.47 at ff, -20 C, 1.32 V (schematic). Three in series released at 0.36
-* at tt (docs/failures.md F9). Their current is the kick's static draw while the core runs.
+* at tt (Design failures, F9). Their current is the kick's static draw while the core runs.
 XPD1    S      PDB   SM1   VSS   sg13_lv_nmos  w=0.3u   l=10u
 XPD2    SM1    PDB   SM2   VSS   sg13_lv_nmos  w=0.3u   l=10u
 XPD3    SM2    PDB   SM3   VSS   sg13_lv_nmos  w=0.3u   l=10u

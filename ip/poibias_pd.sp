@@ -4,7 +4,7 @@
 .subckt poibias_pd VDD VSS PD PDI PDB NBG PB
 
 * PDI follows PD up at once and falls about 25 ns (tt) after it, so even a 3 ns PD pulse lasts
-* long enough inside for the detector's resets as well as the clamps (docs/failures.md F8).
+* long enough inside for the detector's resets as well as the clamps (Design failures, F8).
 * Every device that is off in PD is an NMOS at L 0.13 or a PMOS at L 0.5 or longer: the kit's lv
 * NMOS leaks least at minimum L, its PMOS at long L.
 

@@ -122,7 +122,7 @@ XLI2P   LO     LB    VDD   VDD   sg13_lv_pmos  w=0.3u    l=0.5u
 
 * ---- gate: RDY = NOR(NAND(F, L), NAND(H, PDB)) ------------------------------------------------
 * No stack is higher than two: a NAND4 stopped ngspice with "timestep too small" whenever RDY rose
-* on slow inputs at low VDD (docs/failures.md F7).
+* on slow inputs at low VDD (Design failures, F7).
 XGA1    XB     FO    GA1   VSS   sg13_lv_nmos  w=0.6u    l=0.13u
 XGA2    GA1    LO    VSS   VSS   sg13_lv_nmos  w=0.6u    l=0.13u
 XGAP1   XB     FO    VDD   VDD   sg13_lv_pmos  w=0.6u    l=0.13u

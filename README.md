@@ -53,8 +53,8 @@ Each block is one hand-written SPICE subcircuit.
 | `poibias_pd` | VDD VSS PD PDI PDB NBG PB | `ip/poibias_pd.sp` | schematic |
 | `poibias_rdy` | VDD VSS NBG PB PDI PDB RDY | `ip/poibias_rdy.sp` | schematic |
 
-The design departs from the plan in these places, each with its reason in `docs/failures.md` or
-`doc/design_review.rst`:
+The design departs from the plan in these places, each with its reason in the design failures (F)
+or the design review table (R, S):
 - `poibias_core` has a sixth port, PDB. A footer switch cuts the N2 branch in PD (F5).
 - N2 is cascoded by NC2, with a start path NS past the cascode (F1, F2).
 - The detector has a third comparator, H, for output headroom in a brown-out (F6). H compares
@@ -94,7 +94,7 @@ corner.
   `signoff run` whole on each configuration in `signoff/`. `signoff/poibias.toml` ended SIGNOFF OPEN
   with only `model` failing, as listed in `signoff/pending`. `.ci/run` on a clean clone of commit
   92be1cf (the same sources) gave the same verdicts and every figure in signoff's reports to the
-  last digit. The core and the mirror are simulated
+  last digit. The commits after it change comments and documents only. The core and the mirror are simulated
   from their extracted netlists (capacitance), and the kick, the PD buffer and the detector from
   their schematics. signoff calls such a run "schematic", because three leaves are not drawn.
 - **Schematic:** `signoff sim ... --schematic --samples 0` on the same sources, one run per bench

@@ -50,7 +50,8 @@ were each run once in each case (72 runs). Every run finished and printed its fi
 bench and every row with samples (`mismatch`, `rdy_early_mc`, `rdy_time_mc`) were not run at the
 crossings.
 
-The figures come from the benches as they stand after failures F15 and F16 (`docs/failures.md`).
+The figures come from the benches as they stand after the fixes F15 and F16 of Design
+failures met, with cause and fix.
 Every bench feeds VDD through 1 mohm, which keeps the supply stiff. The function bench limits its
 transient step to 0.25 us and reads the RDY floor from the closing ramp of its sequence, which
 takes VDD to 0.05 V over 500 us and ends at 2093.723 us. The simulator options are those of
