@@ -5,7 +5,6 @@ SHELL := /bin/bash
 VENV  := .venv
 PY    := $(VENV)/bin/python
 CELLS := poibias_core poibias_mirror
-RULES := lu_b m1_wide mx_wide mx_wide_long tm2_wide
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv layout plots rules pytest signoff test sizing clean
@@ -34,12 +33,8 @@ plots: layout
 
 # The specification's own rule counts, each held at zero.
 rules: layout
-	@set -eo pipefail; for cell in $(CELLS); do \
-	  echo "== rules $$cell"; \
-	  $(PY) -m poibias.rules build/layout/$$cell.gds $$cell > build/layout/$$cell.rules; \
-	  cat build/layout/$$cell.rules; \
-	  [ "$$(cat build/layout/$$cell.rules)" = "$$(printf '%s = 0\n' $(RULES))" ] || \
-	    { echo "rules: $$cell has violations or an unread count" >&2; exit 1; }; \
+	@set -e; for cell in $(CELLS); do \
+	  echo "== rules $$cell"; $(PY) -m poibias.rules --zero build/layout/$$cell.gds $$cell; \
 	done
 
 # ---- CI ----------------------------------------------------------------------------------------

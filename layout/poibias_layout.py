@@ -165,13 +165,18 @@ def pcell(lib, device, **params):
 
 # ---- placed devices ----------------------------------------------------------------------------
 
+def largest_box(device, layer):
+    """Bounding box of a device's largest polygon on one layer (its Activ, its gate poly)."""
+    return max((p for p in device.polygons if (p.layer, p.datatype) == layer),
+               key=lambda p: p.area()).bounding_box()
+
+
 class Placed:
     """A kit device placed unrotated: its Activ box, diffusion strips and gate fingers."""
 
     def __init__(self, cell, device, x, y):
         cell.add(gdstk.Reference(device, (x, y)))
-        activ = max((p for p in device.polygons if (p.layer, p.datatype) == ACTIV),
-                    key=lambda p: p.area()).bounding_box()
+        activ = largest_box(device, ACTIV)
         self.x0, self.y0 = x + activ[0][0], y + activ[0][1]
         self.x1, self.y1 = x + activ[1][0], y + activ[1][1]
         strips = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
@@ -471,11 +476,9 @@ PB_X     = (-1.00, -0.60)
 def draw_mirror(lib):
     top = lib.new_cell("poibias_mirror")
     unit = pcell(lib, "pmos", w=f"{UNIT_W:g}u", l=f"{UNIT_L:g}u", ng=1)
-    (_, _), (width, height) = next(p.bounding_box() for p in unit.polygons
-                                   if (p.layer, p.datatype) == ACTIV and p.area() > 1)
+    (_, _), (width, height) = largest_box(unit, ACTIV)
     assert abs(height - UNIT_W) < 1e-6, "PCell Activ is not one finger of UNIT_W"
-    gate = max((p for p in unit.polygons if (p.layer, p.datatype) == GATPOLY),
-               key=lambda p: p.area()).bounding_box()
+    gate = largest_box(unit, GATPOLY)
     gate_x0, gate_x1 = gate[0][0], gate[1][0]
     pitch = width + GAP
     columns = len(MIRROR_ROWS[0].replace(" ", ""))

@@ -453,9 +453,9 @@ def function_figures(w, vnom, floor) -> tuple[dict, list[Issue]]:
       low (judged up to PD_GUARD before a PD rise); RDY low at the end counts the whole length and
       an error, which eligible power-up windows also get. None: as wake_us's failure value.
     - rdy_frac: the least min_k io_k/final_k over every sample (and every rising RDY crossing) with
-      RDY high (rdy > vdd/2, VDD at or above `floor`), final_k from the eligible settled window that contains the instant, else the next,
-      else the last before; a final <= 0 gives a share of 0. No settled window, or RDY never high:
-      0 and an error.
+      RDY high (rdy > vdd/2, VDD at or above `floor`), final_k from the eligible settled window
+      that contains the instant, else the next, else the last before; a final <= 0 gives a share
+      of 0. No settled window, or RDY never high: 0 and an error.
     - off_na, off_rdy_pct: largest |io_k| (nA) and |rdy| (% of vnom) from 1 us after the start of
       each PD-high window of at least 5 us to END_GUARD before its end. None: MeasureError.
     - pd_ivdd_na: |mean ivdd| over the last 10 us of the first PD-high window, ending END_GUARD

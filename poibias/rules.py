@@ -1,8 +1,9 @@
 # ================================================================================================
 # rules.py   latch-up reach and wide-metal spacing counts on a GDS
 # ================================================================================================
-# python3 -m poibias.rules GDS CELL prints one count a line (`name = count`), flat over the cell's
-# hierarchy. A file or cell that cannot be read exits with status 1 and prints no count.
+# python3 -m poibias.rules [--zero] GDS CELL prints one count a line (`name = count`), flat over
+# the cell's hierarchy. A file or cell that cannot be read exits with status 1 and prints no count.
+# With --zero, any count above 0 also exits with status 1, after the counts.
 from __future__ import annotations
 
 import math
@@ -113,16 +114,24 @@ def counts(path, cell_name):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m poibias.rules GDS CELL", file=sys.stderr)
+    args = argv[1:]
+    zero = args[:1] == ["--zero"]
+    if zero:
+        args = args[1:]
+    if len(args) != 2:
+        print("usage: python3 -m poibias.rules [--zero] GDS CELL", file=sys.stderr)
         return 2
     try:
-        figures = counts(argv[1], argv[2])
+        figures = counts(*args)
     except RulesError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
+    broken = [name for name, value in figures.items() if value]
+    if zero and broken:
+        print(f"rules: {args[1]} breaks {', '.join(broken)}", file=sys.stderr)
+        return 1
     return 0
 
 

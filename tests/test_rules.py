@@ -82,6 +82,24 @@ def test_tie_without_contact_is_no_tie(tmp_path):
     assert counts(run_rules(draw(tmp_path / "bare.gds", bare), "top"))["lu_b"] == 1
 
 
+# ---- held at zero ------------------------------------------------------------------------------
+
+def test_zero_fails_on_a_violation_after_the_counts(tmp_path):
+    result = run_rules("--zero", draw(tmp_path / "case.gds", CASES["mx_wide"]), "top")
+    assert result.returncode == 1 and "breaks mx_wide" in result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == NAMES
+
+
+def test_zero_passes_a_clean_layout(tmp_path):
+    result = run_rules("--zero", draw(tmp_path / "clean.gds", CLEAN), "top")
+    assert result.returncode == 0 and result.stdout == "".join(f"{n} = 0\n" for n in NAMES)
+
+
+def test_zero_fails_on_a_missing_gds(tmp_path):
+    result = run_rules("--zero", tmp_path / "none.gds", "top")
+    assert result.returncode == 1 and result.stdout == ""
+
+
 # ---- files that cannot be checked ----------------------------------------------------------
 
 def test_missing_gds_fails(tmp_path):
