@@ -93,8 +93,8 @@ corner.
 - **Extracted:** `make test` on the sources of commit cfaaa7b (2026-12-25, this machine), which ran
   `signoff run` whole on each configuration in `signoff/`. `signoff/poibias.toml` ended SIGNOFF OPEN
   with only `model` failing, as listed in `signoff/pending`. `.ci/run` on a clean clone of commit
-  92be1cf (the same sources) gave the same verdicts and every figure in signoff's reports to the
-  last digit. The commits after it change comments and documents only. The core and the mirror are simulated
+  4c753b0 (a scratch folder beside `../shared`, empty HOME) gave the same verdicts and every
+  figure in signoff's reports to the last digit. The commit after it changes this README only. The core and the mirror are simulated
   from their extracted netlists (capacitance), and the kick, the PD buffer and the detector from
   their schematics. signoff calls such a run "schematic", because three leaves are not drawn.
 - **Schematic:** `signoff sim ... --schematic --samples 0` on the same sources, one run per bench
@@ -179,7 +179,8 @@ The project's own rule check, `python3 -m poibias.rules GDS CELL`, counts violat
 part of an N+ area outside a well within 20 um of a substrate tie) and of the wide-metal spacing
 rules (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines
 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2).
-`make rules` prints the five counts of each block and fails unless every one is 0. They were all 0
+`make rules` prints the five counts of each block through `--zero`, which fails unless every one
+is 0. They were all 0
 in the run named in section 5.
 
 ## 7. Commands
@@ -193,8 +194,8 @@ in the run named in section 5.
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-CI on a clean clone of commit 92be1cf took 1436 s on this 8-core machine, of which `make test`
-took 1427 s: 1402 s for `signoff/poibias.toml` (spec check 1289 s, fault 2 112 s), 5 s for
+CI on a clean clone of commit 4c753b0 took 1453 s on this 8-core machine, of which `make test`
+took 1444 s: 1422 s for `signoff/poibias.toml` (spec check 1307 s, fault 2 114 s), 5 s for
 `signoff/poibias_core.toml` and 7 s for `signoff/poibias_mirror.toml` (DRC, LVS, extraction, the
 row and fault 3). The spec check runs its benches side by side on the eight cores. The table below
 gives each bench's runs and their time in that check, summed over its runs (from each run
@@ -202,14 +203,14 @@ folder's file times).
 
 | bench | runs | summed time (s) | longest run (s) |
 |---|---|---|---|
-| function | 63 | 9379 | 174 |
-| bias | 37 | 277 | 12 |
-| startup | 6 | 191 | 34 |
-| trip | 3 | 99 | 36 |
-| kick | 6 | 75 | 13 |
-| gm | 3 | 63 | 22 |
-| line | 3 | 23 | 9 |
-| loopgain | 3 | 3 | 1 |
+| function | 63 | 9549 | 172 |
+| bias | 37 | 222 | 7 |
+| startup | 6 | 169 | 30 |
+| trip | 3 | 103 | 38 |
+| kick | 6 | 82 | 16 |
+| gm | 3 | 53 | 18 |
+| line | 3 | 20 | 8 |
+| loopgain | 3 | 4 | 1 |
 
 `signoff` is a tool this project needs (installed on the project's machines, `signoff help`). It
 is the project's sign-off, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
