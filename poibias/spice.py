@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -69,14 +68,14 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
         raise SpiceError(str(exc)) from None
 
 
-def run(deck: Deck, workdir: Path) -> dict[str, dict[str, np.ndarray]]:
-    """Write and run one deck in `workdir`; return output file name -> vectors."""
+def run(deck: Deck, workdir: Path,
+        init: tuple[str, ...] = ()) -> dict[str, dict[str, np.ndarray]]:
+    """Write and run one deck in `workdir`, with `init` lines added to the kit's `.spiceinit`;
+    return output file name -> vectors."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    init = kit() / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copyfile(init, workdir / ".spiceinit")
-    if "num_threads=1" not in deck.text:
-        raise SpiceError(f"{deck.name}: deck does not set num_threads=1")
+    kit_init = (kit() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (workdir / ".spiceinit").write_text("\n".join([kit_init, "set num_threads=1", *init, ""]))
     for out in deck.outputs:
         (workdir / out).unlink(missing_ok=True)
     sp = workdir / f"{deck.name}.sp"
@@ -102,7 +101,8 @@ def run(deck: Deck, workdir: Path) -> dict[str, dict[str, np.ndarray]]:
     return {out: read_wrdata(workdir / out) for out in deck.outputs}
 
 
-def run_all(decks: list[Deck], workdir: Path, jobs: int = 2) -> dict[str, dict]:
+def run_all(decks: list[Deck], workdir: Path, jobs: int = 2,
+            init: tuple[str, ...] = ()) -> dict[str, dict]:
     """Run decks, at most `jobs` (1 or 2) ngspice at a time; deck name -> its outputs."""
     if jobs not in (1, 2):
         raise ValueError("jobs must be 1 or 2")
@@ -110,5 +110,5 @@ def run_all(decks: list[Deck], workdir: Path, jobs: int = 2) -> dict[str, dict]:
     if len(set(names)) != len(names):
         raise ValueError(f"deck names repeat: {names}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {d.name: pool.submit(run, d, workdir) for d in decks}
+        futures = {d.name: pool.submit(run, d, workdir, init) for d in decks}
         return {name: fut.result() for name, fut in futures.items()}

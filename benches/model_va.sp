@@ -1,0 +1,30 @@
+* poibias Verilog-A model, settled with PD low
+* ================================================================================================
+* model_va.sp   the fitted model under the bias bench's supply, PD and loads
+* ================================================================================================
+
+* ---- supply and PD -----------------------------------------------------------------------------
+RSUP    VSRC   VDD   1m
+RPD     PDSRC  PD    10k
+VSUP    VSRC   0     pwl(0 0 10u {vdd})
+VPD     PDSRC  0     0
+
+* ---- model under test: its card comes from the fit ---------------------------------------------
+NDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias_fit
+.include benches/load.inc
+
+* ---- run ---------------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 10n 60u 0 200n
+let ivdd = -i(vsup)
+let io0 = i(vm0)
+let io1 = i(vm1)
+let io2 = i(vm2)
+let io3 = i(vm3)
+wrdata bias.dat vdd io0 io1 io2 io3 ivdd
+.endc
+.end

@@ -1,0 +1,80 @@
+// ================================================================================================
+// poibias.va   behavioural model of the poibias bias macro
+// ================================================================================================
+`include "disciplines.vams"
+`include "constants.vams"
+
+module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY);
+    inout VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY;
+    electrical VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY;
+    electrical lag, share;
+
+    // ---- settled output current (fitted by the model bench at each corner) ----------------------
+    parameter real iout_nom  = 20e-6  from (0:inf);     // A, at vdd_nom and temp_nom
+    parameter real tc1       = 0.0;                     // 1/K
+    parameter real tc2       = 0.0;                     // 1/K^2
+    parameter real line      = 0.0;                     // 1/V
+    parameter real line_tc   = 0.0;                     // 1/(V K)
+    parameter real vdd_nom   = 1.2    from (0:inf);     // V
+    parameter real temp_nom  = 27.0;                    // C
+
+    // ---- wake-up -------------------------------------------------------------------------------
+    parameter real t_delay   = 50e-9  from (0:inf);     // s, PD falling to the outputs leaving zero
+    parameter real tau       = 0.25e-6 from (0:inf);    // s, first-order rise after the delay
+    parameter real t_off     = 2e-9   from (0:inf);     // s, outputs and lag node falling in PD
+
+    // ---- ready flag, power-down and supply -----------------------------------------------------
+    parameter real rdy_share = 0.9    from (0:1);       // output share of final at which RDY rises
+    parameter real i_off     = 1e-9   from [0:inf);     // A, each output with PD high
+    parameter real i_overhead = 50e-6 from [0:inf);     // A, supply current less the outputs, at final
+    parameter real i_pd      = 50e-9  from [0:inf);     // A, supply current with PD high
+    parameter real vdd_min   = 0.9    from (0:inf);     // V, below this the loop is taken as stopped
+    parameter real v_knee    = 0.05   from (0:inf);     // V, output compliance knee below VDD
+    parameter real r_rdy     = 1e3    from (0:inf);     // ohm, RDY driver
+
+    real vdd, temp_c, dt, dv, run, rate, enable, iset, icomp, rdy;
+
+    // Logistic step with width w: 0 well below zero, 1 well above, smooth everywhere.
+    analog function real step;
+        input x, w;
+        real x, w;
+        step = 1.0 / (1.0 + exp(-min(max(x / w, -80.0), 80.0)));
+    endfunction
+
+    analog begin
+        vdd    = V(VDD, VSS);
+        temp_c = $temperature - `P_CELSIUS0;
+        dt     = temp_c - temp_nom;
+        dv     = vdd - vdd_nom;
+
+        // ---- settled current --------------------------------------------------------------------
+        iset = iout_nom * (1.0 + tc1 * dt + tc2 * dt * dt + line * dv + line_tc * dv * dt);
+
+        // ---- state ------------------------------------------------------------------------------
+        // run is 1 with PD low and the supply up. The lag node rises through 1 after t_delay and
+        // falls in t_off, so a short PD pulse restarts the whole delay, as the clamps do in the
+        // macro. Each node rises slowly, falls fast and settles exactly on its target.
+        run = step(vdd / 2.0 - V(PD, VSS), 0.02) * step(vdd - vdd_min, 0.01);
+        rate = ln(2.0) / t_delay + step(V(lag) - 2.0 * run, 0.01) / t_off;
+        I(lag) <+ ddt(V(lag)) - (2.0 * run - V(lag)) * rate;
+
+        enable = run * step(V(lag) - 1.0, 0.02);
+        rate = 1.0 / tau + step(V(share) - enable, 0.01) / t_off;
+        I(share) <+ ddt(V(share)) - (enable - V(share)) * rate;
+
+        // ---- outputs ----------------------------------------------------------------------------
+        icomp = tanh((vdd - V(IOUT0, VSS)) / v_knee);
+        I(VDD, IOUT0) <+ (V(share) * iset + i_off) * icomp;
+        icomp = tanh((vdd - V(IOUT1, VSS)) / v_knee);
+        I(VDD, IOUT1) <+ (V(share) * iset + i_off) * icomp;
+        icomp = tanh((vdd - V(IOUT2, VSS)) / v_knee);
+        I(VDD, IOUT2) <+ (V(share) * iset + i_off) * icomp;
+        icomp = tanh((vdd - V(IOUT3, VSS)) / v_knee);
+        I(VDD, IOUT3) <+ (V(share) * iset + i_off) * icomp;
+
+        // ---- supply, ready flag -----------------------------------------------------------------
+        I(VDD, VSS) <+ i_pd + V(share) * i_overhead * iset / iout_nom;
+        rdy = vdd * run * step(V(share) - rdy_share, 0.01);
+        I(RDY, VSS) <+ (V(RDY, VSS) - rdy) / r_rdy;
+    end
+endmodule

@@ -1,0 +1,146 @@
+# ================================================================================================
+# fit.py   the model's parameters from block runs
+# ================================================================================================
+"""Parameters of model/poibias.va from block runs.
+
+Settled output current against supply and temperature is fitted by least squares to
+
+    I(V, T) = iout_nom (1 + tc1 dT + tc2 dT^2 + line dV + line_tc dV dT)
+
+with dV = V - vdd_nom and dT = T - temp_nom. The wake is a first-order rise after a delay,
+
+    share(t) = 1 - exp(-(t - t_delay) / tau)      for t > t_delay after PD falls,
+
+placed through the instants at which the output share passes 0.5 and 0.9. Every input that can't
+give a trustworthy fit (too few points, a grid that can't tell the terms apart, a number that is
+not finite or a current that is not positive, a wake that never gets there) raises FitError.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+VDD_NOM = 1.2
+TEMP_NOM = 27.0
+
+# five terms; two points to spare, so a residual means something
+TERMS = 5
+MIN_POINTS = TERMS + 2
+
+
+class FitError(ValueError):
+    """Block runs that can't give a fit."""
+
+
+@dataclass(frozen=True)
+class Settled:
+    iout_nom: float     # A
+    tc1: float          # 1/K
+    tc2: float          # 1/K^2
+    line: float         # 1/V
+    line_tc: float      # 1/(V K)
+    residual: float     # largest |fit - run| / run over the fit points
+
+    def current(self, vdd: float, temp: float) -> float:
+        dv, dt = vdd - VDD_NOM, temp - TEMP_NOM
+        return self.iout_nom * (1 + self.tc1 * dt + self.tc2 * dt * dt + self.line * dv
+                                + self.line_tc * dv * dt)
+
+
+@dataclass(frozen=True)
+class Wake:
+    t_delay: float      # s
+    tau: float          # s
+
+
+def _finite(name: str, values) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name}: not numbers") from None
+    if not np.all(np.isfinite(array)):
+        raise FitError(f"{name}: a value is not finite")
+    return array
+
+
+def fit_settled(points) -> Settled:
+    """Fit (vdd V, temp C, current A) points. Needs at least MIN_POINTS, two supplies and three
+    temperatures, and positive currents."""
+    rows = list(points)
+    if len(rows) < MIN_POINTS:
+        raise FitError(f"{len(rows)} points; the fit needs at least {MIN_POINTS}")
+    if any(len(row) != 3 for row in rows):
+        raise FitError("each point must be (vdd, temp, current)")
+    data = _finite("points", rows)
+    vdd, temp, current = data.T
+    if np.any(current <= 0):
+        raise FitError("a current is not positive")
+    if np.any(vdd <= 0):
+        raise FitError("a supply is not positive")
+    if len(np.unique(vdd)) < 2 or len(np.unique(temp)) < 3:
+        raise FitError("the grid needs two supplies and three temperatures")
+
+    dv, dt = vdd - VDD_NOM, temp - TEMP_NOM
+    basis = np.column_stack([np.ones_like(dv), dt, dt * dt, dv, dv * dt])
+    coef, _, rank, _ = np.linalg.lstsq(basis, current, rcond=None)
+    if rank < TERMS:
+        raise FitError(f"the grid fixes {rank} of {TERMS} terms")
+    c0 = float(coef[0])
+    if c0 <= 0:
+        raise FitError(f"fitted current at {VDD_NOM} V, {TEMP_NOM} C is not positive: {c0:.4g} A")
+    residual = float(np.max(np.abs(basis @ coef - current) / current))
+    return Settled(c0, coef[1] / c0, coef[2] / c0, coef[3] / c0, coef[4] / c0, residual)
+
+
+def _crossing(t: np.ndarray, y: np.ndarray, level: float, start: int, rising: bool) -> float:
+    """First time at or after sample `start` that y crosses `level` in the given direction,
+    interpolated; nan if it never does."""
+    above = y[start:] >= level if rising else y[start:] <= level
+    hits = np.nonzero(above)[0]
+    if hits.size == 0:
+        return math.nan
+    i = start + int(hits[0])
+    if i == 0:
+        return float(t[0])
+    y0, y1 = y[i - 1], y[i]
+    f = 0.0 if y1 == y0 else (level - y0) / (y1 - y0)
+    return float(t[i - 1] + f * (t[i] - t[i - 1]))
+
+
+def fit_wake(t, pd, share, vdd: float) -> Wake:
+    """Delay and time constant of a wake: PD falling through vdd/2, then the output share (of
+    final) through 0.5 and 0.9. The share must start below 0.5 when PD falls."""
+    t = _finite("time", t)
+    pd = _finite("pd", pd)
+    share = _finite("share", share)
+    if not (len(t) == len(pd) == len(share)) or len(t) < 3:
+        raise FitError("time, pd and share must be equal and hold at least three samples")
+    if np.any(np.diff(t) <= 0):
+        raise FitError("time does not strictly increase")
+    if not vdd > 0:
+        raise FitError("vdd must be positive")
+
+    high = np.nonzero(pd >= vdd / 2)[0]
+    if high.size == 0:
+        raise FitError("PD is never high, so there is no wake")
+    t_fall = _crossing(t, pd, vdd / 2, int(high[0]), rising=False)
+    if math.isnan(t_fall):
+        raise FitError("PD never falls")
+    start = int(np.searchsorted(t, t_fall))
+    if share[min(start, len(share) - 1)] >= 0.5:
+        raise FitError("the outputs are already above half of final when PD falls")
+
+    t50 = _crossing(t, share, 0.5, start, rising=True)
+    t90 = _crossing(t, share, 0.9, start, rising=True)
+    if math.isnan(t50) or math.isnan(t90):
+        raise FitError("the outputs never reach 0.9 of final after PD falls")
+    tau = (t90 - t50) / math.log(5.0)
+    if tau <= 0:
+        raise FitError("the share passes 0.9 no later than 0.5")
+    t_delay = t50 - t_fall - tau * math.log(2.0)
+    if t_delay <= 0:
+        raise FitError(f"the wake leads a first-order rise from PD (delay {t_delay:.3g} s)")
+    return Wake(t_delay, tau)

@@ -1,0 +1,157 @@
+# ================================================================================================
+# modelbench.py   the model fitted from block runs, against the macro
+# ================================================================================================
+"""The model bench: `python3 -m poibias.modelbench`, from the repository root, as signoff's
+command bench at one corner.
+
+The core and mirror (benches/model_blocks.sp) run on a grid of supply and temperature, and the
+core, kick, PD buffer and mirror wake once at the corner's own point (benches/model_wake.sp). The
+model's card is fitted from those runs alone. The whole macro (benches/bias.sp) and the fitted
+model (benches/model_va.sp) then settle at points off the grid, the corner's own among them, and
+err_pct is the largest difference of any output, in % of the macro's. The fitted parameters print
+as figures too. A simulation that fails, or a fit that is refused, exits with status 1.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from poibias import fit, measure
+from poibias.measure import MeasureError
+from poibias.spice import Deck, SpiceError, run
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "poibias.osdi"
+
+GRID_VDD = (1.10, 1.30)
+GRID_TEMP = (-15.0, 10.0, 45.0, 80.0)
+CHECKS = ((1.08, -20.0), (1.20, 27.0), (1.32, 85.0))
+JOBS = 2
+
+
+def _env(name: str) -> str:
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasureError(f"environment variable {name} is not set")
+    return value
+
+
+def _number(name: str) -> float:
+    text = _env(name)
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text!r}") from None
+
+
+def deck(bench: str, vdd: float, temp: float, output: str, card: Path | None = None) -> Deck:
+    """A bench deck at one point, under signoff's header and the corner's cells."""
+    lines = [f"poibias model bench: {bench} at {vdd:g} V, {temp:g} C",
+             f".include {_env('SIGNOFF_HEADER')}",
+             f".include {_env('SIGNOFF_NETLIST')}",
+             f".temp {temp:g}",
+             f".param vdd={vdd:g}"]
+    if card is not None:
+        lines.append(f".include {card}")
+    lines.append(f".include {ROOT / 'benches' / bench}")
+    return Deck(Path(bench).stem, "\n".join(lines) + "\n", [output])
+
+
+def simulate(jobs: list[tuple[str, Deck]], folder: Path) -> dict[str, dict]:
+    """Run each (label, deck) in its own folder under `folder`; label -> the deck's waveform."""
+    init = (f"setcs sourcepath = ( $sourcepath '{ROOT}' )", f"osdi {OSDI}")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {label: pool.submit(run, d, folder / label, init) for label, d in jobs}
+        return {label: next(iter(f.result().values())) for label, f in futures.items()}
+
+
+def finals(wave: dict, label: str) -> list[float]:
+    """The four outputs' settled values; a run that has not settled is an error."""
+    values, issues = measure.run_finals(wave)
+    if issues:
+        raise MeasureError(f"{label}: " + "; ".join(str(issue) for issue in issues))
+    return values
+
+
+def card(settled: fit.Settled, wake: fit.Wake) -> str:
+    return (".model poibias_fit poibias"
+            f" iout_nom={settled.iout_nom:.6e} tc1={settled.tc1:.6e} tc2={settled.tc2:.6e}"
+            f" line={settled.line:.6e} line_tc={settled.line_tc:.6e}"
+            f" vdd_nom={fit.VDD_NOM} temp_nom={fit.TEMP_NOM}"
+            f" t_delay={wake.t_delay:.6e} tau={wake.tau:.6e}\n")
+
+
+def bench() -> list[str]:
+    folder = Path(_env("SIGNOFF_DIR"))
+    vdd, temp = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP")
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} is missing (make model)")
+
+    # ---- block runs, and the fit ---------------------------------------------------------------
+    grid = [(v, t) for v in GRID_VDD for t in GRID_TEMP]
+    runs = [(f"grid_{v:g}V_{t:g}C", deck("model_blocks.sp", v, t, "blocks.dat")) for v, t in grid]
+    runs.append(("wake", deck("model_wake.sp", vdd, temp, "wake.dat")))
+    waves = simulate(runs, folder)
+
+    points = []
+    for (label, _), (v, t) in zip(runs, grid):
+        points.append((v, t, float(np.mean(finals(waves[label], label)))))
+    settled = fit.fit_settled(points)
+
+    w = waves["wake"]
+    outputs = np.mean([w[name] for name in measure.OUTPUTS], axis=0)
+    final, flat = measure.final_value(w["time"], outputs, float(w["time"][-1]))
+    if not flat or final <= 0:
+        raise MeasureError("wake: the outputs have not settled by the end of the run")
+    wake = fit.fit_wake(w["time"], w["pd"], outputs / final, vdd)
+
+    fitted = folder / "poibias_fit.mod"
+    fitted.write_text(card(settled, wake))
+
+    # ---- macro and model off the grid ----------------------------------------------------------
+    runs = []
+    for v, t in CHECKS:
+        runs.append((f"macro_{v:g}V_{t:g}C", deck("bias.sp", v, t, "bias.dat")))
+        runs.append((f"model_{v:g}V_{t:g}C", deck("model_va.sp", v, t, "bias.dat", fitted)))
+    waves = simulate(runs, folder)
+
+    err = 0.0
+    for v, t in CHECKS:
+        macro = finals(waves[f"macro_{v:g}V_{t:g}C"], f"macro at {v:g} V, {t:g} C")
+        model = finals(waves[f"model_{v:g}V_{t:g}C"], f"model at {v:g} V, {t:g} C")
+        for a, b in zip(model, macro):
+            err = max(err, abs(a - b) / abs(b))
+
+    figures = {"err_pct": 100 * err,
+               "iout_nom_ua": 1e6 * settled.iout_nom,
+               "tc1_ppm": 1e6 * settled.tc1,
+               "tc2_ppm": 1e6 * settled.tc2,
+               "line_pct": 100 * settled.line,
+               "line_tc_ppm": 1e6 * settled.line_tc,
+               "fit_resid_pct": 100 * settled.residual,
+               "t_delay_ns": 1e9 * wake.t_delay,
+               "tau_ns": 1e9 * wake.tau}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number ({value})")
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
+def main() -> int:
+    try:
+        lines = bench()
+    except (SpiceError, MeasureError, fit.FitError) as err:
+        print(f"poibias.modelbench: error: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+# ================================================================================================
+# test_fit.py   model fits from block runs
+# ================================================================================================
+import math
+
+import numpy as np
+import pytest
+
+from poibias import fit
+from poibias.fit import FitError
+
+TRUE = dict(iout_nom=20.5e-6, tc1=5.3e-3, tc2=1.0e-5, line=8.1e-2, line_tc=3.6e-4)
+GRID = [(v, t) for v in (1.10, 1.30) for t in (-15.0, 10.0, 45.0, 80.0)]
+
+
+def current(v, t, p=TRUE):
+    dv, dt = v - fit.VDD_NOM, t - fit.TEMP_NOM
+    return p["iout_nom"] * (1 + p["tc1"] * dt + p["tc2"] * dt * dt + p["line"] * dv
+                            + p["line_tc"] * dv * dt)
+
+
+def points(p=TRUE):
+    return [(v, t, current(v, t, p)) for v, t in GRID]
+
+
+# ---- settled current ---------------------------------------------------------------------------
+
+def test_settled_known_answer():
+    got = fit.fit_settled(points())
+    for name, value in TRUE.items():
+        assert getattr(got, name) == pytest.approx(value, rel=1e-9)
+    assert got.residual < 1e-12
+    assert got.current(1.08, -20.0) == pytest.approx(current(1.08, -20.0), rel=1e-9)
+
+
+def test_settled_sign_of_each_term():
+    flipped = dict(TRUE, tc1=-TRUE["tc1"], line=-TRUE["line"])
+    got = fit.fit_settled(points(flipped))
+    assert got.tc1 == pytest.approx(-TRUE["tc1"], rel=1e-9)
+    assert got.line == pytest.approx(-TRUE["line"], rel=1e-9)
+
+
+def test_settled_residual_reads_a_bad_point():
+    data = points()
+    v, t, i = data[3]
+    data[3] = (v, t, 1.02 * i)
+    assert fit.fit_settled(data).residual > 0.005
+
+
+def test_settled_refuses_too_few_points():
+    with pytest.raises(FitError, match="at least"):
+        fit.fit_settled(points()[: fit.MIN_POINTS - 1])
+
+
+def test_settled_refuses_one_supply():
+    data = [(1.10, t, current(1.10, t)) for t in (-15.0, 0.0, 10.0, 30.0, 45.0, 60.0, 80.0, 85.0)]
+    with pytest.raises(FitError, match="two supplies"):
+        fit.fit_settled(data)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -1e-6, 0.0, "20u"])
+def test_settled_refuses_garbled_current(bad):
+    data = points()
+    v, t, _ = data[2]
+    data[2] = (v, t, bad)
+    with pytest.raises(FitError):
+        fit.fit_settled(data)
+
+
+def test_settled_refuses_short_point():
+    data = points()
+    data[0] = data[0][:2]
+    with pytest.raises(FitError):
+        fit.fit_settled(data)
+
+
+# ---- wake --------------------------------------------------------------------------------------
+
+def wake_wave(t_fall=2e-6, t_delay=0.24e-6, tau=0.31e-6, vdd=1.2):
+    t = np.linspace(0, 6e-6, 6001)
+    pd = np.where(t < t_fall, vdd, 0.0)
+    rise = np.clip(t - t_fall - t_delay, 0, None)
+    share = np.where(t > t_fall + t_delay, 1 - np.exp(-rise / tau), 0.0)
+    return t, pd, share
+
+
+def test_wake_known_answer():
+    got = fit.fit_wake(*wake_wave(), 1.2)
+    assert got.t_delay == pytest.approx(0.24e-6, abs=2e-9)
+    assert got.tau == pytest.approx(0.31e-6, abs=2e-9)
+
+
+def test_wake_scales_with_time_constant():
+    slow = fit.fit_wake(*wake_wave(tau=0.62e-6), 1.2)
+    assert slow.tau == pytest.approx(0.62e-6, rel=1e-3)
+
+
+def test_wake_refuses_pd_rising():
+    t, pd, share = wake_wave()
+    with pytest.raises(FitError, match="never falls"):
+        fit.fit_wake(t, 1.2 - pd, share, 1.2)
+
+
+def test_wake_refuses_a_wake_that_never_ends():
+    t, pd, share = wake_wave()
+    with pytest.raises(FitError, match="never reach"):
+        fit.fit_wake(t, pd, 0.8 * share, 1.2)
+
+
+def test_wake_refuses_outputs_already_up():
+    t, pd, share = wake_wave()
+    with pytest.raises(FitError, match="already"):
+        fit.fit_wake(t, pd, np.ones_like(share), 1.2)
+
+
+def test_wake_refuses_garbled_samples():
+    t, pd, share = wake_wave()
+    bad = share.copy()
+    bad[100] = math.nan
+    with pytest.raises(FitError, match="not finite"):
+        fit.fit_wake(t, pd, bad, 1.2)
+    with pytest.raises(FitError, match="increase"):
+        fit.fit_wake(t[::-1], pd, share, 1.2)
+    with pytest.raises(FitError, match="equal"):
+        fit.fit_wake(t[:-1], pd, share, 1.2)
