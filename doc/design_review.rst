@@ -50,7 +50,9 @@ runs named in the README's results table unless a run is named here.
      - Fault 1 ties the sense gate to VDD; fault 2 swaps PDI and PDB at the buffer's outputs, so in
        PD the clamps release and the footer conducts.
      - Fault 2: ``signoff/faults/fault_2.patch``, caught by ``spec:off_iout`` (20.9 uA in PD at tt,
-       ``signoff sim`` on a patched copy). Fault 1 waits for the model (``signoff/pending``).
+       ``signoff sim`` on a patched copy). Fault 1: ``signoff/faults/fault_1.patch``, caught by
+       ``spec:model`` (``model.err_pct`` 41.7, 41.4 and 42.4% at tt, slow and fast, ``signoff
+       sim`` on a patched copy, against 0.06 to 0.17% unpatched).
    * - R5
      - RDY had no defined low at zero current with PD low: a 1 us ramp or a brown-out could raise
        RDY with the outputs at zero.

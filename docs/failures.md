@@ -220,3 +220,22 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   every bench. One-off copies of slow samples 4 and 15 then passed. Weak hysteresis on H (a
   switched second N1/8 sink on VN) also let both pass, but it was not taken into the design. The
   full set of 63 with the fix is the run named in the README.
+
+## F17. The model settled 2% low at 1.08 V
+- **Failed:** the first fitted model read 1.9% below the macro at 1.08 V, -20 C at every corner
+  (`model.err_pct` 2.11% at slow), while its card predicted the macro within 0.1% there.
+- **Cause:** the output share relaxed as `enable (1 - share) / tau - (1 - enable) share / t_off`.
+  The supply-up logistic (0.9 V, 20 mV wide) left `1 - enable` at 1.2e-4 at 1.08 V, and divided
+  by `t_off` (2 ns) against `tau` (0.3 us) that pulled the settled share down to 0.981.
+- **Fix:** each state node relaxes towards its target, `(target - node) * rate`, with the fast
+  rate only while the node is above its target, so it settles on the target exactly. The
+  supply-up logistic is 10 mV wide. `model.err_pct` then read 0.06, 0.08 and 0.17% at tt, slow and
+  fast.
+
+## F18. The model's operating point failed with an output left open
+- **Failed:** a deck with one output loaded and three left open stopped at its operating point
+  ("timestep too small").
+- **Cause:** the output compliance was `1 - exp(-max(VDD - V(IOUT), 0) / v_knee)`, flat above VDD,
+  so an open output's node had no conductance at all.
+- **Fix:** `tanh((VDD - V(IOUT)) / v_knee)`, which conducts both ways like the output PMOS and
+  is within 2e-7 of 1 at 0.4 V below VDD.
