@@ -7,10 +7,12 @@ PY    := $(VENV)/bin/python
 CELLS := poibias_core poibias_mirror
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layout plots rules pytest signoff test sizing clean
+.PHONY: all venv layout model example plots rules pytest signoff test sizing clean
+.PHONY: records records-temp records-vdd records-ramp records-pd records-mc
+.PHONY: datasheet
 
 # ---- main job: every view, and the macro simulated at typical ----------------------------------
-all: layout
+all: layout example
 	signoff sim signoff/poibias.toml bias --corner tt --samples 0
 	signoff sim signoff/poibias.toml function --corner tt --samples 0
 
@@ -37,12 +39,87 @@ rules: layout
 	  echo "== rules $$cell"; $(PY) -m poibias.rules --zero build/layout/$$cell.gds $$cell; \
 	done
 
+# ---- model -------------------------------------------------------------------------------------
+model: build/model/poibias.osdi
+build/model/poibias.osdi: model/poibias.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# The card fitted at typical by the model bench, then the example deck on it
+KIT_INIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+example: model layout
+	signoff sim signoff/poibias.toml model --corner tt --out build/model/fit
+	cp build/model/fit/spec/model/tt/poibias_fit.mod build/model/poibias_tt.mod
+	@mkdir -p build/model/example
+	{ cat $(KIT_INIT); echo "osdi $(CURDIR)/build/model/poibias.osdi"; \
+	  echo "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )"; } > build/model/example/.spiceinit
+	cd build/model/example && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/model/example.sp > example.log
+
+# ---- records: long sweeps outside CI -----------------------------------------------------------
+RECORD         := signoff sim records/records.toml
+RECORD_CORNERS := tt,slow,fast
+RECORD_TEMPS   := -20,-15,-10,-5,0,5,10,15,20,25,30,35,40,45,50,55,60,65,70,75,80,85
+RECORD_VDDS    := 1.08,1.10,1.12,1.14,1.16,1.18,1.20,1.22,1.24,1.26,1.28,1.30,1.32
+RECORD_RAMPS   := 1u,10u,100u,1m,10m
+RECORD_WIDTHS  := 1n,2n,5n,10n,20n,50n,100n,200n,500n,1u
+RECORD_SAMPLES := 200
+
+# signoff exits 1 whenever a row misses, and the locked rows miss by design away from their own
+# corners, so status 1 passes here. poibias.records then fails on any run that is missing,
+# unfinished or garbled.
+records: records-temp records-vdd records-ramp records-pd records-mc
+
+records-temp: layout venv
+	time $(RECORD) bias --corner $(RECORD_CORNERS) --at temp=$(RECORD_TEMPS) --samples 0 -j 3 \
+	  --out build/records/temp || [ $$? -eq 1 ]
+	$(PY) -m poibias.records temp build/records/temp.csv build/records/temp \
+	  --corners $(RECORD_CORNERS) --points=$(RECORD_TEMPS)
+
+# One corner at a time at its own temperature: iout_range would add -20 and 85 C to every point.
+records-vdd: layout venv
+	time for corner in tt:27 slow:-20 fast:85; do \
+	  $(RECORD) bias --corner $${corner%:*} --at vdd=$(RECORD_VDDS) --at temp=$${corner#*:} \
+	    --samples 0 -j 3 --out build/records/vdd-$${corner%:*} || [ $$? -eq 1 ] || exit; \
+	done
+	$(PY) -m poibias.records vdd build/records/vdd.csv build/records/vdd-{tt,slow,fast} \
+	  --corners $(RECORD_CORNERS) --points=$(RECORD_VDDS)
+
+records-ramp: layout venv
+	time $(RECORD) ramp --corner $(RECORD_CORNERS) --at ramp=$(RECORD_RAMPS) --samples 0 -j 3 \
+	  --out build/records/ramp || [ $$? -eq 1 ]
+	$(PY) -m poibias.records ramp build/records/ramp.csv build/records/ramp \
+	  --corners $(RECORD_CORNERS) --points=$(RECORD_RAMPS)
+
+records-pd: layout venv
+	time $(RECORD) pulse --corner $(RECORD_CORNERS) --at width=$(RECORD_WIDTHS) --samples 0 -j 3 \
+	  --out build/records/pd || [ $$? -eq 1 ]
+	$(PY) -m poibias.records pd build/records/pd.csv build/records/pd \
+	  --corners $(RECORD_CORNERS) --points=$(RECORD_WIDTHS)
+
+records-mc: layout venv
+	time $(RECORD) bias --corner tt --samples $(RECORD_SAMPLES) -j 3 \
+	  --out build/records/mc-bias || [ $$? -eq 1 ]
+	time $(RECORD) wake --corner tt --samples $(RECORD_SAMPLES) -j 3 \
+	  --out build/records/mc-wake || [ $$? -eq 1 ]
+	$(PY) -m poibias.records mc build/records/mc.csv build/records/mc-bias build/records/mc-wake \
+	  --samples $(RECORD_SAMPLES)
+
+# ---- datasheet ---------------------------------------------------------------------------------
+# Tables from the last `make signoff`, plots from `make records`: each must be there already.
+DATASHEET := signoff sim datasheet/datasheet.toml
+
+datasheet: plots example venv
+	$(DATASHEET) pdcharge --corner tt,slow,fast -j 2
+	$(DATASHEET) wake --corner tt,slow -j 2
+	$(PY) -m poibias.plots
+	$(PY) -m poibias.datasheet
+
 # ---- CI ----------------------------------------------------------------------------------------
-pytest: venv
+pytest: venv model
 	$(PY) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is in signoff/pending.
-signoff: layout
+signoff: layout model
 	@echo "== signoff/pending (not met yet, each with its reason)"; cat signoff/pending
 	@set -e; for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; start=$$SECONDS; signoff run $$config; \

@@ -23,6 +23,9 @@ set wr_singlescale
 set wr_vecnames
 tran 2n 36u 19.5u 10n
 let io0 = i(vm0)
-wrdata example.dat vdd pd rdy io0
+let io1 = i(vm1)
+let io2 = i(vm2)
+let io3 = i(vm3)
+wrdata example.dat vdd pd rdy io0 io1 io2 io3
 .endc
 .end

@@ -24,7 +24,7 @@ module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY);
     parameter real t_off     = 2e-9   from (0:inf);     // s, outputs and lag node falling in PD
 
     // ---- ready flag, power-down and supply -----------------------------------------------------
-    parameter real rdy_share = 0.9    from (0:1);       // output share of final at which RDY rises
+    parameter real rdy_share = 0.95   from (0:1);       // output share of final at which RDY rises
     parameter real i_off     = 1e-9   from [0:inf);     // A, each output with PD high
     parameter real i_overhead = 50e-6 from [0:inf);     // A, supply current less the outputs, at final
     parameter real i_pd      = 50e-9  from [0:inf);     // A, supply current with PD high
@@ -55,11 +55,11 @@ module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY);
         // falls in t_off, so a short PD pulse restarts the whole delay, as the clamps do in the
         // macro. Each node rises slowly, falls fast and settles exactly on its target.
         run = step(vdd / 2.0 - V(PD, VSS), 0.02) * step(vdd - vdd_min, 0.01);
-        rate = ln(2.0) / t_delay + step(V(lag) - 2.0 * run, 0.01) / t_off;
+        rate = ln(2.0) / t_delay + step(V(lag) - 2.0 * run, 1e-4) / t_off;
         I(lag) <+ ddt(V(lag)) - (2.0 * run - V(lag)) * rate;
 
         enable = run * step(V(lag) - 1.0, 0.02);
-        rate = 1.0 / tau + step(V(share) - enable, 0.01) / t_off;
+        rate = 1.0 / tau + step(V(share) - enable, 1e-4) / t_off;
         I(share) <+ ddt(V(share)) - (enable - V(share)) * rate;
 
         // ---- outputs ----------------------------------------------------------------------------

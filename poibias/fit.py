@@ -11,7 +11,8 @@ with dV = V - vdd_nom and dT = T - temp_nom. The wake is a first-order rise afte
 
     share(t) = 1 - exp(-(t - t_delay) / tau)      for t > t_delay after PD falls,
 
-placed through the instants at which the output share passes 0.5 and 0.9. Every input that can't
+placed through the instants at which the output share passes 0.5 and 0.98, so that the model's
+wake-up time (to within 2% of final) is the block run's. Every input that can't
 give a trustworthy fit (too few points, a grid that can't tell the terms apart, a number that is
 not finite or a current that is not positive, a wake that never gets there) raises FitError.
 """
@@ -112,7 +113,7 @@ def _crossing(t: np.ndarray, y: np.ndarray, level: float, start: int, rising: bo
 
 def fit_wake(t, pd, share, vdd: float) -> Wake:
     """Delay and time constant of a wake: PD falling through vdd/2, then the output share (of
-    final) through 0.5 and 0.9. The share must start below 0.5 when PD falls."""
+    final) through 0.5 and 0.98. The share must start below 0.5 when PD falls."""
     t = _finite("time", t)
     pd = _finite("pd", pd)
     share = _finite("share", share)
@@ -134,12 +135,12 @@ def fit_wake(t, pd, share, vdd: float) -> Wake:
         raise FitError("the outputs are already above half of final when PD falls")
 
     t50 = _crossing(t, share, 0.5, start, rising=True)
-    t90 = _crossing(t, share, 0.9, start, rising=True)
-    if math.isnan(t50) or math.isnan(t90):
-        raise FitError("the outputs never reach 0.9 of final after PD falls")
-    tau = (t90 - t50) / math.log(5.0)
+    t98 = _crossing(t, share, 0.98, start, rising=True)
+    if math.isnan(t50) or math.isnan(t98):
+        raise FitError("the outputs never reach 0.98 of final after PD falls")
+    tau = (t98 - t50) / math.log(25.0)
     if tau <= 0:
-        raise FitError("the share passes 0.9 no later than 0.5")
+        raise FitError("the share passes 0.98 no later than 0.5")
     t_delay = t50 - t_fall - tau * math.log(2.0)
     if t_delay <= 0:
         raise FitError(f"the wake leads a first-order rise from PD (delay {t_delay:.3g} s)")

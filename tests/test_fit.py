@@ -104,7 +104,7 @@ def test_wake_refuses_pd_rising():
 def test_wake_refuses_a_wake_that_never_ends():
     t, pd, share = wake_wave()
     with pytest.raises(FitError, match="never reach"):
-        fit.fit_wake(t, pd, 0.8 * share, 1.2)
+        fit.fit_wake(t, pd, 0.97 * share, 1.2)
 
 
 def test_wake_refuses_outputs_already_up():

@@ -68,7 +68,7 @@ def test_wake_is_first_order_after_the_delay(wave):
 def test_rdy_rises_at_its_share_and_falls_in_pd(wave):
     t = wave["time"]
     t_rdy = t[np.argmax((t > T_FALL) & (wave["rdy"] > 0.6))] - T_FALL
-    assert t_rdy == pytest.approx(T_DELAY + TAU * math.log(10), rel=0.03)
+    assert t_rdy == pytest.approx(T_DELAY + TAU * math.log(20), rel=0.03)
     assert at(wave, "rdy", T_FALL - 0.1e-6) < 1e-3
     assert at(wave, "rdy", T_RISE + 0.5e-6) < 1e-3
 

@@ -1,0 +1,78 @@
+# ================================================================================================
+# test_records.py   record tables from signoff run folders
+# ================================================================================================
+import shutil
+from pathlib import Path
+
+import pytest
+
+from poibias import records
+
+CASES = Path(__file__).resolve().parent / "cases" / "records" / "temp"
+BIAS = Path("spec") / "bias"
+
+EXPECTED = """\
+corner,process,vdd_v,temp_c,iout0_ua,iout1_ua,iout2_ua,iout3_ua
+tt,tt,1.2,-20,15.8387,15.8412,15.8365,15.839
+tt,tt,1.2,85,27.5668,27.5668,27.5668,27.5668
+fast,ff,1.32,-20,19.0403,19.0403,19.0403,19.0403
+fast,ff,1.32,85,32.8317,32.8317,32.8317,32.8317
+"""
+
+
+def collect(runs, csv):
+    return records.main(["temp", str(csv), str(runs), "--corners", "tt,fast", "--points=-20,85"])
+
+
+@pytest.fixture
+def runs(tmp_path):
+    return Path(shutil.copytree(CASES, tmp_path / "runs"))
+
+
+def test_known_answer(tmp_path):
+    csv = tmp_path / "temp.csv"
+    assert collect(CASES, csv) == 0
+    assert csv.read_text() == EXPECTED
+
+
+def test_missing_run(runs, tmp_path, capsys):
+    shutil.rmtree(runs / BIAS / "fast_temp_85.0")
+    assert collect(runs, tmp_path / "temp.csv") == 1
+    assert "missing run(s): fast at 85" in capsys.readouterr().err
+    assert not (tmp_path / "temp.csv").exists()
+
+
+def test_unfinished_run(runs, tmp_path, capsys):
+    (runs / BIAS / "tt_temp_85.0" / "post.log").unlink()
+    assert collect(runs, tmp_path / "temp.csv") == 1
+    assert "did not finish" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line, said", [("iout_ua = 2O.5668", "garbled value"),
+                                        ("iout_ua = nan", "not a finite value"),
+                                        ("iout_ua == 27.5668", "garbled figure")])
+def test_garbled_value(runs, tmp_path, capsys, line, said):
+    log = runs / BIAS / "tt_temp_85.0" / "post.log"
+    log.write_text(log.read_text().replace("iout_ua = 27.5668", line, 1))
+    assert collect(runs, tmp_path / "temp.csv") == 1
+    assert said in capsys.readouterr().err
+
+
+def test_short_figure(runs, tmp_path, capsys):
+    log = runs / BIAS / "fast_temp_-20.0" / "post.log"
+    log.write_text(log.read_text().replace("iout_ua = 19.0403\n", "", 1))
+    assert collect(runs, tmp_path / "temp.csv") == 1
+    assert "3 value(s) of iout_ua, need 4" in capsys.readouterr().err
+
+
+def test_schematic_core(runs, tmp_path, capsys):
+    cells = runs / BIAS / "tt_temp_85.0" / "cells.spice"
+    cells.write_text(cells.read_text().replace("poibias_core, extracted by Magic", "poibias_core"))
+    assert collect(runs, tmp_path / "temp.csv") == 1
+    assert "poibias_core is not the extracted netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, value", [("10u", 10e-6), ("1m", 1e-3), ("2.5e-9", 2.5e-9),
+                                         ("1meg", 1e6), ("-20", -20.0)])
+def test_spice_number(text, value):
+    assert records.spice_number(text) == pytest.approx(value)
