@@ -12,7 +12,6 @@ deck under `signoff sim`, and prints its figures as `name = number`.
 from __future__ import annotations
 
 import argparse
-import csv
 import json
 import math
 import os
@@ -27,6 +26,7 @@ import numpy as np
 
 from poibias import measure
 from poibias.measure import MeasureError
+from poibias.table import TableError, read_csv
 from poibias.wave import WaveError, read_wave
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,29 +134,11 @@ class Value:
 def read_values(path) -> list[Value]:
     """signoff's spec/values.csv. A missing file, another header, a short row or a value that is
     not a finite number raises DatasheetError."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file (run signoff on its configuration first)")
-    with path.open(newline="", encoding="utf-8") as f:
-        rows = list(csv.reader(f))
-    if not rows or rows[0] != VALUE_COLUMNS:
-        raise DatasheetError(f"{path}: header is not {','.join(VALUE_COLUMNS)}")
-    out = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(VALUE_COLUMNS):
-            raise DatasheetError(f"{path}: line {number}: {len(fields)} fields, not 5")
-        row, where, text, unit, netlist = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}: line {number}: row {row}: value {text!r} is not a "
-                                 "number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}: line {number}: row {row}: value {text!r} is not finite")
-        out.append(Value(row, where, value, unit, netlist))
-    return out
+    try:
+        rows = read_csv(path, VALUE_COLUMNS, text=("row", "where", "unit", "netlist"))
+    except TableError as err:
+        raise DatasheetError(f"{err} (run signoff on its configuration first)") from None
+    return [Value(**row) for row in rows]
 
 
 def read_figures(path) -> dict[str, float]:

@@ -10,8 +10,6 @@ drawn from part of its data.
 from __future__ import annotations
 
 import argparse
-import csv
-import math
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -24,6 +22,7 @@ import numpy as np  # noqa: E402
 
 from poibias import measure  # noqa: E402
 from poibias.measure import MeasureError  # noqa: E402
+from poibias.table import TableError, read_csv  # noqa: E402
 from poibias.wave import WaveError, read_wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,37 +52,13 @@ def read_records(path, columns) -> list[dict]:
     """Rows of a records CSV with exactly `columns` as header; numbers as floats. A missing or
     empty file, another header, a short row or a value that is not a finite number raises
     PlotError."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    with path.open(newline="", encoding="utf-8") as f:
-        rows = list(csv.reader(f))
-    if not rows or rows[0] != columns:
-        raise PlotError(f"{path}: header is not {','.join(columns)}")
-    out = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(columns):
-            raise PlotError(f"{path}: line {number}: {len(fields)} fields, not {len(columns)}")
-        row = {}
-        for name, text in zip(columns, fields):
-            if name in TEXT_COLUMNS:
-                if not text:
-                    raise PlotError(f"{path}: line {number}: {name} is empty")
-                row[name] = text
-                continue
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise PlotError(f"{path}: line {number}: {name} {text!r} is not a finite number")
-            row[name] = value
-        out.append(row)
-    if not out:
+    try:
+        rows = read_csv(path, columns, text=TEXT_COLUMNS)
+    except TableError as err:
+        raise PlotError(str(err)) from None
+    if not rows:
         raise PlotError(f"{path}: no rows")
-    return out
+    return rows
 
 
 def sweep_curves(rows, x, fixed) -> dict[tuple, tuple[np.ndarray, np.ndarray, np.ndarray]]:
@@ -171,6 +146,15 @@ def wake_figures(w, vnom) -> dict[str, float]:
     return {"t0": t0, "wake_us": wake * 1e6, "rdy_us": rdy * 1e6}
 
 
+def _finish_wake(fig, top, bottom, path) -> Path:
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time from PD falling (us)")
+    bottom.legend(fontsize=7, loc="center right")
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3)
+    return _save(fig, path)
+
+
 def plot_wake(w, vnom, corner, path) -> Path:
     found = wake_figures(w, vnom)
     us = (w["time"] - found["t0"]) * 1e6
@@ -186,12 +170,7 @@ def plot_wake(w, vnom, corner, path) -> Path:
     bottom.plot(us, w["pd"], color="black", linewidth=1, label="PD")
     bottom.plot(us, w["rdy"], color="tab:purple", linewidth=1, label="RDY")
     bottom.axvline(found["rdy_us"], color="tab:purple", linestyle="--", linewidth=1)
-    bottom.set_ylabel("V")
-    bottom.set_xlabel("time from PD falling (us)")
-    bottom.legend(fontsize=7, loc="center right")
-    for ax in (top, bottom):
-        ax.grid(alpha=0.3)
-    return _save(fig, path)
+    return _finish_wake(fig, top, bottom, path)
 
 
 def plot_model_wake(model, transistors, vnom, path) -> Path:
@@ -212,12 +191,7 @@ def plot_model_wake(model, transistors, vnom, path) -> Path:
     top.set_title(f"tt: {title}", fontsize=8)
     top.set_ylabel("IOUT0 (uA)")
     top.legend(fontsize=7)
-    bottom.set_ylabel("V")
-    bottom.set_xlabel("time from PD falling (us)")
-    bottom.legend(fontsize=7, loc="center right")
-    for ax in (top, bottom):
-        ax.grid(alpha=0.3)
-    return _save(fig, path)
+    return _finish_wake(fig, top, bottom, path)
 
 
 # ---- plots -------------------------------------------------------------------------------------

@@ -92,7 +92,7 @@ def test_wrong_header_fails(tmp_path):
 
 def test_nan_value_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,nan,uA,layout\n")
-    with pytest.raises(DatasheetError, match="not finite"):
+    with pytest.raises(DatasheetError, match="not a finite number"):
         datasheet.read_values(tmp_path / "values.csv")
 
 

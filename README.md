@@ -5,11 +5,12 @@ VDD 1.08 to 1.32 V, -20 to 85 C). A local K = 4 beta-multiplier replaces a long 
 chip's main reference and feeds four 20 uA PMOS outputs (IOUT0 to IOUT3) to the current-source
 arrays and amplifiers of a data-converter chip. RDY says when the outputs can be used. While PD is
 high every output carries under 10 nA and RDY is low. The selling figure is wake-up time, from PD
-falling to every output within 2% of its final value.
+falling to every output within 2% of its final value: 1.46 us at typical and 1.84 us at the slow
+corner.
 
 The core and the output mirror are drawn and extracted. The kick, the PD buffer and the ready
-detector are simulated from their schematics. The Verilog-A model, fault 1 and the datasheet are
-not built yet, and `signoff/pending` lists them.
+detector are simulated from their schematics. A Verilog-A model fitted from block runs at each
+corner is the view for chip simulation. The datasheet is `docs/datasheet.md`.
 
 ## 1. Block diagram
 
@@ -27,62 +28,7 @@ not built yet, and `signoff/pending` lists them.
                                         [ poibias_mirror ] ──► IOUT0..IOUT3 (20 uA, gain 2)
 ```
 
-## 2. Ports
-
-The macro `poibias` has eight ports.
-
-| port | direction | function |
-|---|---|---|
-| VDD | supply | 1.08 to 1.32 V |
-| VSS | supply | ground |
-| PD | input | power-down, active high, CMOS levels on VDD |
-| IOUT0 to IOUT3 | output | 20 uA PMOS current sources, into a diode-connected NMOS load |
-| RDY | output | high when every output is within use, a logic level on VDD |
-
-## 3. Blocks
-
-Each block is one hand-written SPICE subcircuit.
-
-| cell | ports | file | view |
-|---|---|---|---|
-| `poibias` | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY | `ip/poibias.sp` | schematic |
-| `poibias_open` | as `poibias`, plus NBD NBG KO for the loop and kick benches | `ip/poibias_open.sp` | schematic |
-| `poibias_core` | VDD VSS NBD NBG PB PDB | `ip/poibias_core.sp` | drawn, extracted |
-| `poibias_mirror` | VDD PB IOUT0 IOUT1 IOUT2 IOUT3 | `ip/poibias_mirror.sp` | drawn, extracted |
-| `poibias_kick` | VDD VSS PB PDB KO | `ip/poibias_kick.sp` | schematic |
-| `poibias_pd` | VDD VSS PD PDI PDB NBG PB | `ip/poibias_pd.sp` | schematic |
-| `poibias_rdy` | VDD VSS NBG PB PDI PDB RDY | `ip/poibias_rdy.sp` | schematic |
-
-The design departs from the plan in these places, each with its reason in the design failures (F)
-or the design review table (R, S):
-- `poibias_core` has a sixth port, PDB. A footer switch cuts the N2 branch in PD (F5).
-- N2 is cascoded by NC2, with a start path NS past the cascode (F1, F2).
-- The detector has a third comparator, H, for output headroom in a brown-out (F6). H compares
-  VDD - NBG with a PMOS threshold, and when it falls it also resets F and L (R10, F11).
-- The detector's gate is NAND2s and a NOR2 (F7).
-- The PD buffer holds PDI high for about 25 ns after PD falls, even after a 3 ns PD pulse (F8, F10).
-- Comparator L uses a half-scale N2 replica (S1).
-- The detector's weak sinks come from a small reference that PDI switches off (R5).
-- The kick's pull-down on S is five long NMOS in series, so that it releases at about 0.30 of
-  final at tt (F9). The project's own row `kick_release` holds the release band of finding R9.
-
-## 4. Operation
-
-With PD high the PD buffer clamps NBG to VSS and PB to VDD, opens the N2 footer and holds the kick
-off, so the outputs carry leakage only. When PD falls, the clamps release about 25 ns later, the
-kick pulls NBG up through rhigh until the sense PMOS on PB sees about 0.3 of the final core current,
-and the loop settles on its own. RDY rises when three comparators agree. F compares the N1
-replica with the N2 replica and is set to trip at 0.80 to 0.92 of final. L compares one
-output-type PMOS with a half-scale N2 replica and holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks
-the outputs' headroom, and in a supply collapse it drops RDY before the outputs halve.
-
-RDY is a logic signal on VDD, so the rows judge it against VDD(t)/2 wherever VDD is at or above the
-corner's RDY floor. The floor is the lowest supply at which the detector still holds RDY below
-VDD/2. Each function run measures it on its closing ramp, VDD falling to 0.05 V over 500 us with
-PD low (`poibias/measure.py`). At every corner the detector held RDY low down to the ramp's end,
-so the floor is 0.05 V (table in section 5).
-
-## 5. Results
+## 2. Results
 
 The table below gives every row of the specification and the project's own rows, from the
 schematic and with the core and the mirror extracted, side by side. "Worst" is the worst over the
@@ -153,7 +99,87 @@ Faults planted by a patch on a copy, each caught in the same `make test`:
 |---|---|---|
 | fault_2 | PDI and PDB swapped at the PD buffer's outputs (`signoff/faults/fault_2.patch`) | `spec:off_iout` on `signoff/poibias.toml` |
 | fault_3 | one mirror unit's drain left off its output track in the layout script (`signoff/faults/fault_3.patch`) | `lvs:poibias_mirror` |
-## 6. Layout
+## 3. Ports
+
+The macro `poibias` has eight ports.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground |
+| PD | input | power-down, active high, CMOS levels on VDD |
+| IOUT0 to IOUT3 | output | 20 uA PMOS current sources, into a diode-connected NMOS load |
+| RDY | output | high when every output is within use, a logic level on VDD |
+
+## 4. Blocks
+
+Each block is one hand-written SPICE subcircuit.
+
+| cell | ports | file | view |
+|---|---|---|---|
+| `poibias` | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY | `ip/poibias.sp` | schematic |
+| `poibias_open` | as `poibias`, plus NBD NBG KO for the loop and kick benches | `ip/poibias_open.sp` | schematic |
+| `poibias_core` | VDD VSS NBD NBG PB PDB | `ip/poibias_core.sp` | drawn, extracted |
+| `poibias_mirror` | VDD PB IOUT0 IOUT1 IOUT2 IOUT3 | `ip/poibias_mirror.sp` | drawn, extracted |
+| `poibias_kick` | VDD VSS PB PDB KO | `ip/poibias_kick.sp` | schematic |
+| `poibias_pd` | VDD VSS PD PDI PDB NBG PB | `ip/poibias_pd.sp` | schematic |
+| `poibias_rdy` | VDD VSS NBG PB PDI PDB RDY | `ip/poibias_rdy.sp` | schematic |
+
+The design departs from the plan in these places, each with its reason in the design failures (F)
+or the design review table (R, S):
+- `poibias_core` has a sixth port, PDB. A footer switch cuts the N2 branch in PD (F5).
+- N2 is cascoded by NC2, with a start path NS past the cascode (F1, F2).
+- The detector has a third comparator, H, for output headroom in a brown-out (F6). H compares
+  VDD - NBG with a PMOS threshold, and when it falls it also resets F and L (R10, F11).
+- The detector's gate is NAND2s and a NOR2 (F7).
+- The PD buffer holds PDI high for about 25 ns after PD falls, even after a 3 ns PD pulse (F8, F10).
+- Comparator L uses a half-scale N2 replica (S1).
+- The detector's weak sinks come from a small reference that PDI switches off (R5).
+- The kick's pull-down on S is five long NMOS in series, so that it releases at about 0.30 of
+  final at tt (F9). The project's own row `kick_release` holds the release band of finding R9.
+
+## 5. Operation
+
+With PD high the PD buffer clamps NBG to VSS and PB to VDD, opens the N2 footer and holds the kick
+off, so the outputs carry leakage only. When PD falls, the clamps release about 25 ns later, the
+kick pulls NBG up through rhigh until the sense PMOS on PB sees about 0.3 of the final core current,
+and the loop settles on its own. RDY rises when three comparators agree. F compares the N1
+replica with the N2 replica and is set to trip at 0.80 to 0.92 of final. L compares one
+output-type PMOS with a half-scale N2 replica and holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks
+the outputs' headroom, and in a supply collapse it drops RDY before the outputs halve.
+
+RDY is a logic signal on VDD, so the rows judge it against VDD(t)/2 wherever VDD is at or above the
+corner's RDY floor. The floor is the lowest supply at which the detector still holds RDY below
+VDD/2. Each function run measures it on its closing ramp, VDD falling to 0.05 V over 500 us with
+PD low (`poibias/measure.py`). At every corner the detector held RDY low down to the ramp's end,
+so the floor is 0.05 V (section 2).
+
+## 6. Model
+
+`model/poibias.va` is a continuous-time Verilog-A model for OpenVAF (`ddt` and smooth functions
+only) with the macro's pins. It gives each output's settled current against VDD and temperature, a
+first-order wake after a delay from PD falling, the PD-high off state and RDY as a smooth function
+of the output share. `make model` compiles it. The `model` bench fits its card at each corner from
+runs of the drawn core and mirror (and one wake of the blocks without the ready detector), then
+compares it with the whole macro in transistors at three points off the fit grid (datasheet,
+section 11). `make example` fits the card at typical and runs `model/example.sp`:
+
+```
+.lib cornerMOSlv.lib mos_tt
+.include build/model/poibias_tt.mod
+RPD     PDSRC  PD    10k
+VPD     PDSRC  0     pwl(0 0 1u 1.2 20u 1.2 20.002u 0 30u 0 30.002u 1.2 30.2u 1.2 30.202u 0)
+NBIAS   VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias_fit
+.include benches/load.inc
+```
+
+with `osdi build/model/poibias.osdi` added to the kit's `.spiceinit`. Its first wake lies over the
+transistors' wake at typical below. The model's RDY has no comparator delay and leads the
+transistors' by 0.34 us at typical.
+
+![Model against transistors at typical](docs/plots/model_wake.png)
+
+## 7. Layout
 
 The core and the mirror are drawn by one gdstk script, `layout/poibias_layout.py`, which places
 the kit's PCells through KLayout's Python (`$PYTHON_EXE`) one at a time and draws every wire,
@@ -181,16 +207,35 @@ rules (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Me
 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2).
 `make rules` prints the five counts of each block through `--zero`, which fails unless every one
 is 0. They were all 0
-in the run named in section 5.
+in the run named in section 2.
 
-## 7. Commands
+## 8. Records
 
-- `make` builds the Python environment (`.venv`, pinned in `requirements.txt`), draws both layouts
-  and simulates the macro at typical (`bias` and `function` through `signoff sim`) on a fresh
-  machine. `make layout` and `make plots` need `PYTHON_EXE`, a Python with the klayout module.
+Sweeps too long for CI are make targets whose results are recorded in `docs/records.md` with
+their runs and failures, all on transistors with the core and the mirror extracted.
+
+| target | what | result |
+|---|---|---|
+| `make records-temp` | -20 to 85 C in 5 C steps at each corner | 13.19 to 32.83 uA, +0.54 %/K at typical |
+| `make records-vdd` | 1.08 to 1.32 V in 20 mV steps at each corner | 1.83 to 2.38 % over the range |
+| `make records-ramp` | supply ramps of 1 us to 10 ms at each corner, PD low | every ramp starts, RDY share at least 0.819 |
+| `make records-pd` | PD pulses of 1 ns to 1 us at each corner | every pulse powers down, back within 1.26 to 1.83 us |
+| `make records-mc` | 200 seeds at typical | outputs 20.41 uA mean, 0.546 uA sigma; RDY share at least 0.919 |
+
+## 9. Commands
+
+- `make` builds the Python environment (`.venv`, pinned in `requirements.txt`), draws both layouts,
+  compiles the model and runs its example, and simulates the macro at typical (`bias` and
+  `function` through `signoff sim`) on a fresh machine. `make layout` and `make plots` need
+  `PYTHON_EXE`, a Python with the klayout module.
 - `make test` is what CI runs (`.ci/run`): pytest on the product's Python code, the rule counts of
   both layouts (`make rules`), then `signoff run` whole on each configuration in `signoff/`. It
   prints `signoff/pending` first and the time of each configuration.
+- `make model` compiles `model/poibias.va` with OpenVAF, and a failed compile stops the build.
+  `make example` fits the card at typical and runs the example deck.
+- `make datasheet` reruns the datasheet's decks, redraws its plots and rewrites its generated
+  tables from the last `make test` and `make records`.
+- `make records` runs the five long records of section 8 (about 32 minutes on three cores).
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
@@ -216,21 +261,28 @@ folder's file times).
 is the project's sign-off, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, `signoff/pending`.
 
-## 8. Repository
+## 10. Repository
 
 - `ip/`: one hand-written SPICE subcircuit a file, with the reasons for sizes beside the devices.
+- `model/`: the Verilog-A model and its example deck.
 - `benches/`: plain ngspice decks (`bias`, `line`, `function`, `startup`, `loopgain`, `kick`, `gm`,
-  `trip`, and `core` and `mirror` for the drawn blocks), sharing the output loads in `load.inc`.
+  `trip`, `core` and `mirror` for the drawn blocks, and `model_blocks`, `model_wake` and
+  `model_va` for the model bench), sharing the output loads in `load.inc`.
   `python3 -m poibias.post BENCH` computes the figures.
+- `records/` and `datasheet/`: the decks and scratch configurations of the long records and of the
+  datasheet's own runs, kept out of `signoff/` because `make test` runs every configuration there.
 - `layout/`: the layout script, its PCell helper and the picture renderer.
 - `poibias/`: product Python code. `measure.py` holds the figure definitions, `post.py` is the
   bench post-processor, `wave.py` reads waveforms, `rules.py` counts the rule violations of a GDS,
-  and `sizing.py` with `spice.py` makes the sizing tables.
-- `tests/`: pytest cases (known-answer waveforms, swapped edges, garbled input, small drawn GDS).
+  `fit.py` and `modelbench.py` fit and check the model, `records.py` collects the long records,
+  `datasheet.py` and `plots.py` write the datasheet's tables and plots, and `sizing.py` with
+  `spice.py` makes the sizing tables.
+- `tests/`: pytest cases (known-answer waveforms and fits, swapped edges, garbled input, small
+  drawn GDS, the compiled model against its equations).
 - `sizing/`: generated tables (by `make sizing`, each says what made it).
 - `signoff/`: the three configurations, equal copies of the locked limits, the fault patches and
   `pending`.
 - `doc/design_review.rst`: each design-review finding, its failing case, severity, fix and the run
   that covers it.
-- `docs/`: `failures.md` (design failures, their causes and fixes), `crossings.md` and the layout
-  pictures.
+- `docs/`: `datasheet.md` with its plots in `docs/plots/`, `records.md`, `failures.md` (design
+  failures, their causes and fixes), `crossings.md` and the layout pictures.
