@@ -68,7 +68,7 @@ corner.
 | kick_leak | `kick.leak_na` | at most 10 nA | 0.015 (-20 C) / 0.087 (fast, 85 C) | 0.015 (-20 C) / 0.087 (fast, 85 C) | met |
 | function_tt | `function.errors` | 0 at tt | 0 | 0 | met |
 | function | `function.errors` | 0 | 0 at every corner | 0 at every corner and seed | met |
-| model | `model.err_pct` | at most 3 % | - | - | pending: no model yet |
+| model | `model.err_pct` | at most 3 % | not run | 0.062 / 0.169 (fast) | met |
 | kick_release (own) | `kick.release_share` | 0.10 to 0.60 | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | 0.43 (-20 C), 0.20 (85 C) / 0.17 (slow, 85 C) to 0.46 (fast, -20 C) | met |
 | rdy_trip_f (own) | `trip.f_share` | 0.80 to 0.92 | 0.858 / 0.854 to 0.860 | 0.867 / 0.860 to 0.876 | met |
 | rdy_trip_l (own) | `trip.l_share` | 0.85 to 0.95 | 0.911 / 0.907 to 0.914 | 0.918 / 0.918 to 0.919 | met |
@@ -97,6 +97,7 @@ Faults planted by a patch on a copy, each caught in the same `make test`:
 
 | fault | patch | caught by |
 |---|---|---|
+| fault_1 | the kick's sense PMOS with its gate on VDD, so the kick never releases (`signoff/faults/fault_1.patch`) | `spec:model` on `signoff/poibias.toml` (41 to 42 % at every corner) |
 | fault_2 | PDI and PDB swapped at the PD buffer's outputs (`signoff/faults/fault_2.patch`) | `spec:off_iout` on `signoff/poibias.toml` |
 | fault_3 | one mirror unit's drain left off its output track in the layout script (`signoff/faults/fault_3.patch`) | `lvs:poibias_mirror` |
 ## 3. Ports
