@@ -36,13 +36,15 @@ corners tt (1.2 V, 27 C), slow (ss, wcs, 1.08 V, -20 C) and fast (ff, bcs, 1.32 
 over both temperature ends where the row asks. The mismatch rows take 30 fixed seeds at each named
 corner.
 
-- **Extracted:** `make test` on the sources of commit cfaaa7b (2026-12-25, this machine), which ran
-  `signoff run` whole on each configuration in `signoff/`. `signoff/poibias.toml` ended SIGNOFF OPEN
-  with only `model` failing, as listed in `signoff/pending`. `.ci/run` on a clean clone of commit
-  4c753b0 (a scratch folder beside `../shared`, empty HOME) gave the same verdicts and every
-  figure in signoff's reports to the last digit. The commit after it changes this README only. The core and the mirror are simulated
-  from their extracted netlists (capacitance), and the kick, the PD buffer and the detector from
-  their schematics. signoff calls such a run "schematic", because three leaves are not drawn.
+- **Extracted:** `.ci/run` on a clean clone of commit 0b69bae (a scratch folder beside
+  `../shared`, empty HOME, 2026-12-25, this machine), which ran `make test` and with it `signoff
+  run` whole on each configuration in `signoff/`. All three ended SIGNOFF PASS, with
+  `signoff/pending` empty. The core and the mirror are simulated from their extracted netlists
+  (capacitance), and the kick, the PD buffer and the detector from their schematics. signoff calls
+  such a run "schematic", because three leaves are not drawn. Every figure of the transistor rows
+  equals the earlier runs of commits cfaaa7b and 4c753b0 to the last digit. The model row compares
+  the fitted model with this macro (section 6). The generated table of the datasheet, section 4,
+  comes from the same run.
 - **Schematic:** `signoff sim ... --schematic --samples 0` on the same sources, one run per bench
   and corner (no mismatch rows).
 
@@ -75,7 +77,7 @@ corner.
 
 The drawn blocks have one row each, judged on the block alone with its next stage as load by
 `signoff/poibias_core.toml` and `signoff/poibias_mirror.toml`. Both ended SIGNOFF PASS in the same
-`make test`, with DRC, LVS and the row passing.
+CI run, with DRC, LVS and the row passing.
 
 | row | figure | limit | schematic | extracted | status |
 |---|---|---|---|---|---|
@@ -93,7 +95,7 @@ ff MOS with wcs passives at both supply ends) were run once outside CI and are i
 `docs/crossings.md`. No row held at those points missed. The cascode NC2 is in triode by 77 to 84
 mV at 85 C and 1.08 V, and the line row still holds there (at most 2.38 %).
 
-Faults planted by a patch on a copy, each caught in the same `make test`:
+Faults planted by a patch on a copy, each caught in the same CI run:
 
 | fault | patch | caught by |
 |---|---|---|
@@ -176,7 +178,7 @@ NBIAS   VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias_fit
 
 with `osdi build/model/poibias.osdi` added to the kit's `.spiceinit`. Its first wake lies over the
 transistors' wake at typical below. The model's RDY has no comparator delay and leads the
-transistors' by 0.34 us at typical.
+transistors' by 0.15 us at typical.
 
 ![Model against transistors at typical](docs/plots/model_wake.png)
 
@@ -240,23 +242,24 @@ their runs and failures, all on transistors with the core and the mirror extract
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-CI on a clean clone of commit 4c753b0 took 1453 s on this 8-core machine, of which `make test`
-took 1444 s: 1422 s for `signoff/poibias.toml` (spec check 1307 s, fault 2 114 s), 5 s for
-`signoff/poibias_core.toml` and 7 s for `signoff/poibias_mirror.toml` (DRC, LVS, extraction, the
-row and fault 3). The spec check runs its benches side by side on the eight cores. The table below
-gives each bench's runs and their time in that check, summed over its runs (from each run
-folder's file times).
+CI on a clean clone of commit 0b69bae took 1539 s (25.6 minutes) on this 8-core machine, of
+which `make test` took 1526 s: 1498 s for `signoff/poibias.toml` (spec check 1357 s, faults 1 and
+2 together 140 s), 7 s for `signoff/poibias_core.toml` and 8 s for `signoff/poibias_mirror.toml`
+(DRC, LVS, extraction, the row and fault 3). The spec check runs its benches side by side on the
+eight cores. The table below gives each bench's runs and their time in that check, summed over its
+runs (from each run folder's file times).
 
 | bench | runs | summed time (s) | longest run (s) |
 |---|---|---|---|
-| function | 63 | 9549 | 172 |
-| bias | 37 | 222 | 7 |
-| startup | 6 | 169 | 30 |
-| trip | 3 | 103 | 38 |
-| kick | 6 | 82 | 16 |
-| gm | 3 | 53 | 18 |
-| line | 3 | 20 | 8 |
-| loopgain | 3 | 4 | 1 |
+| function | 63 | 9906 | 180 |
+| bias | 37 | 234 | 8 |
+| startup | 6 | 167 | 29 |
+| trip | 3 | 113 | 41 |
+| kick | 6 | 93 | 18 |
+| model | 3 | 80 | 29 |
+| gm | 3 | 54 | 19 |
+| line | 3 | 21 | 8 |
+| loopgain | 3 | 4 | 2 |
 
 `signoff` is a tool this project needs (installed on the project's machines, `signoff help`). It
 is the project's sign-off, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
