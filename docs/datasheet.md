@@ -327,8 +327,8 @@ defaults and not from the fit.
 | `vdd_min` | 0.9 V | below this VDD the model's loop is stopped and RDY is low |
 | `t_off` | 2 ns | fall of the outputs and of the wake delay when PD rises |
 
-The model's wake-up at tt is 1.36 us against the macro's 1.46 us, because the wake run that sets
-it has no ready detector loading PB and NBG. The model has no comparator delay, so its RDY rises
+The model's wake-up at tt is 1.36 us against the macro's 1.46 us. The wake run that sets it, which
+leaves out the ready detector and its load on PB and NBG, settled within 2% in 1.34 us. The model has no comparator delay, so its RDY rises
 earlier than the transistors' (1.10 against 1.25 us at tt in the plot below), and it leaves out the charge spike of section 8 and the brief
 reverse current of the outputs after PD falls (Long records, section 5). Its output has no
 output resistance beyond its knee. It holds for loads like the benches' diode-connected NMOS.
