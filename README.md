@@ -209,8 +209,7 @@ part of an N+ area outside a well within 20 um of a substrate tie) and of the wi
 rules (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines
 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2).
 `make rules` prints the five counts of each block through `--zero`, which fails unless every one
-is 0. They were all 0
-in the run named in section 2.
+is 0. They were all 0 in the run named in section 2.
 
 ## 8. Records
 
