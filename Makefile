@@ -69,11 +69,16 @@ RECORD_SAMPLES := 200
 # unfinished or garbled.
 records: records-temp records-vdd records-ramp records-pd records-mc
 
+# $(call sweep,RECORD,BENCH,PARAMETER,POINTS): one bench over one swept parameter at every corner
+define sweep
+	time $(RECORD) $(2) --corner $(RECORD_CORNERS) --at $(3)=$(4) --samples 0 -j 3 \
+	  --out build/records/$(1) || [ $$? -eq 1 ]
+	$(PY) -m poibias.records $(1) build/records/$(1).csv build/records/$(1) \
+	  --corners $(RECORD_CORNERS) --points=$(4)
+endef
+
 records-temp: layout venv
-	time $(RECORD) bias --corner $(RECORD_CORNERS) --at temp=$(RECORD_TEMPS) --samples 0 -j 3 \
-	  --out build/records/temp || [ $$? -eq 1 ]
-	$(PY) -m poibias.records temp build/records/temp.csv build/records/temp \
-	  --corners $(RECORD_CORNERS) --points=$(RECORD_TEMPS)
+	$(call sweep,temp,bias,temp,$(RECORD_TEMPS))
 
 # One corner at a time at its own temperature: iout_range would add -20 and 85 C to every point.
 records-vdd: layout venv
@@ -85,16 +90,10 @@ records-vdd: layout venv
 	  --corners $(RECORD_CORNERS) --points=$(RECORD_VDDS)
 
 records-ramp: layout venv
-	time $(RECORD) ramp --corner $(RECORD_CORNERS) --at ramp=$(RECORD_RAMPS) --samples 0 -j 3 \
-	  --out build/records/ramp || [ $$? -eq 1 ]
-	$(PY) -m poibias.records ramp build/records/ramp.csv build/records/ramp \
-	  --corners $(RECORD_CORNERS) --points=$(RECORD_RAMPS)
+	$(call sweep,ramp,ramp,ramp,$(RECORD_RAMPS))
 
 records-pd: layout venv
-	time $(RECORD) pulse --corner $(RECORD_CORNERS) --at width=$(RECORD_WIDTHS) --samples 0 -j 3 \
-	  --out build/records/pd || [ $$? -eq 1 ]
-	$(PY) -m poibias.records pd build/records/pd.csv build/records/pd \
-	  --corners $(RECORD_CORNERS) --points=$(RECORD_WIDTHS)
+	$(call sweep,pd,pulse,width,$(RECORD_WIDTHS))
 
 records-mc: layout venv
 	time $(RECORD) bias --corner tt --samples $(RECORD_SAMPLES) -j 3 \

@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import os
 import re
 import sys
@@ -24,9 +23,9 @@ from pathlib import Path
 
 import numpy as np
 
-from poibias import measure
+from poibias import measure, spice
 from poibias.measure import MeasureError
-from poibias.table import TableError, read_csv
+from poibias.table import TableError, read_csv, read_figures
 from poibias.wave import WaveError, read_wave
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,7 +140,7 @@ def read_values(path) -> list[Value]:
     return [Value(**row) for row in rows]
 
 
-def read_figures(path) -> dict[str, float]:
+def read_report(path) -> dict[str, float]:
     """The figures of a signoff report.json."""
     path = Path(path)
     if not path.is_file():
@@ -265,23 +264,18 @@ def results_table(root=ROOT, build=BUILD) -> list[str]:
 # ---- wake-up and RDY timing --------------------------------------------------------------------
 
 def post_figures(path) -> dict[str, float]:
-    """`name = number` lines of a post-processor's log."""
+    """`name = number` lines of a post-processor's log, every line a figure (the last value of a
+    repeated name)."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    out = {}
-    for number, line in enumerate(path.read_text(encoding="utf-8").splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, sep, text = line.partition(" = ")
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not sep or not math.isfinite(value):
-            raise DatasheetError(f"{path}: line {number}: not a figure: {line!r}")
-        out[name.strip()] = value
-    return out
+    try:
+        figures, messages = read_figures(path.read_text(encoding="utf-8"), str(path))
+    except TableError as err:
+        raise DatasheetError(f"not a figure: {err}") from None
+    if messages:
+        raise DatasheetError(f"{path}: not a figure: {messages[0]!r}")
+    return {name: values[-1] for name, values in figures.items()}
 
 
 def timing_table(root=ROOT, build=BUILD) -> list[str]:
@@ -335,14 +329,11 @@ WIRING = 2.0         # estimated block: device footprints times this, for wiring
 ASSEMBLY = 1.2       # macro: blocks times this, for the wiring between them
 ESTIMATED = ("poibias_kick", "poibias_pd", "poibias_rdy")
 DRAWN = ("poibias_core", "poibias_mirror")
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
 def _length_um(text: str, where: str) -> float:
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnum]?)", text.lower())
-    if not match:
-        raise DatasheetError(f"{where}: size {text!r} is not a number")
-    return float(match.group(1)) * SI.get(match.group(2), 1.0) * 1e6
+    try:
+        return spice.number(text) * 1e6
+    except ValueError:
+        raise DatasheetError(f"{where}: size {text!r} is not a number") from None
 
 
 def device_footprint(path) -> tuple[float, int]:
@@ -385,7 +376,7 @@ def area_table(root=ROOT, build=BUILD) -> list[str]:
     rows, total = [], 0.0
     for cell in DRAWN:
         report = build / cell / "report.json"
-        figures = read_figures(root / report)
+        figures = read_report(root / report)
         key = f"{cell}.area_um2"
         if key not in figures:
             raise DatasheetError(f"{report}: no figure {key}")

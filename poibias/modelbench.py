@@ -14,8 +14,6 @@ as figures too. A simulation that fails, or a fit that is refused, exits with st
 
 from __future__ import annotations
 
-import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,6 +22,7 @@ import numpy as np
 
 from poibias import fit, measure
 from poibias.measure import MeasureError
+from poibias.post import env, line
 from poibias.spice import Deck, SpiceError, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,15 +34,8 @@ CHECKS = ((1.08, -20.0), (1.20, 27.0), (1.32, 85.0))
 JOBS = 2
 
 
-def _env(name: str) -> str:
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasureError(f"environment variable {name} is not set")
-    return value
-
-
 def _number(name: str) -> float:
-    text = _env(name)
+    text = env(name)
     try:
         return float(text)
     except ValueError:
@@ -53,8 +45,8 @@ def _number(name: str) -> float:
 def deck(bench: str, vdd: float, temp: float, output: str, card: Path | None = None) -> Deck:
     """A bench deck at one point, under signoff's header and the corner's cells."""
     lines = [f"poibias model bench: {bench} at {vdd:g} V, {temp:g} C",
-             f".include {_env('SIGNOFF_HEADER')}",
-             f".include {_env('SIGNOFF_NETLIST')}",
+             f".include {env('SIGNOFF_HEADER')}",
+             f".include {env('SIGNOFF_NETLIST')}",
              f".temp {temp:g}",
              f".param vdd={vdd:g}"]
     if card is not None:
@@ -88,7 +80,7 @@ def card(settled: fit.Settled, wake: fit.Wake) -> str:
 
 
 def bench() -> list[str]:
-    folder = Path(_env("SIGNOFF_DIR"))
+    folder = Path(env("SIGNOFF_DIR"))
     vdd, temp = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP")
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI} is missing (make model)")
@@ -137,10 +129,7 @@ def bench() -> list[str]:
                "fit_resid_pct": 100 * settled.residual,
                "t_delay_ns": 1e9 * wake.t_delay,
                "tau_ns": 1e9 * wake.tau}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not a finite number ({value})")
-    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return [line(name, value) for name, value in figures.items()]
 
 
 def main() -> int:

@@ -44,7 +44,8 @@ INTEGER = {"errors", "settled"}
 DIGITS4 = {"rdy_frac", "f_share", "l_share", "release_share", "rdy_floor_v"}
 
 
-def _env(name: str) -> str:
+def env(name: str) -> str:
+    """A variable that signoff sets for the run; an error when it is missing or empty."""
     value = os.environ.get(name, "").strip()
     if not value:
         raise MeasureError(f"environment variable {name} is not set")
@@ -52,7 +53,7 @@ def _env(name: str) -> str:
 
 
 def _vdd() -> float:
-    text = _env("SIGNOFF_VDD")
+    text = env("SIGNOFF_VDD")
     try:
         vnom = float(text)
     except ValueError:
@@ -62,25 +63,26 @@ def _vdd() -> float:
     return vnom
 
 
-def _line(name: str, value) -> str:
+def line(name: str, value, integer=INTEGER, digits4=DIGITS4) -> str:
+    """One figure as signoff reads it: an integer, 4 or 6 significant digits."""
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number ({value})")
-    if name in INTEGER:
+    if name in integer:
         return f"{name} = {int(value)}"
-    return f"{name} = {value:.4g}" if name in DIGITS4 else f"{name} = {value:.6g}"
+    return f"{name} = {value:.4g}" if name in digits4 else f"{name} = {value:.6g}"
 
 
 def figures(bench: str) -> tuple[list[str], list[measure.Issue]]:
     """The printed lines and the issues of one bench run, from the environment's run folder."""
     columns, fn, needs_vdd = BENCHES[bench]
     files = columns if isinstance(columns, dict) else {bench: columns}
-    folder = Path(_env("SIGNOFF_DIR"))
+    folder = Path(env("SIGNOFF_DIR"))
     waves = [read_wave(folder / f"{stem}.dat", required=cols) for stem, cols in files.items()]
     found, issues = fn(*waves, _vdd()) if needs_vdd else fn(*waves)
     lines = []
     for name, value in found.items():
         for v in value if isinstance(value, list) else [value]:
-            lines.append(_line(name, v))
+            lines.append(line(name, v))
     return lines, issues
 
 

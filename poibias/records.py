@@ -19,7 +19,6 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -27,8 +26,10 @@ from pathlib import Path
 
 import numpy as np
 
-from poibias import measure
+from poibias import measure, spice
 from poibias.measure import OUTPUTS, Issue, MeasureError
+from poibias.post import env, line
+from poibias.table import TableError, read_figures
 from poibias.wave import WaveError, read_wave
 
 # The RDY floor that the function bench's closing ramp gave at every corner and seed
@@ -46,24 +47,15 @@ PD_HEADER = ["corner", "process", "vdd_v", "temp_c", "width_s", "width_ns", "sha
              "share_after", "share_peak", "wake_us", "rdy_fell", "rdy_fall_ns", "rdy_us",
              "rdy_frac", "rdy_end", "errors", "run_s"]
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-          "g": 1e9, "t": 1e12}
-
-
 class RecordError(Exception):
     """A run or a figure that a record cannot use."""
 
 
 def spice_number(text: str) -> float:
-    """A SPICE number with an optional scale suffix ("10u", "1meg", "2.5e-9")."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise RecordError(f"not a SPICE number: {text!r}")
-    value = float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
-    if not math.isfinite(value):
-        raise RecordError(f"not a finite number: {text!r}")
-    return value
+    try:
+        return spice.number(text)
+    except ValueError as err:
+        raise RecordError(str(err)) from None
 
 
 # ---- figures of one run ------------------------------------------------------------------------
@@ -250,20 +242,13 @@ INTEGER = {"errors", "started", "rdy_fell", "rdy_end"}
 DIGITS4 = {"rdy_frac", "share_during", "share_after", "share_peak"}
 
 
-def environment(name: str) -> str:
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasureError(f"environment variable {name} is not set")
-    return value
-
-
 def post_lines(bench: str) -> tuple[list[str], list[Issue]]:
     parameter, columns = POSTS[bench]
-    folder = Path(environment("SIGNOFF_DIR"))
+    folder = Path(env("SIGNOFF_DIR"))
     w = read_wave(folder / f"{bench}.dat", required=columns)
     try:
-        vnom = spice_number(environment("SIGNOFF_VDD"))
-        value = spice_number(environment(f"SIGNOFF_{parameter}")) if parameter else None
+        vnom = spice_number(env("SIGNOFF_VDD"))
+        value = spice_number(env(f"SIGNOFF_{parameter}")) if parameter else None
     except RecordError as err:
         raise MeasureError(str(err)) from None
     if bench == "ramp":
@@ -272,15 +257,8 @@ def post_lines(bench: str) -> tuple[list[str], list[Issue]]:
         found, issues = pulse_figures(w, vnom, value)
     else:
         found, issues = wake_figures(w, vnom)
-    lines = []
-    for name, values in found.items():
-        for v in values if isinstance(values, list) else [values]:
-            if not math.isfinite(v):
-                raise MeasureError(f"{name} is not a finite number ({v})")
-            if name in INTEGER:
-                lines.append(f"{name} = {int(v)}")
-            else:
-                lines.append(f"{name} = {v:.4g}" if name in DIGITS4 else f"{name} = {v:.6g}")
+    lines = [line(name, v, INTEGER, DIGITS4) for name, values in found.items()
+             for v in (values if isinstance(values, list) else [values])]
     return lines, issues
 
 
@@ -297,9 +275,6 @@ def post(bench: str) -> int:
 
 
 # ---- runs: what signoff left in its output folder ----------------------------------------------
-
-FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
-
 
 @dataclass
 class Run:
@@ -331,28 +306,10 @@ class Run:
 
 
 def parse_figures(text: str, source: str) -> tuple[dict[str, list[float]], list[str]]:
-    """Figures ("name = number" lines) and the messages ("poibias." lines) of a post log. Any
-    other line is garbled."""
-    figures: dict[str, list[float]] = {}
-    messages = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line:
-            continue
-        if line.startswith("poibias."):
-            messages.append(line)
-            continue
-        match = FIGURE.fullmatch(line)
-        if not match:
-            raise RecordError(f"{source}: line {number}: garbled figure: {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{source}: line {number}: garbled value: {line!r}") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{source}: line {number}: not a finite value: {line!r}")
-        figures.setdefault(match.group(1), []).append(value)
-    return figures, messages
+    try:
+        return read_figures(text, source)
+    except TableError as err:
+        raise RecordError(str(err)) from None
 
 
 def read_run(folder: Path) -> Run:

@@ -8,6 +8,7 @@ an error line in the log, a missing or empty output file, a short row, NaN.
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -31,6 +32,23 @@ _FATAL = re.compile(
 
 class SpiceError(RuntimeError):
     """A deck did not run, or its output could not be read."""
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9, "t": 1e12}
+
+
+def number(text: str) -> float:
+    """A SPICE number with an optional scale suffix ("10u", "1meg", "2.5e-9"); ValueError if it
+    is not one, or not finite."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value = float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number: {text!r}")
+    return value
 
 
 def kit() -> Path:

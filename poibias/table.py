@@ -1,12 +1,14 @@
 # ================================================================================================
-# table.py   reading the project's CSV tables
+# table.py   reading the project's CSV tables and figure logs
 # ================================================================================================
-"""CSV tables that the project reads back: signoff's spec/values.csv and the records' files."""
+"""What the project reads back: CSV tables (signoff's spec/values.csv, the records' files) and the
+`name = number` logs that post-processors and command benches print."""
 
 from __future__ import annotations
 
 import csv
 import math
+import re
 from pathlib import Path
 
 
@@ -48,3 +50,31 @@ def read_csv(path, columns, text=()) -> list[dict]:
             row[name] = value
         out.append(row)
     return out
+
+
+FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
+
+
+def read_figures(text: str, source: str) -> tuple[dict[str, list[float]], list[str]]:
+    """Figures ("name = number" lines, a name may repeat) and messages ("poibias." lines) of a
+    log. Any other line, or a value that is not a finite number, raises TableError."""
+    figures: dict[str, list[float]] = {}
+    messages = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("poibias."):
+            messages.append(line)
+            continue
+        match = FIGURE.fullmatch(line)
+        if not match:
+            raise TableError(f"{source}: line {number}: garbled figure: {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise TableError(f"{source}: line {number}: garbled value: {line!r}") from None
+        if not math.isfinite(value):
+            raise TableError(f"{source}: line {number}: not a finite value: {line!r}")
+        figures.setdefault(match.group(1), []).append(value)
+    return figures, messages

@@ -3,7 +3,7 @@
 # ================================================================================================
 import pytest
 
-from poibias.table import TableError, read_csv
+from poibias.table import TableError, read_csv, read_figures
 
 COLUMNS = ["corner", "temp_c", "iout_ua"]
 
@@ -38,3 +38,20 @@ def test_garbled_tables_fail(tmp_path, text, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(TableError, match="no such file"):
         read_csv(tmp_path / "none.csv", COLUMNS)
+
+
+# ---- figure logs -------------------------------------------------------------------------------
+
+def test_figures_known_answer():
+    text = "iout_ua = 20.5\niout_ua = 20.6\n\npoibias.post bias: note: settled late\nerr_pct = 0.06\n"
+    figures, messages = read_figures(text, "log")
+    assert figures == {"iout_ua": [20.5, 20.6], "err_pct": [0.06]}
+    assert messages == ["poibias.post bias: note: settled late"]
+
+
+@pytest.mark.parametrize("line, message", [("iout_ua == 20.5", "line 2: garbled figure"),
+                                           ("iout_ua = 2O.5", "line 2: garbled value"),
+                                           ("iout_ua = inf", "line 2: not a finite value")])
+def test_garbled_figures_fail(line, message):
+    with pytest.raises(TableError, match=message):
+        read_figures(f"err_pct = 0.06\n{line}\n", "log")
