@@ -36,15 +36,15 @@ corners tt (1.2 V, 27 C), slow (ss, wcs, 1.08 V, -20 C) and fast (ff, bcs, 1.32 
 over both temperature ends where the row asks. The mismatch rows take 30 fixed seeds at each named
 corner.
 
-- **Extracted:** `.ci/run` on a clean clone of commit 0b69bae (a scratch folder beside
+- **Extracted:** `.ci/run` on a clean clone of commit 32f9b62 (a scratch folder beside
   `../shared`, empty HOME, 2026-12-25, this machine), which ran `make test` and with it `signoff
   run` whole on each configuration in `signoff/`. All three ended SIGNOFF PASS, with
   `signoff/pending` empty. The core and the mirror are simulated from their extracted netlists
   (capacitance), and the kick, the PD buffer and the detector from their schematics. signoff calls
   such a run "schematic", because three leaves are not drawn. Every figure of the transistor rows
-  equals the earlier runs of commits cfaaa7b and 4c753b0 to the last digit. The model row compares
-  the fitted model with this macro (section 6). The generated table of the datasheet, section 4,
-  comes from the same run.
+  equals the earlier runs of commits cfaaa7b, 4c753b0 and 0b69bae to the last digit. The model row
+  compares the fitted model with this macro (section 6). The generated tables of the datasheet come
+  from the same figures.
 - **Schematic:** `signoff sim ... --schematic --samples 0` on the same sources, one run per bench
   and corner (no mismatch rows).
 
@@ -241,23 +241,24 @@ their runs and failures, all on transistors with the core and the mirror extract
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-CI on a clean clone of commit 0b69bae took 1539 s (25.6 minutes) on this 8-core machine, of
-which `make test` took 1526 s: 1498 s for `signoff/poibias.toml` (spec check 1357 s, faults 1 and
-2 together 140 s), 7 s for `signoff/poibias_core.toml` and 8 s for `signoff/poibias_mirror.toml`
+CI on a clean clone of commit 32f9b62 took 1603 s (26.7 minutes) on this 8-core machine, of
+which `make test` took 1589 s: 1559 s for `signoff/poibias.toml` (spec check 1430 s, faults 1 and
+2 together 128 s), 7 s for `signoff/poibias_core.toml` and 9 s for `signoff/poibias_mirror.toml`
 (DRC, LVS, extraction, the row and fault 3). The spec check runs its benches side by side on the
 eight cores. The table below gives each bench's runs and their time in that check, summed over its
-runs (from each run folder's file times).
+runs (from each run folder's file times). An earlier clean-clone run of commit 0b69bae, with the
+same figures, took 1539 s.
 
 | bench | runs | summed time (s) | longest run (s) |
 |---|---|---|---|
-| function | 63 | 9906 | 180 |
-| bias | 37 | 234 | 8 |
-| startup | 6 | 167 | 29 |
-| trip | 3 | 113 | 41 |
-| kick | 6 | 93 | 18 |
-| model | 3 | 80 | 29 |
-| gm | 3 | 54 | 19 |
-| line | 3 | 21 | 8 |
+| function | 63 | 10437 | 193 |
+| bias | 37 | 259 | 9 |
+| startup | 6 | 180 | 32 |
+| trip | 3 | 105 | 37 |
+| kick | 6 | 81 | 14 |
+| model | 3 | 68 | 23 |
+| gm | 3 | 61 | 20 |
+| line | 3 | 22 | 8 |
 | loopgain | 3 | 4 | 2 |
 
 `signoff` is a tool this project needs (installed on the project's machines, `signoff help`). It
