@@ -4,7 +4,7 @@
 SHELL := /bin/bash
 VENV  := .venv
 PY    := $(VENV)/bin/python
-CELLS := poibias_core poibias_mirror
+CELLS := poibias_core poibias_mirror poibias_kick poibias_pd poibias_rdy poibias
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv layout model example plots rules pytest signoff test sizing clean
@@ -27,11 +27,18 @@ $(VENV)/.done: requirements.txt
 layout: venv
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name the klayout-enabled python (/opt/eda/bin/python3)))
 	$(PY) layout/poibias_layout.py
+	@mkdir -p build/lef
+	CELL=poibias GDS=build/layout/poibias.gds LEF=build/lef/poibias.lef magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl
 
 # Layout pictures for the datasheet (committed in docs/)
 plots: layout
 	$(PYTHON_EXE) layout/render.py build/layout/poibias_core.gds docs/layout_core.png 960 720
 	$(PYTHON_EXE) layout/render.py build/layout/poibias_mirror.gds docs/layout_mirror.png 960 480
+	$(PYTHON_EXE) layout/render.py build/layout/poibias_kick.gds docs/layout_kick.png 640 480
+	$(PYTHON_EXE) layout/render.py build/layout/poibias_pd.gds docs/layout_pd.png 640 480
+	$(PYTHON_EXE) layout/render.py build/layout/poibias_rdy.gds docs/layout_rdy.png 960 720
+	$(PYTHON_EXE) layout/render.py build/layout/poibias.gds docs/layout_top.png 960 640
 
 # The specification's own rule counts, each held at zero.
 rules: layout

@@ -4,6 +4,7 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- supply and PD -----------------------------------------------------------------------------
 RSUP    VSRC   VDD   1m

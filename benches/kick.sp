@@ -12,6 +12,8 @@ VPD     PDSRC  0     pwl(0 {vdd} 15u {vdd} 15.002u 0)
 
 * ---- device under test, kick metered into the gate node ----------------------------------------
 XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   NB    NB    KO    poibias_open
+CWNBG   NB       0     30f                                   $ as wires.inc, on poibias_open
+CWPB    XDUT.PB  0     30f
 VK      KO     NB    0
 .include benches/load.inc
 

@@ -4,6 +4,7 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- supply and PD -----------------------------------------------------------------------------
 * The 5 us hold at the corner's VDD after power-up is kept shorter than the 10 us that

@@ -12,6 +12,8 @@ VPD     PDSRC  0     0
 
 * ---- device under test, KO on NBG --------------------------------------------------------------
 XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   NBD   NBG   NBG   poibias_open
+CWNBG   NBG      0     30f                                   $ as wires.inc, on poibias_open
+CWPB    XDUT.PB  0     30f
 
 * ---- probe from NBD (x) to NBG (y) -------------------------------------------------------------
 VPRB    NBG    NBD   dc 0 ac {avp}

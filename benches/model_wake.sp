@@ -1,20 +1,30 @@
-* poibias wake without the ready detector, for the model's fit
+* poibias blocks woken by PD, for the model's fit
 * ================================================================================================
-* model_wake.sp   core, kick, PD buffer and mirror woken by PD
+* model_wake.sp   the five blocks, each on its own supply meter
 * ================================================================================================
 
 * ---- supply and PD -----------------------------------------------------------------------------
+* PD is high while VDD ramps and for 20 us after, so that the last 10 us give the PD-high supply
+* current; PD falls at 30 us and the blocks settle by 55 us.
 RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd})
-VPD     PDSRC  0     pwl(0 0 1u {vdd} 20u {vdd} 20.002u 0)
+VPD     PDSRC  0     pwl(0 0 10u {vdd} 30u {vdd} 30.002u 0)
+
+* ---- supply meters -----------------------------------------------------------------------------
+VMC     VDD    VDDC  0
+VMK     VDD    VDDK  0
+VMP     VDD    VDDP  0
+VMM     VDD    VDDM  0
+VMR     VDD    VDDR  0
 
 * ---- blocks under test -------------------------------------------------------------------------
-XCORE   VDD    0     NB    NB    PB    PDB   poibias_core
-XKICK   VDD    0     PB    PDB   NB    poibias_kick
-XPD     VDD    0     PD    PDI   PDB   NB    PB    poibias_pd
-XMIR    VDD    PB    IO0   IO1   IO2   IO3   poibias_mirror
-CWNB    NB     0     30f
+XCORE   VDDC   0     NB    NB    PB    PDB   poibias_core
+XKICK   VDDK   0     PB    PDB   NB    poibias_kick
+XPD     VDDP   0     PD    PDI   PDB   NB    PB    poibias_pd
+XMIR    VDDM   PB    IO0   IO1   IO2   IO3   poibias_mirror
+XRDY    VDDR   0     NB    PB    PDI   PDB   RDY   poibias_rdy
+CWNB    NB     0     30f                                        $ the wires of wires.inc
 CWPB    PB     0     30f
 .include benches/load.inc
 
@@ -24,11 +34,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1n 30u 0 20n
+tran 1n 55u 0 20n
 let io0 = i(vm0)
 let io1 = i(vm1)
 let io2 = i(vm2)
 let io3 = i(vm3)
-wrdata wake.dat vdd pd io0 io1 io2 io3
+let icore = i(vmc)
+let ikick = i(vmk)
+let ipd = i(vmp)
+let imirror = i(vmm)
+let irdy = i(vmr)
+wrdata wake.dat vdd pd rdy io0 io1 io2 io3 icore ikick ipd imirror irdy
 .endc
 .end

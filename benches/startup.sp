@@ -4,6 +4,7 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- sequence (us) -----------------------------------------------------------------------------
 *    0        VDD ramps in 1 us with PD low, 40 us
@@ -38,6 +39,6 @@ let io2 = i(vm2)
 let io3 = i(vm3)
 
 * figures by poibias.post startup
-wrdata startup.dat vdd pd io0 io1 io2 io3
+wrdata startup.dat vdd pd rdy io0 io1 io2 io3
 .endc
 .end

@@ -4,14 +4,15 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- reference macro ---------------------------------------------------------------------------
-* VSUP is a ramp, so it sits at 0 V in the DC sweeps and xref is off there.
+* VSUP is a ramp, so it sits at 0 V in the DC sweeps and xdut is off there.
 RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     0
-XREF    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
 .include benches/load.inc
 
 * ---- forced copy -------------------------------------------------------------------------------
@@ -26,8 +27,8 @@ XKICK   VDDD   0     PB    PDB   NBG   poibias_kick
 XPD     VDDD   0     PDD   PDI   PDB   NBG   PB    poibias_pd
 XMIR    VDDD   PB    IOD0  IOD1  IOD2  IOD3  poibias_mirror
 XRDY    VDDD   0     NBG   PB    PDI   PDB   RDYD  poibias_rdy
-CWNBG   NBG    0     30f
-CWPB    PB     0     30f
+CWNBGD  NBG    0     30f
+CWPBD   PB     0     30f
 
 * ---- forcing -----------------------------------------------------------------------------------
 * VG holds NBG at 0 V until the sweeps. RPF leaves PB to the core at 1 Tohm (1 pA at most) and is
@@ -36,7 +37,7 @@ VG      NBG    0     0
 RPF     PB     PBF   1e12
 VP      PBF    0     {vdd}
 
-* ---- loads, as on xref -------------------------------------------------------------------------
+* ---- loads, as on xdut -------------------------------------------------------------------------
 VMD0    IOD0   LD0   0
 VMD1    IOD1   LD1   0
 VMD2    IOD2   LD2   0
@@ -61,20 +62,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xref.nb) v(xref.xopen.pb) vm0#branch vsrc
+save v(xdut.nb) v(xdut.xopen.pb) vm0#branch vsrc
 save v(rdyd) vmd0#branch v(xrdy.fo) v(xrdy.lo) v(xrdy.hb)
 
-* xref powered up, finals from the last point
+* xdut powered up, finals from the last point
 tran 10n 60u 0 200n
-let nbgv = v(xref.nb)[length(time) - 1]
-let pbv = v(xref.xopen.pb)[length(time) - 1]
+let nbgv = v(xdut.nb)[length(time) - 1]
+let pbv = v(xdut.xopen.pb)[length(time) - 1]
 let io0v = i(vm0)[length(time) - 1]
 let vddv = v(vsrc)[length(time) - 1]
 
 * Each sweep takes 4000 equal steps, so RDY crosses the rail within one step, where IOUT0 moves
 * 0.04 to 0.08% of final (F) and 0.08 to 0.14% (L) over tt, slow and fast. ngspice hands a vector
 * to a command with 6 digits, so each sweep is stopped 1e-5 of its span past its end to keep its
-* 4000th step as its last point, within a few uV of xref's.
+* 4000th step as its last point, within a few uV of xdut's.
 let fstep = nbgv / 4000
 let fstop = nbgv * (1 + 1e-5)
 let lstep = (vddv - pbv) / 4000
@@ -86,11 +87,11 @@ set lstop = $&lstop
 set vddv = $&vddv
 set nbgv = $&nbgv
 set io0v = $&io0v
-echo trip: xref final NBG $nbgv V, PB $&pbv V, IOUT0 $io0v A
+echo trip: xdut final NBG $nbgv V, PB $&pbv V, IOUT0 $io0v A
 
 * The trip shares are taken in DC because comparator delay in a wake hides a replica at the wrong
 * scale. With L's replica at a quarter of its scale, l_share read 0.45 at tt.
-* io0ref holds xref's final IOUT0, which the last point of each sweep must meet.
+* io0ref holds xdut's final IOUT0, which the last point of each sweep must meet.
 
 * F sweep: NBG up from 0, PB left to the core
 dc vg 0 $fstop $fstep

@@ -4,6 +4,7 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- sequence (us) -----------------------------------------------------------------------------
 *  0     VDD ramps in 10 us with PD low

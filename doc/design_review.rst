@@ -9,7 +9,9 @@ poibias design review
 -----------
 
 The table below answers the findings of the design review of the plan (R1 to R9), of the
-second review of the plan (S1, S2) and of the review of the built first cut (R10, R11). Each row
+second review of the plan (S1, S2), of the review of the built first cut (R10, R11), of the review
+of the built macro (R12 to R14) and of the review of the plan for the drawn macro (R18, R19; R15
+to R17 concern the modes, which are not built yet). Each row
 gives the failing case, its severity, the fix and the test or run that covers it. Severity is
 *high* where a row of the specification would be judged wrong or fail in use, *medium* where a
 margin or a figure's meaning was at stake, and *low* for measurement hygiene. Figures come from the
@@ -121,3 +123,58 @@ runs named in the README's results table unless a run is named here.
        ``tests/test_measure.py`` (RDY above VDD(t)/2 but below vnom/2 with an output under half
        is early above the floor and not judged below it; floor sweep known answers and
        failures, a sweep that stops above 0.051 V).
+   * - R12
+     - Supply current was held only at tt, 27 C: the bias bench read 76.7 uA less the outputs at
+       tt, 85 C and about 92 uA at fast, and the datasheet gave no worst case or split.
+     - low
+     - ``bias.ovh_ua`` is printed at every corner and both temperature ends (the bias bench runs
+       there for ``iout_range``), and the datasheet gives the worst case and each block's own
+       supply current from the model bench's five-block run. Scaling the detector down toward its
+       25 uA budget was tried twice and not taken (Design failures, F20): a half-width F tripped
+       out of its band, and a half-scale N2 side kept the ratio sigma (1.53 to 1.50% over 30
+       seeds) but made RDY later in the mismatch tails (2.21 to 3.29 us at slow).
+     - Datasheet section 7 (supply tables generated from the CI run's ``bias`` and ``model``
+       runs); F20's runs for the scale-down.
+   * - R13
+     - The kick's standing draw while running (its sense against the pull-down on S) was neither
+       measured nor stated beside its leakage into NBG.
+     - low
+     - The datasheet states both: the leakage into NBG (``kick.leak_na`` on the macro and
+       ``kick_leak_drawn`` on the drawn kick alone) and the kick's own supply current from its
+       supply meter in the model bench's block run (``model.ovh_kick_ua``).
+     - ``kick.leak_na``, ``model.ovh_kick_ua`` at every corner.
+   * - R14
+     - The model's ``i_overhead`` and ``i_pd`` were defaults (the model read 13.5% low on supply
+       current at tt and 26% at fast), and its RDY share was a default too.
+     - low
+     - The model bench wakes all five blocks, each on its own supply meter, from PD high
+       (``benches/model_wake.sp``) and fits ``i_pd``, ``i_off``, ``i_overhead`` and ``rdy_share``
+       from that run (``poibias/fit.py``). It compares the model with the macro on settled supply
+       current at its three held-out points, and on PD-high current and RDY delay in one wake at
+       the corner's point (``benches/model_pdwake.sp``).
+     - Own row ``model_supply`` (``model.ivdd_err_pct`` at most 5% at every corner); figures
+       ``model.pd_err_pct`` and ``model.rdy_err_ns``; ``tests/test_fit.py``.
+   * - R18
+     - The top's schematic held the ideal wire capacitors of ``poibias_open``, which LVS of a
+       drawn top refuses.
+     - medium
+     - The levels above the leaves hold no ideal element. The estimated wires between blocks
+       (30 fF on NBG and on PB) are added by ``benches/wires.inc`` in the decks of the leaf-level
+       configuration only, and the macro configuration simulates the top's own extraction.
+       The top's extraction adds 21.6 fF on NBG and 18.4 fF on PB beyond the leaves' own, both
+       under the estimates, which stay.
+     - ``lvs:poibias`` and ``spec:macro_wakeup`` in ``signoff/poibias_macro.toml``; the
+       capacitance sums from ``signoff extract`` on the top and on each leaf (README, section 7).
+   * - R19
+     - CI needed 12,930 CPU-s (29.8 min on 8 cores); on a 2-core machine that is about 110
+       minutes against a 120-minute limit, before any new configuration.
+     - medium
+     - The function bench keeps every event and loses its quiet time (the 1 ms ramp moves to the
+       start-up bench, where RDY is judged by the own row ``startup_rdy``; the floor ramp is
+       125 us; PD-low windows are 21 us), which saved only about 10% because the cost is in the
+       events (Design failures, F21). That bench alone then runs at ``reltol`` 1e-4 with steps of
+       at most 0.1 us, which all 63 of its runs complete. Fault 2 is aimed at a single bias run.
+       Not met: CI takes 9,378 to 9,764 CPU-s, over the 9,000 (F29), and it stands in
+       ``signoff/pending``.
+     - The clean-clone CI runs of commits 30cf5b9 and 2b5283b: 9,764 and 9,378 CPU-s, 24.0 and
+       23.0 minutes on 8 cores, every configuration SIGNOFF PASS (README, section 9).

@@ -28,8 +28,4 @@ XI1P    SB     S     VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u
 XI1N    SB     S     VSS   VSS   sg13_lv_nmos  w=0.15u  l=0.13u
 XI2P    KG     SB    VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u
 XI2N    KG     SB    VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
-
-* ---- estimated wire loads ----------------------------------------------------------------------
-CWS     S      VSS   2f
-CWKO    KO     VSS   10f                                         $ about 50 um to NBG
 .ends poibias_kick

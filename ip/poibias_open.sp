@@ -8,7 +8,4 @@ XPD     VDD    VSS   PD    PDI   PDB   NBG   PB    poibias_pd
 XMIR    VDD    PB    IOUT0 IOUT1 IOUT2 IOUT3 poibias_mirror
 XRDY    VDD    VSS   NBG   PB    PDI   PDB   RDY   poibias_rdy
 
-* ---- wire between blocks -----------------------------------------------------------------------
-CWNBG   NBG    VSS   30f                                        $ 100 to 200 um at 0.2 fF/um
-CWPB    PB     VSS   30f
 .ends poibias_open

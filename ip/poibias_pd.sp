@@ -34,10 +34,4 @@ XI2N    PDB    PDI   VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u
 XCN     NBG    PDI   VSS   VSS   sg13_lv_nmos  w=2u     l=0.13u   $ NBG (about 3 pF) to VSS in 10 ns
 XCP     PB     PDB   VDD   VDD   sg13_lv_pmos  w=4u     l=0.13u   $ PB (about 5 pF) to VDD in 10 ns
 
-* ---- estimated wire loads ----------------------------------------------------------------------
-CWPDI   PDI    VSS   10f
-CWPDB   PDB    VSS   10f
-CWNA1   NA1    VSS   1f
-CWPDN   PDN    VSS   2f
-
 .ends poibias_pd

@@ -13,7 +13,7 @@
 
 * ---- comparator F: N1 replica and its 10/9 mirror ---------------------------------------------
 XF1     FD1    NBG   VSS   VSS   sg13_lv_nmos  w=4u      l=2u     $ one core unit, 10.4 uA at tt
-XFC1    PF     VC1   FD1   VSS   sg13_lv_nmos  w=16u     l=0.5u   $ holds FD1 at NBG within 7 mV
+XFC1    PF     VC1   FD1   VSS   sg13_lv_nmos  w=16u     l=0.5u   $ FD1 10 to 16.5 mV below NBG
 * The mirror's sources and wells sit on SF behind the PD header, so in PD no reverse-biased
 * junction feeds PF or FN.
 XFPD1   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u     $ 9 diode : 10 out = 1/g
@@ -35,6 +35,14 @@ XFPO7   FN     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPO8   FN     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPO9   FN     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPO10  FN     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX1   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u     $ dummies, every terminal on SF
+XFPX2   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX3   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX4   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX5   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX6   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX7   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX8   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 
 * ---- comparator F: PD header ------------------------------------------------------------------
 * N1' leaks about 8 nA/um at VGS = 0 (ff, 85 C); without the header the mirror copied it into the
@@ -47,7 +55,10 @@ XF2A    FD2    NBG   FS2   VSS   sg13_lv_nmos  w=4u      l=2u
 XF2B    FD2    NBG   FS2   VSS   sg13_lv_nmos  w=4u      l=2u
 XF2C    FD2    NBG   FS2   VSS   sg13_lv_nmos  w=4u      l=2u
 XF2D    FD2    NBG   FS2   VSS   sg13_lv_nmos  w=4u      l=2u
-XFC2    FN     VC2   FD2   VSS   sg13_lv_nmos  w=16u     l=0.5u   $ copy of NC2: FD2 within 20 mV of ND2
+XNDL    VSS    VSS   VSS   VSS   sg13_lv_nmos  w=4u      l=2u     $ dummy, every terminal on VSS
+XNDR    VSS    VSS   VSS   VSS   sg13_lv_nmos  w=4u      l=2u     $ dummy
+* XFC2 copies NC2; FD2 still sits up to 33 mV above ND2 (ff, 1.08 V, 85 C).
+XFC2    FN     VC2   FD2   VSS   sg13_lv_nmos  w=16u     l=0.5u
 XFRA    FS2    FR1   VSS   rppd  w=1u    l=8u
 XFRB    FR1    FR2   VSS   rppd  w=1u    l=8u
 XFRC    FR2    FR3   VSS   rppd  w=1u    l=8u
@@ -57,6 +68,8 @@ XFRDR   VSS    VSS   VSS   rppd  w=1u    l=8u
 
 * ---- comparator L -----------------------------------------------------------------------------
 XLP     LN     PB    VDD   VDD   sg13_lv_pmos  w=8.889u  l=4u     $ output unit drawn 1/g_L wide
+XLPDL   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8.889u  l=4u     $ dummy, every terminal on VDD
+XLPDR   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8.889u  l=4u     $ dummy
 XL2A    LD2    NBG   LS2   VSS   sg13_lv_nmos  w=4u      l=2u     $ half-scale N2 replica, 5.2 uA
 XL2B    LD2    NBG   LS2   VSS   sg13_lv_nmos  w=4u      l=2u
 XLC2    LN     VC2   LD2   VSS   sg13_lv_nmos  w=8u      l=0.5u   $ LD2 within 4 mV of ND2
@@ -93,6 +106,11 @@ XLK     LN     KB    VSS   VSS   sg13_lv_nmos  w=0.4u    l=2u     $ 1.1 to 2.0% 
 * and LN stay low through a supply ramp with the core off (review finding R5).
 XFCAP   VSS    FN    VSS   VSS   sg13_lv_nmos  w=6u      l=6u
 XLCAP   VSS    LN    VSS   VSS   sg13_lv_nmos  w=4u      l=4u
+* A MOS capacitor is small near 0 V, and the drawn wiring couples FN and LN to nodes that follow
+* VDD: on the climb after a fast collapse they rose far enough for RDY to pass VDD/2 over zero
+* outputs (Design failures, F28). Linear capacitors to VSS hold them down.
+XCFN    FN     VSS   cap_cmim      w=6.5u  l=6.5u                 $ 63 fF
+XCLN    LN     VSS   cap_cmim      w=5.2u  l=5.2u                 $ 41 fF
 XFR     FN     PDI   VSS   VSS   sg13_lv_nmos  w=0.3u    l=0.13u
 XLR     LN     PDI   VSS   VSS   sg13_lv_nmos  w=0.3u    l=0.13u
 XHRF    FN     VB    VSS   VSS   sg13_lv_nmos  w=0.3u    l=0.13u  $ H low resets F and L
@@ -135,24 +153,5 @@ XON1    RDY    XB    VSS   VSS   sg13_lv_nmos  w=0.5u    l=0.13u  $ 20 fF load
 XON2    RDY    YB    VSS   VSS   sg13_lv_nmos  w=0.5u    l=0.13u
 XOP1    RP     XB    VDD   VDD   sg13_lv_pmos  w=2u      l=0.5u
 XOP2    RDY    YB    RP    VDD   sg13_lv_pmos  w=2u      l=0.5u
-
-* ---- estimated wire loads ----------------------------------------------------------------------
-CWNBG   NBG    VSS   20f
-CWPB    PB     VSS   10f
-CWPF    PF     VSS   10f
-CWSF    SF     VSS   10f
-CWFN    FN     VSS   10f
-CWLN    LN     VSS   10f
-CWFS    FS2    VSS   5f
-CWLS    LS2    VSS   5f
-CWVC1   VC1    VSS   5f
-CWVC2   VC2    VSS   5f
-CWKB    KB     VSS   5f
-CWGA1   GA1    VSS   1f
-CWGB1   GB1    VSS   1f
-CWXB    XB     VSS   1f
-CWYB    YB     VSS   1f
-CWRP    RP     VSS   1f
-CWVN    VN     VSS   5f
 
 .ends poibias_rdy

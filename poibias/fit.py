@@ -12,9 +12,18 @@ with dV = V - vdd_nom and dT = T - temp_nom. The wake is a first-order rise afte
     share(t) = 1 - exp(-(t - t_delay) / tau)      for t > t_delay after PD falls,
 
 placed through the instants at which the output share passes 0.5 and 0.98, so that the model's
-wake-up time (to within 2% of final) is the block run's. Every input that can't
-give a trustworthy fit (too few points, a grid that can't tell the terms apart, a number that is
-not finite or a current that is not positive, a wake that never gets there) raises FitError.
+wake-up time (to within 2% of final) is the block run's. RDY rises where the model's share passes
+rdy_share, which is the fitted rise's share at the instant the block run's RDY rises, so that the
+model's RDY delay is the block run's too. Supply current is the outputs, the PD-high current
+i_pd and an overhead that scales with the outputs:
+
+    I_VDD = 4 I + i_pd + i_overhead I / iout_nom       (4 i_off + i_pd with PD high)
+
+with i_pd and i_off the means over the last 10 us of PD high and i_overhead the settled supply
+current less the outputs and i_pd, all from the blocks' own supply meters and the output meters.
+Every input that can't give a trustworthy fit (too few points, a grid that can't tell the terms
+apart, a number that is not finite or a current that is not positive, a wake that never gets
+there) raises FitError.
 """
 
 from __future__ import annotations
@@ -55,6 +64,18 @@ class Settled:
 class Wake:
     t_delay: float      # s
     tau: float          # s
+
+    def share(self, t: float) -> float:
+        """The fitted rise at t after PD falls."""
+        return 0.0 if t <= self.t_delay else 1.0 - math.exp(-(t - self.t_delay) / self.tau)
+
+
+@dataclass(frozen=True)
+class Supply:
+    overhead: float     # A, settled supply current less the outputs, at the run's own point
+    i_pd: float         # A, supply current with PD high, less the outputs
+    i_off: float        # A, each output with PD high (their mean, at least 0)
+    blocks: dict        # block name -> its settled supply current, A (the mirror's less the outputs)
 
 
 def _finite(name: str, values) -> np.ndarray:
@@ -124,12 +145,7 @@ def fit_wake(t, pd, share, vdd: float) -> Wake:
     if not vdd > 0:
         raise FitError("vdd must be positive")
 
-    high = np.nonzero(pd >= vdd / 2)[0]
-    if high.size == 0:
-        raise FitError("PD is never high, so there is no wake")
-    t_fall = _crossing(t, pd, vdd / 2, int(high[0]), rising=False)
-    if math.isnan(t_fall):
-        raise FitError("PD never falls")
+    t_fall = pd_fall(t, pd, vdd)
     start = int(np.searchsorted(t, t_fall))
     if share[min(start, len(share) - 1)] >= 0.5:
         raise FitError("the outputs are already above half of final when PD falls")
@@ -145,3 +161,96 @@ def fit_wake(t, pd, share, vdd: float) -> Wake:
     if t_delay <= 0:
         raise FitError(f"the wake leads a first-order rise from PD (delay {t_delay:.3g} s)")
     return Wake(t_delay, tau)
+
+
+# ---- supply current and RDY --------------------------------------------------------------------
+
+SPAN = 5e-6          # settled: the mean of the run's last 5 us
+PD_SPAN = 10e-6      # PD high: the mean of the last 10 us before PD falls
+
+
+def pd_fall(t: np.ndarray, pd: np.ndarray, vdd: float) -> float:
+    high = np.nonzero(pd >= vdd / 2)[0]
+    if high.size == 0:
+        raise FitError("PD is never high, so there is no wake")
+    t_fall = _crossing(t, pd, vdd / 2, int(high[0]), rising=False)
+    if math.isnan(t_fall):
+        raise FitError("PD never falls")
+    return t_fall
+
+
+def mean_between(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    inside = (t >= a) & (t <= b)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"fewer than two samples from {a:.4g} to {b:.4g} s")
+    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def _waves(t, pd, named: dict) -> tuple[np.ndarray, np.ndarray, dict]:
+    t = _finite("time", t)
+    pd = _finite("pd", pd)
+    waves = {name: _finite(name, y) for name, y in named.items()}
+    if any(len(y) != len(t) for y in (pd, *waves.values())) or len(t) < 3:
+        raise FitError("every wave must be as long as time and hold at least three samples")
+    if np.any(np.diff(t) <= 0):
+        raise FitError("time does not strictly increase")
+    return t, pd, waves
+
+
+def fit_supply(t, pd, blocks: dict, outputs: list, vdd: float) -> Supply:
+    """Supply current from each block's own meter (`blocks`, name -> wave, the mirror's named
+    "mirror") and the outputs: the PD-high current over the last PD_SPAN before PD falls, and the
+    overhead settled over the run's last SPAN, which must start at least 20 us after PD falls."""
+    if not vdd > 0:
+        raise FitError("vdd must be positive")
+    if "mirror" not in blocks or len(outputs) == 0:
+        raise FitError("the mirror's meter and the outputs are both needed")
+    named = dict(blocks, **{f"output {k}": y for k, y in enumerate(outputs)})
+    t, pd, waves = _waves(t, pd, named)
+    t_fall = pd_fall(t, pd, vdd)
+    start = float(t[np.nonzero(pd >= vdd / 2)[0][0]])
+    if t_fall - start < PD_SPAN:
+        raise FitError(f"PD is high for {t_fall - start:.3g} s, under {PD_SPAN:g} s")
+    end = float(t[-1])
+    if end - t_fall < 20e-6:
+        raise FitError(f"the run ends {end - t_fall:.3g} s after PD falls, under 20 us")
+
+    total = sum(waves[name] for name in blocks)
+    off = [mean_between(t, waves[f"output {k}"], t_fall - PD_SPAN, t_fall)
+           for k in range(len(outputs))]
+    i_off = max(0.0, float(np.mean(off)))
+    i_pd = mean_between(t, total, t_fall - PD_SPAN, t_fall) - len(outputs) * i_off
+    delivered = sum(mean_between(t, waves[f"output {k}"], end - SPAN, end)
+                    for k in range(len(outputs)))
+    settled = {name: mean_between(t, waves[name], end - SPAN, end) for name in blocks}
+    settled["mirror"] -= delivered
+    overhead = sum(settled.values())
+    if i_pd < 0:
+        raise FitError(f"the PD-high supply current is negative: {i_pd:.4g} A")
+    if overhead <= i_pd:
+        raise FitError(f"the settled overhead {overhead:.4g} A is not above the PD current")
+    return Supply(overhead, i_pd, i_off, settled)
+
+
+def rdy_delay(t, pd, rdy, vdd: float) -> float:
+    """Time from PD falling through vdd/2 to RDY first rising through vdd/2 after it. RDY must be
+    low when PD falls."""
+    t, pd, waves = _waves(t, pd, {"rdy": rdy})
+    rdy = waves["rdy"]
+    t_fall = pd_fall(t, pd, vdd)
+    start = int(np.searchsorted(t, t_fall))
+    if rdy[min(start, len(rdy) - 1)] >= vdd / 2:
+        raise FitError("RDY is already high when PD falls")
+    t_rdy = _crossing(t, rdy, vdd / 2, start, rising=True)
+    if math.isnan(t_rdy):
+        raise FitError("RDY never rises after PD falls")
+    return t_rdy - t_fall
+
+
+def fit_rdy_share(t, pd, rdy, vdd: float, wake: Wake) -> float:
+    """The fitted rise's share of final at the block run's RDY delay."""
+    share = wake.share(rdy_delay(t, pd, rdy, vdd))
+    if not 0.0 < share < 0.999:
+        raise FitError(f"RDY rises at a share of {share:.4g} of the fitted rise, out of reach "
+                       "of the model's RDY")
+    return share

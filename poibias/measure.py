@@ -28,6 +28,7 @@ Definitions (architecture, "Benches and rows"; design review, R7):
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -58,6 +59,9 @@ LINE_BAND = 2e-3     # line bench: a VDD plateau stays within 2 mV of its level 
 LINE_MIN = 10e-6     # ... for at least 10 us
 GM_TEMPS = (-20.0, 27.0, 85.0)
 FLOOR_END = 0.051     # the floor sweep runs down to 0.05 V
+# The startup bench has no floor sweep of its own; its RDY is judged above the floor that the
+# function bench's closing ramp gives at every corner, the ramp's end.
+STARTUP_FLOOR = 0.05
 
 
 class MeasureError(Exception):
@@ -270,6 +274,60 @@ def _locate(times, wins) -> np.ndarray:
     return np.where(inside, j, np.minimum(j + 1, len(wins) - 1))
 
 
+def window_finals(t, outs, x) -> tuple[list[float], Issue | None]:
+    """The outputs' finals in window x (the mean of its last 5 us), and an issue when any of them
+    is not flat within 0.2% there (the window never settles)."""
+    finals, flats = zip(*(final_value(t, y, x.settled_end) for y in outs))
+    if all(flats):
+        return list(finals), None
+    bad = [n for n, ok in zip(OUTPUTS, flats) if not ok]
+    return list(finals), Issue(x.start, f"never settles: {' '.join(bad)} not flat within 0.2% "
+                                        "over the last 5 us")
+
+
+def range_issue(x, finals) -> Issue | None:
+    """An issue when any of window x's finals lies outside 9 to 45 uA."""
+    bad = [f"{n} {f * 1e6:.3f} uA" for n, f in zip(OUTPUTS, finals)
+           if not IOUT_MIN <= f <= IOUT_MAX]
+    return Issue(x.start, f"final outside 9 to 45 uA: {', '.join(bad)}") if bad else None
+
+
+def rdy_judged(t, vdd, rdy, outs, settled, wins, floor) -> tuple[float, list[Issue]]:
+    """RDY against the outputs: the least min_k io_k/final_k over every sample (and every rising
+    RDY crossing) with RDY high (rdy > vdd/2, VDD at or above `floor`), final_k from the settled
+    window in `settled` ((window, finals) pairs) that contains the instant, else the next, else the
+    last before; a final <= 0 gives a share of 0. Issues: RDY never high, no settled window (the
+    share is then 0), and RDY high with an output below half its final, once for each window of
+    `wins` that holds such an instant (else the next)."""
+    issues: list[Issue] = []
+    margin = rdy - vdd / 2
+    high_idx = np.nonzero((margin > 0) & (vdd >= floor))[0]
+    rises = crossings(t, margin, 0.0, "rise")
+    rises = rises[np.interp(rises, t, vdd) >= floor]
+    when = np.concatenate((t[high_idx], rises))
+    vals = [np.concatenate((y[high_idx], np.interp(rises, t, y))) for y in outs]
+    rdy_frac = 0.0
+    if when.size == 0:
+        issues.append(Issue(float(t[0]), "RDY never high"))
+    if not settled:
+        issues.append(Issue(float(t[0]), "no settled window: rdy_frac has no final value"))
+    if when.size and settled:
+        ref = _locate(when, [x for x, _ in settled])
+        finals = np.array([f for _, f in settled])[ref]          # (instants, outputs)
+        share = np.column_stack(vals) / np.where(finals > 0, finals, np.inf)
+        share = np.where(finals > 0, share, 0.0).min(axis=1)
+        rdy_frac = float(share.min())
+        early = share < RDY_EARLY
+        if early.any():                 # settled windows exist, so `wins` is not empty
+            owner = _locate(when[early], wins)
+            for k in sorted(set(owner.tolist())):
+                first = float(when[early][owner == k].min())
+                worst = float(share[early][owner == k].min())
+                issues.append(Issue(wins[k].start, f"RDY high at {first * 1e6:.4f} us with an "
+                                                   f"output at {worst:.3f} of its final value"))
+    return rdy_frac, issues
+
+
 # ---- benches ------------------------------------------------------------------------------
 
 def run_finals(w) -> tuple[list[float], list[Issue]]:
@@ -349,14 +407,28 @@ def line_figures(w) -> tuple[dict, list[Issue]]:
 
 def startup_figures(w, vnom) -> tuple[dict, list[Issue]]:
     """startup: over PD-low windows (VDD steady) of at least 20 us, the least final (mean of the
-    last 5 us, no flatness asked) of any output, in uA; 0 when there is no such window (a failure)."""
+    last 5 us, no flatness asked) of any output, in uA; 0 when there is no such window (a failure).
+    rdy_frac is the function bench's (rdy_judged) over the same windows, those flat within 0.2%
+    as its settled windows, with RDY judged above STARTUP_FLOOR."""
     t = w["time"]
-    lows = [x for x in windows(t, w["pd"], w["vdd"], vnom)
-            if not x.pd_high and x.length >= ELIGIBLE]
+    outs = [w[name] for name in OUTPUTS]
+    wins = windows(t, w["pd"], w["vdd"], vnom)
+    lows = [x for x in wins if not x.pd_high and x.length >= ELIGIBLE]
     if not lows:
-        return {"iout_min_ua": 0.0}, [Issue(float(t[0]), "no PD-low window of at least 20 us")]
-    least = min(final_value(t, w[name], x.settled_end)[0] for x in lows for name in OUTPUTS)
-    return {"iout_min_ua": least * 1e6}, []
+        return {"iout_min_ua": 0.0, "rdy_frac": 0.0}, [Issue(float(t[0]), "no PD-low window of "
+                                                                          "at least 20 us")]
+    settled, issues = [], []
+    least = math.inf
+    for x in lows:
+        finals, unsettled = window_finals(t, outs, x)
+        least = min(least, *finals)
+        if unsettled is None:
+            settled.append((x, finals))
+        else:
+            issues.append(unsettled)
+    rdy_frac, found = rdy_judged(t, w["vdd"], w["rdy"], outs, settled, wins, STARTUP_FLOOR)
+    issues = sorted(issues + found, key=lambda i: i.t)
+    return {"iout_min_ua": least * 1e6, "rdy_frac": rdy_frac}, issues
 
 
 KICK_NEVER = 99.0    # kick bench: release_share printed when the kick fires and never releases
@@ -480,18 +552,15 @@ def function_figures(w, vnom, floor) -> tuple[dict, list[Issue]]:
     for x in lows:
         if x.length < ELIGIBLE:
             continue
-        finals, flats = zip(*(final_value(t, y, x.settled_end) for y in outs))
-        good = all(flats)
+        finals, unsettled = window_finals(t, outs, x)
+        good = unsettled is None
         if good:
-            settled.append((x, list(finals)))
+            settled.append((x, finals))
         else:
-            bad = [n for n, ok in zip(OUTPUTS, flats) if not ok]
-            issues.append(Issue(x.start, f"never settles: {' '.join(bad)} not flat within 0.2% "
-                                         "over the last 5 us"))
-        out_of_range = [f"{n} {f * 1e6:.3f} uA" for n, f in zip(OUTPUTS, finals)
-                        if not IOUT_MIN <= f <= IOUT_MAX]
+            issues.append(unsettled)
+        out_of_range = range_issue(x, finals)
         if out_of_range:
-            issues.append(Issue(x.start, f"final outside 9 to 45 uA: {', '.join(out_of_range)}"))
+            issues.append(out_of_range)
         t_rdy = x.end - PD_GUARD if x.end_cause == "pd" else x.end
         if x.cause == "pd":
             # the PD-high window that this fall ends: one crossing ends it and starts x
@@ -510,31 +579,8 @@ def function_figures(w, vnom, floor) -> tuple[dict, list[Issue]]:
                                          "PD-high window of at least 5 us)"))
 
     # RDY against the outputs, at every instant RDY is high above the floor.
-    margin = rdy - vdd / 2
-    high_idx = np.nonzero((margin > 0) & (vdd >= floor))[0]
-    rises = crossings(t, margin, 0.0, "rise")
-    rises = rises[np.interp(rises, t, vdd) >= floor]
-    when = np.concatenate((t[high_idx], rises))
-    vals = [np.concatenate((y[high_idx], np.interp(rises, t, y))) for y in outs]
-    rdy_frac = 0.0
-    if when.size == 0:
-        issues.append(Issue(float(t[0]), "RDY never high"))
-    if not settled:
-        issues.append(Issue(float(t[0]), "no settled window: rdy_frac has no final value"))
-    if when.size and settled:
-        ref = _locate(when, [x for x, _ in settled])
-        finals = np.array([f for _, f in settled])[ref]          # (instants, outputs)
-        share = np.column_stack(vals) / np.where(finals > 0, finals, np.inf)
-        share = np.where(finals > 0, share, 0.0).min(axis=1)
-        rdy_frac = float(share.min())
-        early = share < RDY_EARLY
-        if early.any():                 # settled windows exist, so `wins` is not empty
-            owner = _locate(when[early], wins)
-            for k in sorted(set(owner.tolist())):
-                first = float(when[early][owner == k].min())
-                worst = float(share[early][owner == k].min())
-                issues.append(Issue(wins[k].start, f"RDY high at {first * 1e6:.4f} us with an "
-                                                   f"output at {worst:.3f} of its final value"))
+    rdy_frac, found = rdy_judged(t, vdd, rdy, outs, settled, wins, floor)
+    issues += found
 
     # PD high: the off stretches and the power-down supply current.
     offs = [x for x in highs if x.length >= WAKE_FROM]
@@ -565,6 +611,51 @@ def function_figures(w, vnom, floor) -> tuple[dict, list[Issue]]:
             "off_na": off_a * 1e9,
             "off_rdy_pct": 100 * off_v / vnom,
             "pd_ivdd_na": pd_ivdd * 1e9}, issues
+
+
+# ---- rdy: the drawn detector on a waking core ------------------------------------------------
+
+def rdy_share_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """rdy: one wake of a core with the drawn detector on its NBG and on a lagging PB; PD follows
+    the supply up, then falls once.
+    share_min = the output (io) at the first instant RDY rises above VDD(t)/2, judged from where VDD
+    becomes steady, over its final value (the mean of the run's last 5 us). PD must fall once, and
+    the run must go on for at least 20 us after it. RDY already high where VDD becomes steady gives
+    the output there; RDY that never rises is a MeasureError, so no figure is printed.
+    rdy_us = the time from the PD crossing to that rise."""
+    t, vdd, rdy, io = w["time"], w["vdd"], w["rdy"], w["io"]
+    level = vnom / 2
+    falls = crossings(t, w["pd"], level, "fall")
+    if falls.size != 1:
+        raise MeasureError(f"rdy: PD must fall once and stay low; it falls {falls.size} times")
+    t_pd = float(falls[0])
+    if (crossings(t, w["pd"], level, "rise") > t_pd).any():
+        raise MeasureError("rdy: PD rises again after the wake")
+    end = float(t[-1])
+    if end - t_pd < ELIGIBLE:
+        raise MeasureError(f"rdy: the run ends {(end - t_pd) * 1e6:.3f} us after the wake, "
+                           f"under {ELIGIBLE * 1e6:.0f} us")
+    final, flat = final_value(t, io, end)
+    if not final > 0:
+        raise MeasureError(f"rdy: final output {final:.4g} A is not positive")
+    issues = [] if flat else [Issue(end - SPAN, "output not flat within 0.2% over the last 5 us")]
+    steady = crossings(t, vdd, STEADY * vnom, "rise")
+    if vdd[0] >= STEADY * vnom:
+        t_on = float(t[0])
+    elif steady.size:
+        t_on = float(steady[0])
+    else:
+        raise MeasureError("rdy: VDD never reaches its steady band")
+    tt, margin = stretch(t, rdy - vdd / 2, t_on, end)
+    if margin[0] > 0:
+        t_rise = t_on
+    else:
+        rises = crossings(tt, margin, 0.0, "rise")
+        if not rises.size:
+            raise MeasureError(f"rdy: RDY never rises above VDD/2 (largest {rdy.max():.4g} V)")
+        t_rise = float(rises[0])
+    share = float(np.interp(t_rise, t, io)) / final
+    return {"share_min": share, "rdy_us": (t_rise - t_pd) * 1e6}, issues
 
 
 # ---- trip: the ready detector's DC trip shares ------------------------------------------------
@@ -637,3 +728,32 @@ def trip_figures(wf, wl, vnom) -> tuple[dict, list[Issue]]:
     Each is trip_share: IOUT0 at RDY's rising crossing of vnom/2 over IOUT0 at the sweep's end."""
     return {"f_share": trip_share(wf, vnom, "fo", rising=True, sweep="F sweep"),
             "l_share": trip_share(wl, vnom, "lo", rising=False, sweep="L sweep")}, []
+
+
+def wake_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """wake: wake_us as the function bench defines it, over every eligible PD-low window that a PD
+    fall starts after a PD-high window of at least 5 us. A window that never settles, or whose
+    finals are outside 9 to 45 uA, counts its whole length and an issue. No such wake:
+    MeasureError."""
+    t, pd, vdd = w["time"], w["pd"], w["vdd"]
+    outs = [w[name] for name in OUTPUTS]
+    wins = windows(t, pd, vdd, vnom)
+    highs = [x for x in wins if x.pd_high and x.length >= WAKE_FROM]
+    issues: list[Issue] = []
+    wakes = []
+    for x in wins:
+        if x.pd_high or x.length < ELIGIBLE or x.cause != "pd":
+            continue
+        if not any(abs(h.end - x.start) <= 1e-15 for h in highs):
+            continue
+        finals, unsettled = window_finals(t, outs, x)
+        out_of_range = range_issue(x, finals)
+        issues += [i for i in (unsettled, out_of_range) if i is not None]
+        if unsettled is None and not out_of_range:
+            wakes.append(wake_time(t, pd, outs, x.start, x.end, finals, vnom))
+        else:
+            wakes.append(x.length)
+    if not wakes:
+        raise MeasureError("wake: no PD-low window of at least 20 us after a PD-high window of "
+                           "at least 5 us")
+    return {"wake_us": 1e6 * max(wakes)}, issues

@@ -4,12 +4,16 @@
 """The model bench: `python3 -m poibias.modelbench`, from the repository root, as signoff's
 command bench at one corner.
 
-The core and mirror (benches/model_blocks.sp) run on a grid of supply and temperature, and the
-core, kick, PD buffer and mirror wake once at the corner's own point (benches/model_wake.sp). The
-model's card is fitted from those runs alone. The whole macro (benches/bias.sp) and the fitted
-model (benches/model_va.sp) then settle at points off the grid, the corner's own among them, and
-err_pct is the largest difference of any output, in % of the macro's. The fitted parameters print
-as figures too. A simulation that fails, or a fit that is refused, exits with status 1.
+The core and mirror (benches/model_blocks.sp) run on a grid of supply and temperature, and all
+five blocks, each on its own supply meter, wake once from PD high at the corner's own point
+(benches/model_wake.sp). The model's card is fitted from those runs alone: the settled outputs,
+the wake, the RDY share, the PD-high supply current and the overhead. The whole macro
+(benches/bias.sp) and the fitted model (benches/model_va.sp) then settle at points off the grid,
+the corner's own among them: err_pct is the largest difference of any output and ivdd_err_pct
+that of the supply current, each in % of the macro's. Both also wake once from PD high at the
+corner's point (benches/model_pdwake.sp), for the PD-high current and the RDY delay. The fitted
+parameters and each block's supply current print as figures too. A simulation that fails, or a
+fit that is refused, exits with status 1.
 """
 
 from __future__ import annotations
@@ -42,7 +46,16 @@ def _number(name: str) -> float:
         raise MeasureError(f"{name} is not a number: {text!r}") from None
 
 
-def deck(bench: str, vdd: float, temp: float, output: str, card: Path | None = None) -> Deck:
+# the device under test for benches that leave it to the model bench
+MACRO = (".include ip/poibias_open.sp", ".include ip/poibias.sp", ".include benches/wires.inc",
+         "XDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY poibias")
+MODEL = ("NDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY poibias_fit",)
+BLOCKS = ("core", "kick", "pd", "mirror", "rdy")
+SPLIT = ("core", "kick", "pd", "rdy")           # the mirror's own share is leakage
+
+
+def deck(bench: str, vdd: float, temp: float, output: str, card: Path | None = None,
+         dut: tuple[str, ...] = ()) -> Deck:
     """A bench deck at one point, under signoff's header and the corner's cells."""
     lines = [f"poibias model bench: {bench} at {vdd:g} V, {temp:g} C",
              f".include {env('SIGNOFF_HEADER')}",
@@ -51,6 +64,7 @@ def deck(bench: str, vdd: float, temp: float, output: str, card: Path | None = N
              f".param vdd={vdd:g}"]
     if card is not None:
         lines.append(f".include {card}")
+    lines.extend(dut)
     lines.append(f".include {ROOT / 'benches' / bench}")
     return Deck(Path(bench).stem, "\n".join(lines) + "\n", [output])
 
@@ -71,12 +85,31 @@ def finals(wave: dict, label: str) -> list[float]:
     return values
 
 
-def card(settled: fit.Settled, wake: fit.Wake) -> str:
+def card(settled: fit.Settled, wake: fit.Wake, rdy_share: float, supply: fit.Supply,
+         i_overhead: float) -> str:
     return (".model poibias_fit poibias"
             f" iout_nom={settled.iout_nom:.6e} tc1={settled.tc1:.6e} tc2={settled.tc2:.6e}"
             f" line={settled.line:.6e} line_tc={settled.line_tc:.6e}"
             f" vdd_nom={fit.VDD_NOM} temp_nom={fit.TEMP_NOM}"
-            f" t_delay={wake.t_delay:.6e} tau={wake.tau:.6e}\n")
+            f" t_delay={wake.t_delay:.6e} tau={wake.tau:.6e} rdy_share={rdy_share:.6e}"
+            f" i_overhead={i_overhead:.6e} i_pd={supply.i_pd:.6e} i_off={supply.i_off:.6e}\n")
+
+
+def supply_final(wave: dict, label: str) -> float:
+    """The settled supply current of a bias run."""
+    t = wave["time"]
+    value, flat = measure.final_value(t, wave["ivdd"], float(t[-1]))
+    if not flat or value <= 0:
+        raise MeasureError(f"{label}: the supply current has not settled")
+    return value
+
+
+def pd_and_rdy(wave: dict, vdd: float) -> tuple[float, float]:
+    """PD-high supply current and RDY delay of a model_pdwake run."""
+    t, pd = wave["time"], wave["pd"]
+    t_fall = fit.pd_fall(t, pd, vdd)
+    return (fit.mean_between(t, wave["ivdd"], t_fall - fit.PD_SPAN, t_fall),
+            fit.rdy_delay(t, pd, wave["rdy"], vdd))
 
 
 def bench() -> list[str]:
@@ -102,25 +135,42 @@ def bench() -> list[str]:
     if not flat or final <= 0:
         raise MeasureError("wake: the outputs have not settled by the end of the run")
     wake = fit.fit_wake(w["time"], w["pd"], outputs / final, vdd)
+    rdy_share = fit.fit_rdy_share(w["time"], w["pd"], w["rdy"], vdd, wake)
+    supply = fit.fit_supply(w["time"], w["pd"], {name: w["i" + name] for name in BLOCKS},
+                            [w[name] for name in measure.OUTPUTS], vdd)
 
+    # The card's overhead is at vdd_nom and temp_nom, and the model scales it with the outputs
+    i_overhead = (supply.overhead - supply.i_pd) * settled.iout_nom / settled.current(vdd, temp)
     fitted = folder / "poibias_fit.mod"
-    fitted.write_text(card(settled, wake))
+    fitted.write_text(card(settled, wake, rdy_share, supply, i_overhead))
 
     # ---- macro and model off the grid ----------------------------------------------------------
     runs = []
     for v, t in CHECKS:
         runs.append((f"macro_{v:g}V_{t:g}C", deck("bias.sp", v, t, "bias.dat")))
         runs.append((f"model_{v:g}V_{t:g}C", deck("model_va.sp", v, t, "bias.dat", fitted)))
+    runs.append(("macro_pdwake", deck("model_pdwake.sp", vdd, temp, "pdwake.dat", dut=MACRO)))
+    runs.append(("model_pdwake", deck("model_pdwake.sp", vdd, temp, "pdwake.dat", fitted,
+                                      dut=MODEL)))
     waves = simulate(runs, folder)
 
-    err = 0.0
+    err = ivdd_err = 0.0
     for v, t in CHECKS:
-        macro = finals(waves[f"macro_{v:g}V_{t:g}C"], f"macro at {v:g} V, {t:g} C")
-        model = finals(waves[f"model_{v:g}V_{t:g}C"], f"model at {v:g} V, {t:g} C")
+        label = f"{v:g}V_{t:g}C"
+        macro = finals(waves["macro_" + label], f"macro at {v:g} V, {t:g} C")
+        model = finals(waves["model_" + label], f"model at {v:g} V, {t:g} C")
         for a, b in zip(model, macro):
             err = max(err, abs(a - b) / abs(b))
+        macro = supply_final(waves["macro_" + label], f"macro at {v:g} V, {t:g} C")
+        model = supply_final(waves["model_" + label], f"model at {v:g} V, {t:g} C")
+        ivdd_err = max(ivdd_err, abs(model - macro) / macro)
+    macro_pd, macro_rdy = pd_and_rdy(waves["macro_pdwake"], vdd)
+    model_pd, model_rdy = pd_and_rdy(waves["model_pdwake"], vdd)
 
     figures = {"err_pct": 100 * err,
+               "ivdd_err_pct": 100 * ivdd_err,
+               "pd_err_pct": 100 * abs(model_pd - macro_pd) / macro_pd,
+               "rdy_err_ns": 1e9 * (model_rdy - macro_rdy),
                "iout_nom_ua": 1e6 * settled.iout_nom,
                "tc1_ppm": 1e6 * settled.tc1,
                "tc2_ppm": 1e6 * settled.tc2,
@@ -128,7 +178,12 @@ def bench() -> list[str]:
                "line_tc_ppm": 1e6 * settled.line_tc,
                "fit_resid_pct": 100 * settled.residual,
                "t_delay_ns": 1e9 * wake.t_delay,
-               "tau_ns": 1e9 * wake.tau}
+               "tau_ns": 1e9 * wake.tau,
+               "rdy_share": rdy_share,
+               "i_overhead_ua": 1e6 * i_overhead,
+               "i_pd_na": 1e9 * supply.i_pd,
+               "i_off_na": 1e9 * supply.i_off,
+               **{f"ovh_{name}_ua": 1e6 * supply.blocks[name] for name in SPLIT}}
     return [line(name, value) for name, value in figures.items()]
 
 

@@ -28,9 +28,11 @@ IO = measure.OUTPUTS
 BENCHES = {
     "bias": (("time", "vdd", *IO, "ivdd"), measure.bias_figures, False),
     "line": (("time", "vdd", *IO), measure.line_figures, False),
-    "startup": (("time", "vdd", "pd", *IO), measure.startup_figures, True),
+    "startup": (("time", "vdd", "pd", "rdy", *IO), measure.startup_figures, True),
     "kick": (("time", "pd", "kg", "ik", *IO), measure.kick_figures, True),
     "gm": (("temp", "gm"), measure.gm_figures, False),
+    "rdy": (("time", "vdd", "pd", "rdy", "io"), measure.rdy_share_figures, True),
+    "wake": (("time", "vdd", "pd", *IO), measure.wake_figures, True),
     # the sequence, and its closing sweep that gives the RDY floor
     "function": ({"function": ("time", "vdd", "pd", "rdy", *IO, "ivdd"),
                   "floor": ("tsweep", "vsweep", "rdysweep")}, measure.function_run_figures, True),

@@ -4,6 +4,7 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- sequence ----------------------------------------------------------------------------------
 * VDD ramps in 10 us with PD low, the outputs settle until 50 us, PD is high for {width} between

@@ -4,6 +4,7 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- sequence ----------------------------------------------------------------------------------
 * VDD rises from 0 V over {ramp} with PD low, and the run ends 40 us after the ramp.

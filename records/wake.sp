@@ -4,6 +4,7 @@
 * ================================================================================================
 .include ip/poibias_open.sp
 .include ip/poibias.sp
+.include benches/wires.inc
 
 * ---- supply and PD -----------------------------------------------------------------------------
 * PD falls at 45 us, so the first PD-high window with VDD steady is 35 us long and the PD-low

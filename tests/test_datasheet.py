@@ -240,3 +240,55 @@ def test_model_table_missing_or_garbled_figure_fails(tmp_path):
     root = model_runs(tmp_path / "b", logs)
     with pytest.raises(DatasheetError, match="not a figure"):
         datasheet.model_table(root, root / "build")
+
+
+# ---- supply current ----------------------------------------------------------------------------
+
+SUPPLY_MODEL = ("ovh_core_ua = 25.6\novh_kick_ua = 0.97\novh_pd_ua = 0.01\novh_rdy_ua = 30.34\n"
+                "i_overhead_ua = 56.92\ni_pd_na = 2.47\ni_off_na = 0.05\nrdy_share = 0.9597\n"
+                "ivdd_err_pct = 0.27\npd_err_pct = 0.5\nrdy_err_ns = 14.0\n")
+
+
+def supply_runs(tmp_path, overhead, model=SUPPLY_MODEL):
+    """bias post.log with ovh_ua = overhead[folder] (iout_ua 20) and a model command.log."""
+    spec = tmp_path / "build" / "poibias" / "spec"
+    for points in datasheet.BIAS_RUNS.values():
+        for folder, _ in points:
+            (spec / "bias" / folder).mkdir(parents=True)
+            (spec / "bias" / folder / "post.log").write_text(
+                f"iout_ua = 20\novh_ua = {overhead.get(folder, 50)}\npair_pct = 0\nsettled = 1\n")
+    for corner in datasheet.CORNERS:
+        (spec / "model" / corner).mkdir(parents=True)
+        (spec / "model" / corner / "command.log").write_text(model)
+    return tmp_path
+
+
+def test_supply_table_known_answer(tmp_path):
+    root = supply_runs(tmp_path, {"fast_temp_85": 92.4, "slow_temp_85": 70})
+    lines = datasheet.supply_table(root, root / "build")
+    text = " ".join(lines)
+    assert "92.4 uA (172.4 uA in all) at fast, 85 C" in text
+    assert "| fast | 85 | 92.4 | 172.4 |" in lines
+    assert "| tt | 25.60 | 30.34 | 0.97 | 0.01 | 56.92 |" in lines
+
+
+def test_supply_table_picks_the_worst_in_either_order(tmp_path):
+    root = supply_runs(tmp_path / "a", {"tt_temp_-20": 93, "fast_temp_85": 92})
+    assert "93.0 uA (173.0 uA in all) at tt, -20 C" in " ".join(
+        datasheet.supply_table(root, root / "build"))
+    root = supply_runs(tmp_path / "b", {"tt_temp_-20": 92, "fast_temp_85": 93})
+    assert "93.0 uA (173.0 uA in all) at fast, 85 C" in " ".join(
+        datasheet.supply_table(root, root / "build"))
+
+
+def test_supply_table_missing_run_or_figure_fails(tmp_path):
+    root = supply_runs(tmp_path / "a", {})
+    (root / "build" / "poibias" / "spec" / "bias" / "slow_temp_85" / "post.log").unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.supply_table(root, root / "build")
+    root = supply_runs(tmp_path / "b", {}, SUPPLY_MODEL.replace("ovh_kick_ua = 0.97\n", ""))
+    with pytest.raises(DatasheetError, match="ovh_kick_ua"):
+        datasheet.supply_table(root, root / "build")
+    root = supply_runs(tmp_path / "c", {}, SUPPLY_MODEL.replace("30.34", "garbled"))
+    with pytest.raises(DatasheetError, match="not a figure"):
+        datasheet.supply_table(root, root / "build")

@@ -123,3 +123,98 @@ def test_wake_refuses_garbled_samples():
         fit.fit_wake(t[::-1], pd, share, 1.2)
     with pytest.raises(FitError, match="equal"):
         fit.fit_wake(t[:-1], pd, share, 1.2)
+
+
+# ---- supply current and RDY --------------------------------------------------------------------
+
+def supply_wave(i_pd=40e-9, core=26e-6, kick=1e-6, pd=0.1e-6, rdy=30e-6, iout=20e-6,
+                i_off=0.5e-9, vdd=1.2):
+    """PD high to 30 us, then each block steps to its settled current 2 us after PD falls."""
+    t = np.linspace(0, 55e-6, 5501)
+    pd_wave = np.where(t < 30e-6, vdd, 0.0)
+    up = (t > 32e-6).astype(float)
+    output = iout * up + i_off * (1 - up)
+    blocks = {"core": i_pd / 2 + core * up, "kick": kick * up, "pd": i_pd / 2 + pd * up,
+              "mirror": 4 * output, "rdy": rdy * up}
+    outputs = [output] * 4
+    return t, pd_wave, blocks, outputs
+
+
+def test_supply_known_answer():
+    got = fit.fit_supply(*supply_wave(), 1.2)
+    assert got.i_pd == pytest.approx(40e-9, rel=1e-9)
+    assert got.i_off == pytest.approx(0.5e-9, rel=1e-9)
+    assert got.overhead == pytest.approx(40e-9 + 26e-6 + 1e-6 + 0.1e-6 + 30e-6, rel=1e-9)
+    assert got.blocks["core"] == pytest.approx(26.02e-6, rel=1e-9)
+    assert got.blocks["rdy"] == pytest.approx(30e-6, rel=1e-9)
+    assert got.blocks["mirror"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_supply_tells_the_blocks_apart():
+    t, pd, blocks, outputs = supply_wave()
+    swapped = dict(blocks, kick=blocks["rdy"], rdy=blocks["kick"])
+    got = fit.fit_supply(t, pd, swapped, outputs, 1.2)
+    assert got.blocks["kick"] == pytest.approx(30e-6, rel=1e-9)
+    assert got.blocks["rdy"] == pytest.approx(1e-6, rel=1e-9)
+
+
+def test_supply_refuses_pd_rising():
+    t, pd, blocks, outputs = supply_wave()
+    with pytest.raises(FitError, match="never falls|under"):
+        fit.fit_supply(t, 1.2 - pd, blocks, outputs, 1.2)
+
+
+def test_supply_refuses_a_short_run_and_short_pd():
+    t, pd, blocks, outputs = supply_wave()
+    keep = t < 45e-6
+    with pytest.raises(FitError, match="20 us"):
+        fit.fit_supply(t[keep], pd[keep], {k: v[keep] for k, v in blocks.items()},
+                       [o[keep] for o in outputs], 1.2)
+    late = t >= 25e-6
+    with pytest.raises(FitError, match="PD is high for"):
+        fit.fit_supply(t[late], pd[late], {k: v[late] for k, v in blocks.items()},
+                       [o[late] for o in outputs], 1.2)
+
+
+def test_supply_refuses_garbled_or_missing_meters():
+    t, pd, blocks, outputs = supply_wave()
+    bad = dict(blocks, core=blocks["core"].copy())
+    bad["core"][5000] = math.nan
+    with pytest.raises(FitError, match="not finite"):
+        fit.fit_supply(t, pd, bad, outputs, 1.2)
+    with pytest.raises(FitError, match="mirror"):
+        fit.fit_supply(t, pd, {k: v for k, v in blocks.items() if k != "mirror"}, outputs, 1.2)
+    with pytest.raises(FitError, match="as long as time"):
+        fit.fit_supply(t, pd, dict(blocks, kick=blocks["kick"][:-1]), outputs, 1.2)
+    with pytest.raises(FitError, match="negative"):
+        fit.fit_supply(t, pd, dict(blocks, pd=blocks["pd"] - 1e-6), outputs, 1.2)
+
+
+def rdy_wave(t_rdy=1.3e-6, vdd=1.2):
+    t, pd, _ = wake_wave()
+    rdy = np.where(t > 2e-6 + t_rdy, vdd, 0.0)
+    return t, pd, rdy
+
+
+def test_rdy_known_answer():
+    t, pd, rdy = rdy_wave()
+    assert fit.rdy_delay(t, pd, rdy, 1.2) == pytest.approx(1.3e-6, abs=2e-9)
+    wake = fit.Wake(0.24e-6, 0.31e-6)
+    share = fit.fit_rdy_share(t, pd, rdy, 1.2, wake)
+    assert share == pytest.approx(1 - math.exp(-(1.3e-6 - 0.24e-6) / 0.31e-6), abs=1e-3)
+
+
+def test_rdy_refuses_swapped_and_missing_edges():
+    t, pd, rdy = rdy_wave()
+    with pytest.raises(FitError, match="already high"):
+        fit.rdy_delay(t, pd, 1.2 - rdy, 1.2)
+    with pytest.raises(FitError, match="never rises"):
+        fit.rdy_delay(t, pd, np.zeros_like(rdy), 1.2)
+    with pytest.raises(FitError, match="never falls"):
+        fit.rdy_delay(t, 1.2 - pd, rdy, 1.2)
+
+
+def test_rdy_share_refuses_a_rise_out_of_reach():
+    t, pd, rdy = rdy_wave(t_rdy=0.1e-6)
+    with pytest.raises(FitError, match="out of reach"):
+        fit.fit_rdy_share(t, pd, rdy, 1.2, fit.Wake(0.24e-6, 0.31e-6))

@@ -385,17 +385,21 @@ def test_line_output_not_flat_is_an_error():
         measure.line_figures(w)
 
 
-def _startup(end=100 * US):
-    """A 10 us ramp with PD low (a power-up window, outputs at their finals), then PD high from
-    50 to 60 us (a wake window after it, in which io2 comes back at half its value)."""
+def _startup(end=100 * US, rdy_vdd=0.9 * VNOM):
+    """A 10 us ramp with PD low (a power-up window, outputs following VDD on the ramp), then PD
+    high from 50 to 60 us (a wake window after it, in which io2 comes back at half its value).
+    RDY follows VDD while PD is low, from VDD = rdy_vdd up and below 0.04 V, and from 1 us after
+    the wake."""
     t = np.arange(0, end + 1e-12, 20e-9)
     vdd = np.interp(t, [0, 10 * US, end], [0, VNOM, VNOM])
     pd = np.interp(t, [0, 50 * US, 50.002 * US, 60 * US, 60.002 * US, end],
                    [0, 0, VNOM, VNOM, 0, 0])
-    w = {"time": t, "vdd": vdd, "pd": pd}
+    low = pd < VNOM / 2
+    high = low & ((vdd >= rdy_vdd) | (vdd < 0.04)) & ((t < 50 * US) | (t > 61 * US))
+    w = {"time": t, "vdd": vdd, "pd": pd, "rdy": np.where(high, vdd, 1e-3)}
     for k, f in enumerate((20.0e-6, 20.2e-6, 19.8e-6, 20.1e-6)):
         f = np.where((k == 2) & (t > 55 * US), f / 2, f)
-        w[f"io{k}"] = np.where(pd > VNOM / 2, 0.0, f)
+        w[f"io{k}"] = np.where(low, f * vdd / VNOM, 0.0)
     return w
 
 
@@ -404,9 +408,23 @@ def test_startup_least_final():
     assert issues == [] and fig["iout_min_ua"] == pytest.approx(19.8 / 2, rel=1e-6)
 
 
+def test_startup_rdy_share_on_the_ramp():
+    # RDY rises at 0.9 of VDD on the ramp, where the outputs are at 0.9 of final; RDY following
+    # VDD below the floor is not judged.
+    fig, issues = measure.startup_figures(_startup(), VNOM)
+    assert fig["rdy_frac"] == pytest.approx(0.9, abs=0.003)
+
+
+def test_startup_rdy_early_is_an_issue():
+    fig, issues = measure.startup_figures(_startup(rdy_vdd=0.3), VNOM)
+    assert fig["rdy_frac"] == pytest.approx(0.25, abs=0.003)
+    assert len(issues) == 1 and "RDY high at" in issues[0].kind
+
+
 def test_startup_without_window_prints_zero():
     fig, issues = measure.startup_figures(_startup(end=25 * US), VNOM)
-    assert fig["iout_min_ua"] == 0 and "no PD-low window" in issues[0].kind
+    assert fig["iout_min_ua"] == 0 and fig["rdy_frac"] == 0
+    assert "no PD-low window" in issues[0].kind
 
 
 def _kick(fire=True, release=True, pd_falls=1):
@@ -523,3 +541,51 @@ def test_trip_l_sweep_must_fall_and_be_ls():
         measure.trip_figures(_trip(), _trip(True, comparator="lo"), VNOM)
     with pytest.raises(MeasureError, match="L sweep: RDY's rise at .* is not lo's: fo is low"):
         measure.trip_figures(_trip(), _trip(False, comparator="fo"), VNOM)
+
+
+# ---- wake of the drawn macro -------------------------------------------------------------------
+
+def _wake(step, tau, final=20e-6):
+    w, t_cross = step(t_fall=20 * US, end=50 * US, tau=tau, final=final)
+    for k in (1, 2, 3):
+        w[f"io{k}"] = w["io0"]
+    return w, t_cross
+
+
+@pytest.mark.parametrize("tau", [0.3 * US, 0.6 * US])
+def test_wake_known_answer(step, tau):
+    w, _ = _wake(step, tau)
+    fig, issues = measure.wake_figures(w, VNOM)
+    assert not issues
+    assert fig["wake_us"] == pytest.approx(tau * math.log(50) / US, rel=2e-3)
+
+
+def test_wake_takes_the_slowest_output(step):
+    w, _ = _wake(step, 0.3 * US)
+    slow, _ = _wake(step, 0.6 * US)
+    w["io2"] = slow["io0"]
+    fig, _ = measure.wake_figures(w, VNOM)
+    assert fig["wake_us"] == pytest.approx(0.6 * math.log(50), rel=2e-3)
+
+
+def test_wake_from_rising_pd_is_an_error(step):
+    w, _ = step(t_fall=20 * US, end=50 * US, rising=True)
+    for k in (1, 2, 3):
+        w[f"io{k}"] = w["io0"]
+    with pytest.raises(MeasureError, match="no PD-low window"):
+        measure.wake_figures(w, VNOM)
+
+
+def test_wake_outside_the_range_counts_its_window(step):
+    w, t_cross = _wake(step, 0.3 * US, final=5e-6)
+    fig, issues = measure.wake_figures(w, VNOM)
+    assert "outside 9 to 45 uA" in " ".join(i.kind for i in issues)
+    assert fig["wake_us"] == pytest.approx((50 * US - t_cross) / US, rel=1e-6)
+
+
+def test_wake_with_a_garbled_sample_is_an_error(step):
+    w, _ = _wake(step, 0.3 * US)
+    w["io1"] = w["io1"].copy()
+    w["io1"][-10] = math.nan
+    fig, issues = measure.wake_figures(w, VNOM)
+    assert issues and fig["wake_us"] > 29

@@ -153,8 +153,8 @@ def _bench_case(bench):
         return cols, ["leak_na = 2", "release_share = 0.25"]
     if bench == "startup":
         cols = {"time": t, "vdd": np.interp(t, [0, 10e-6, 1], [0, 1.2, 1.2]),
-                "pd": np.zeros_like(t)}
-        lines = ["iout_min_ua = 19"]
+                "pd": np.zeros_like(t), "rdy": np.where(t >= 20e-6, 1.2, 0.0)}
+        lines = ["iout_min_ua = 19", "rdy_frac = 1"]
     else:
         cols = {"time": t, "vdd": np.interp(t, [0, 30e-6, 31e-6, 60e-6, 61e-6, 1],
                                             [1.08, 1.08, 1.2, 1.2, 1.32, 1.32])}

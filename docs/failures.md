@@ -239,3 +239,121 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   so an open output's node had no conductance at all.
 - **Fix:** `tanh((VDD - V(IOUT)) / v_knee)`, which conducts both ways like the output PMOS and
   is within 2e-7 of 1 at 0.4 V below VDD.
+
+## F19. The trip bench stopped on a duplicate capacitor name
+- **Failed:** `signoff sim ... trip` stopped with "device already exists: cwnbg" once the
+  estimated wires between blocks had moved from `poibias_open` into `benches/wires.inc`.
+- **Cause:** the trip bench's forced copy of the leaves carries its own wire estimates, named
+  CWNBG and CWPB like the ones that `wires.inc` now adds to the reference macro.
+- **Fix:** the forced copy's capacitors are CWNBGD and CWPBD, and the reference macro is XDUT, so
+  that `wires.inc` reaches its nets by the same names as in every other deck.
+
+## F20. The detector could not be scaled down toward 25 uA without a cost (design review R12)
+- **Failed, first attempt:** with N1', the four N2' units and the PMOS mirror of F at half width
+  (W 2 um) and R' doubled, F tripped at 0.924 of final at tt (`signoff sim ... trip
+  --schematic`), past the 0.92 of its own row, against 0.858 with the core's unit. The overhead
+  fell from 57.9 to 46.5 uA.
+- **Cause:** a W 2 NMOS is not the core's unit. Its threshold and mobility differ from the W 4
+  unit's by the narrow-width effect, so the replica no longer copies N1 and N2 by ratio alone.
+- **Second attempt:** N1' kept as one core unit and the N2 side halved instead, two core units on
+  2R' (eight strips) against a PMOS mirror of 9 diode and 5 output units (1/(2g)). F tripped at
+  0.855 of final and the overhead fell to 52.5 uA at tt (schematic). F's ratio margin at final
+  over 30 fixed seeds at tt (a DC deck with NBG and PB held at their final values, schematic)
+  was 10.63% with sigma 1.53% before and 10.99% with sigma 1.50% after, so R6's ratio sigma holds.
+- **Why it was not taken:** the halved N2 side also halves F's current difference near its trip,
+  so FN slews half as fast. In 10 fixed seeds of the function bench at slow (schematic) the
+  worst RDY time rose from 2.21 us (seed 6) to 3.29 us; with FN's capacitor halved along with its
+  coupling to VDD it was still 2.60 us. The wake to RDY is the figure the macro is chosen for, so
+  the detector stays at full scale (30.8 uA at tt), and its 25 uA budget is not met.
+
+## F21. The function bench's cost was in its events, not its quiet time (design review R19)
+- **Failed:** the 1 ms ramp left the sequence (the start-up bench has it), the floor ramp went
+  from 500 to 125 us and the PD-low windows from 30 to 21 us, so the run fell from 2093.7 to
+  549.7 us, yet its Newton iterations fell only 9.4 to 10.6% (about 190 CPU-s a run with all five
+  blocks extracted), and the bench still needed about 12,000 of CI's 9,000 CPU-s.
+- **Cause:** at `reltol` 3e-5 with backward Euler every wake and supply event takes 1,300 to
+  3,600 accepted steps of about 1 ns, and nearly as many rejected ones; the removed ramps held
+  about 7,800 of 46,500 points.
+- **Tried:** `trtol` 100 ran 3.5 times faster but stopped ("timestep too small" at `xdut.nb`) in
+  slow nominal and 6 of 17 slow seeds; `chgtol` 3e-13 ran 2.7 times faster but stopped in 3 of 8
+  slow seeds on the sag and the closing ramp (the mechanism of F16).
+- **Then failed:** `reltol` 1e-4 alone took 110 s at tt with the same figures (wake 1.451 us,
+  off 0.99 nA), but 3 of 30 slow seeds (2, 11, 20) stopped at 454 us, on the closing ramp at VDD
+  0.84 V, with "timestep too small" at `xdut.nb`: the mechanism of F16 at the looser tolerance.
+  The 30 fast seeds and the tt seeds all ran.
+- **Fix:** the function bench alone runs at `reltol` 1e-4 with steps of at most 0.1 us. The three
+  seeds that had stopped then ran in 96 to 97 CPU-s each (one-off copies of their decks); a 250 us
+  floor ramp or `reltol` 5e-5 also let them run (91 to 98 and 124 to 129 CPU-s).
+
+## F22. Detector layout: FN and LN shorted to VDD (LVS)
+- **Failed:** LVS of the first drawn detector merged FN and LN with VDD.
+- **Cause:** gate stubs to the top track of the logic's PMOS gate channel touched the N-well tie
+  ring, drawn only 0.3 um above that channel.
+- **Fix:** the ring sits 0.6 um clear of the last track.
+
+## F23. Detector layout: comparator L tripped at 0.888 of final
+- **Failed:** `trip.l_share` fell from 0.918 to 0.888 at tt with the detector extracted.
+- **Cause:** XLP was drawn as two 4.44 um fingers, which no longer copy the one-finger W 8 output
+  units (a narrow-width shift of the threshold).
+- **Fix:** XLP and its dummies are one 8.889 um finger, and the share is back at 0.915.
+
+## F24. Detector layout: RDY high over zero outputs after a fast collapse at slow
+- **Failed:** the function bench at slow read errors 1 and `rdy_frac` 0.002: RDY was high for
+  70 ns at VDD 0.56 to 0.64 V on the 1 us climb after the 200 ns collapse, with the outputs at 0.
+- **Cause:** the first logic layout gave LB, LO, FB and FO 7 to 10 fF of wire each, so LO could
+  not be reset before VDD collapsed and then followed VDD up while H was already true. Removing
+  only the logic nodes' capacitors from the extracted netlist removed the glitch; removing FN's
+  and LN's did not.
+- **Fix:** the logic is redrawn in two tiers, NMOS facing PMOS on one Metal2 gate line a pair, so
+  the logic nodes carry 3 to 5 fF, and errors are 0 at every corner.
+
+## F25. Detector layout: FN coupled to SF and PF through the mirror's well
+- **Failed:** FN's tracks 0.3 um from SF and PF gave 17.9 and 15.8 fF of coupling to nodes that
+  follow VDD, which eats into the balance that holds RDY low at zero current (R5).
+- **Fix:** the mirror's tracks are spread to 1.25 um, for 8.0 and 8.2 fF.
+
+## F26. Kick layout: narrow NMOS and the rhigh strip (DRC)
+- **Failed:** the first kick had Metal1 slivers of 0.07 um and an open at the 0.15 um NMOS, and
+  pSD.b at the rhigh strip.
+- **Cause:** the strip widening stopped short of the narrow device's contact heads; the rhigh
+  PCell's own pSD came within 0.11 um of the substrate ring's.
+- **Fix:** the Activ edge is carried out to the heads and the strip redrawn over them (`dogbone`
+  in the layout primitives); the rhigh strip moved up 0.5 um.
+
+## F27. Top layout: NBG coupled to PB and PDI in the channel
+- **Failed:** in the first top, NBG ran beside PB and PDI in the channel between the left and
+  middle columns, with 10.0 fF to PB and 7.4 fF to PDI (3.2 fF each within the leaves).
+- **Fix:** the channel's VDD and VSS tracks stand between them, for 6.45 and 1.6 fF.
+
+## F28. RDY passed VDD/2 over zero outputs after a fast collapse, in 2 of 30 slow seeds
+- **Failed:** the clean-clone CI run of commit 8c4ff13 (all five blocks extracted) missed
+  `rdy_early_mc` in slow seeds 13 and 15 (0.0023 of final): at 282.25 us, on the 1 us climb after
+  the 200 ns collapse to 0 V, RDY rose to about VDD/2 for a few ns at VDD 0.57 V with the
+  outputs at zero. The nominal corners, the tt seeds and the other 28 slow seeds met the row; the
+  schematic detector had met it in every seed.
+- **Cause:** a one-off rerun of seed 15 with the detector's nodes saved. Through the 10 us
+  outage FN and LN stay at 0.13 and 0.02 V, and on the climb their drawn coupling to the nodes
+  that follow VDD (F25) lifts them to 0.26 and 0.12 V. At VDD 0.4 to 0.6 V the squaring
+  inverters, whose second stages are skewed high, then pass FO and LO up with VDD, and H's output
+  HB rises at 0.52 V, before LO resolves low at 0.62 V.
+- **Tried:** the logic redrawn with 3 to 5 fF on its nodes (F24) cleared the nominal corners but
+  not these two seeds.
+- **Fix:** in the same one-off run, 60 fF on FN and 40 fF on LN to VSS (ideal capacitors added
+  to the extracted netlist, diagnostic only) kept RDY at most 0.06 V on the climb. The detector
+  now has a cap_cmim of 63 fF on FN and 41 fF on LN to VSS, drawn over the resistor strips (DRC
+  and LVS clean). Slow seeds 1 to 15 then ran with errors 0 (`signoff sim ... function --corner
+  slow --samples 15`; seeds 13 and 15 at 0.884 and 0.882 of final), and the three nominal corners
+  too.
+
+## F29. CI stayed over its CPU budget (design review R19)
+- **Failed:** the clean-clone CI runs of commits 30cf5b9 and 2b5283b, every configuration SIGNOFF
+  PASS, took 9,764 and 9,378 CPU-s (24.0 and 23.0 minutes on 8 cores) against the 9,000 CPU-s
+  that leave room on a 2-core CI machine. The function bench's 63 runs took about 7,700 s of it, about 122 s each.
+- **Cause:** every one of the 63 runs carries the whole sequence, and every event in it costs
+  one to three thousand steps of about 1 ns on a netlist of five extracted blocks (F21).
+- **Attempts:** (1) the sequence without its quiet time and its 1 ms ramp, about 10% off a run;
+  (2) `reltol` 1e-4 with steps of at most 0.1 us for the function bench, from about 190 to about
+  122 s a run; (3) signoff limited to six runs at a time, in case eight at once slowed each run:
+  the same figures to the last digit, but 10,426 CPU-s and 32.0 minutes, so it was dropped.
+- **Open:** the looser step controls of F21 stopped ngspice in slow seeds; a hysteresis on H,
+  which F16 found to let those runs through, would have to come first, with all 63 runs checked.
