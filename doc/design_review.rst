@@ -174,7 +174,8 @@ runs named in the README's results table unless a run is named here.
        125 us; PD-low windows are 21 us), which saved only about 10% because the cost is in the
        events (Design failures, F21). That bench alone then runs at ``reltol`` 1e-4 with steps of
        at most 0.1 us, which all 63 of its runs complete. Fault 2 is aimed at a single bias run.
-       Not met: CI takes 9,378 to 9,764 CPU-s, over the 9,000 (F29), and it stands in
-       ``signoff/pending``.
-     - The clean-clone CI runs of commits 30cf5b9 and 2b5283b: 9,764 and 9,378 CPU-s, 24.0 and
-       23.0 minutes on 8 cores, every configuration SIGNOFF PASS (README, section 9).
+       Looser step control stopped seeds and was not taken (F29). The same sources took 9,378
+       to 9,764 CPU-s on an earlier machine, over the 9,000, and 6,165 CPU-s on this one.
+     - The clean-clone CI run of commit 1f22041: 6,165 CPU-s, 15.2 minutes on 8 cores, every
+       configuration SIGNOFF PASS; the runs of 30cf5b9 and 2b5283b on the earlier machine:
+       9,764 and 9,378 CPU-s (README, section 9).

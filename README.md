@@ -37,12 +37,14 @@ all five blocks drawn. "Worst" is the worst over the corners tt (1.2 V, 27 C), s
 1.08 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C), and over both temperature ends where the row
 asks. The mismatch rows take 30 fixed seeds at each named corner.
 
-- **Five blocks extracted:** `.ci/run` on a clean clone of commit 30cf5b9 (a scratch folder beside
+- **Five blocks extracted:** `.ci/run` on a clean clone of commit 1f22041 (a scratch folder beside
   `../shared`, empty HOME, 2026-12-26, this machine), which ran `make test` and with it `signoff
   run` whole on each configuration in `signoff/`. Every block is simulated from its extracted
   netlist (capacitance), with the estimated wires between the blocks of `benches/wires.inc`
   (30 fF each on NBG and PB). All seven configurations ended SIGNOFF PASS. The function bench runs
-  at `reltol` 1e-4 with steps of at most 0.1 us since this build (section 9).
+  at `reltol` 1e-4 with steps of at most 0.1 us since this build (section 9). The earlier
+  clean-clone runs of commits 30cf5b9 and 2b5283b, on the same sources, gave every figure to the
+  last digit.
 - **Two blocks extracted:** the clean-clone CI run of commit 32f9b62 (2026-12-25), with the core
   and the mirror extracted and the kick, the PD buffer and the detector from their schematics with
   estimated wire loads. The function bench then ran its longer sequence, with a 1 ms supply ramp
@@ -306,41 +308,41 @@ rerun with all five blocks drawn.
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-CI on a clean clone of commit 2b5283b took 1380 s (23.0 minutes) on this 8-core machine and
-9,378 CPU-s (user 9,307 s, system 71 s, as `time` reports them for `.ci/run`), with every
-configuration SIGNOFF PASS and every figure equal to the run of 30cf5b9 named in section 2, which
-took 24.0 minutes and 9,764 CPU-s. Both are over the 9,000 CPU-s that would leave room on a 2-core
-CI machine, and that stands in `signoff/pending` (Design failures, F21 and F29). In the run of
-2b5283b `make test` took 1361 s: 1225 s for `signoff/poibias.toml` (spec check and faults 1 and
-2), 48 s for `signoff/poibias_macro.toml` (DRC, LVS, LEF and the wake row on the drawn macro), and
-7 to 13 s for each of the five block configurations. The commits after 2b5283b add tests and a
-line of the README. The table below gives each bench's runs and their time in the run of
-30cf5b9, summed over its runs from each run folder's file times, with signoff running eight at a
-time. The function bench takes about 122 s a run, against about 190 s with all five blocks
-extracted at its old sequence and tolerance (166 s with two blocks extracted), and still takes
+CI on a clean clone of commit 1f22041 took 913 s (15.2 minutes) on this 8-core machine and
+6,165 CPU-s (user 6,115 s, system 50 s, as `time` reports them for `.ci/run`), with every
+configuration SIGNOFF PASS: within the 9,000 CPU-s that leave room on a 2-core CI machine and the
+30 minutes on 8 cores. `make test` took 897 s: 802 s for `signoff/poibias.toml` (spec check and
+faults 1 and 2), 28 s for `signoff/poibias_macro.toml` (DRC, LVS, LEF and the wake row on the
+drawn macro), and 4 to 9 s for each of the five block configurations. The same sources took
+9,378 and 9,764 CPU-s (23.0 and 24.0 minutes) in the clean-clone runs of commits 2b5283b and
+30cf5b9 on an earlier machine of this kind, whose ngspice ran the same function deck about 1.5
+times slower; there they were over the budget (Design failures, F29). The table below gives each
+bench's runs and their time in the run of 1f22041, summed over its runs from each run folder's
+file times, with signoff running eight at a time. The function bench takes about 78 s a run and
 four fifths of the total.
 
 | configuration | bench | runs | summed time (s) | longest run (s) |
 |---|---|---|---|---|
-| poibias | function | 63 | 7694 | 153 |
-| poibias | bias | 37 | 349 | 15 |
-| poibias | trip | 3 | 246 | 122 |
-| poibias | startup | 6 | 233 | 41 |
-| poibias | model | 3 | 205 | 73 |
-| poibias | kick | 6 | 164 | 33 |
-| poibias | gm | 3 | 72 | 25 |
-| poibias | line | 3 | 36 | 16 |
-| poibias | loopgain | 3 | 4 | 2 |
-| poibias_macro | wake | 3 | 142 | 62 |
-| poibias_rdy | rdy | 3 | 28 | 10 |
-| poibias_kick | kick | 6 | 17 | 4 |
-| poibias_mirror | mirror | 6 | 7 | 2 |
-| poibias_pd | pd | 6 | 6 | 2 |
+| poibias | function | 63 | 4919 | 87 |
+| poibias | bias | 37 | 251 | 10 |
+| poibias | startup | 6 | 176 | 32 |
+| poibias | trip | 3 | 138 | 63 |
+| poibias | model | 3 | 128 | 45 |
+| poibias | kick | 6 | 82 | 15 |
+| poibias | gm | 3 | 54 | 19 |
+| poibias | line | 3 | 24 | 9 |
+| poibias | loopgain | 3 | 3 | 1 |
+| poibias_macro | wake | 3 | 77 | 26 |
+| poibias_rdy | rdy | 3 | 18 | 6 |
+| poibias_kick | kick | 6 | 7 | 2 |
+| poibias_mirror | mirror | 6 | 5 | 1 |
+| poibias_pd | pd | 6 | 3 | 1 |
 | poibias_core | core | 1 | 1 | 1 |
 
-A second clean-clone run of the same sources with signoff limited to six runs at a time gave
-every figure again to the last digit, but took 10,426 CPU-s and 32.0 minutes, so that setting was
-dropped.
+Looser step control for the function bench was tried again on all 63 of its runs and not taken:
+`chgtol` 1e-13 halved a run but stopped 7 runs, and `trtol` 14 cut a run by a quarter but stopped
+slow seed 17 (F29). Signoff limited to six runs at a time gave every figure again but took more
+CPU time (10,426 CPU-s on the earlier machine), so that setting was dropped too.
 
 `signoff` is a tool this project needs (installed on the project's machines, `signoff help`). It
 is the project's sign-off, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN

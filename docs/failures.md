@@ -348,12 +348,21 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
 ## F29. CI stayed over its CPU budget (design review R19)
 - **Failed:** the clean-clone CI runs of commits 30cf5b9 and 2b5283b, every configuration SIGNOFF
   PASS, took 9,764 and 9,378 CPU-s (24.0 and 23.0 minutes on 8 cores) against the 9,000 CPU-s
-  that leave room on a 2-core CI machine. The function bench's 63 runs took about 7,700 s of it, about 122 s each.
+  that leave room on a 2-core CI machine. The function bench's 63 runs took about 7,700 s of it,
+  about 122 s each.
 - **Cause:** every one of the 63 runs carries the whole sequence, and every event in it costs
-  one to three thousand steps of about 1 ns on a netlist of five extracted blocks (F21).
+  one to three thousand steps of about 1 ns on a netlist of five extracted blocks (F21). A run's
+  time is nine tenths device evaluation (ngspice's `rusage`: 69 of 76 s load time at tt, 125,885
+  iterations, 41,517 time points of which 16,882 rejected).
 - **Attempts:** (1) the sequence without its quiet time and its 1 ms ramp, about 10% off a run;
   (2) `reltol` 1e-4 with steps of at most 0.1 us for the function bench, from about 190 to about
   122 s a run; (3) signoff limited to six runs at a time, in case eight at once slowed each run:
-  the same figures to the last digit, but 10,426 CPU-s and 32.0 minutes, so it was dropped.
-- **Open:** the looser step controls of F21 stopped ngspice in slow seeds; a hysteresis on H,
-  which F16 found to let those runs through, would have to come first, with all 63 runs checked.
+  the same figures to the last digit, but 10,426 CPU-s and 32.0 minutes, so it was dropped;
+  (4) `chgtol` 1e-13 on top of (2): 40 s against 80 s a run at tt, wake 1.449 against 1.439 us,
+  but 7 of the 60 seeds stopped with "timestep too small" at `xdut.nb` (slow seeds 8, 13, 15, 20
+  and 21 and tt seeds 2 and 29, on the dip, the sag and the closing ramp); (5) `trtol` 14 on top
+  of (2): 58 against 80 s a run, but slow seed 17 stopped at 42.02 us, in the first wake.
+- **Fix:** none in the design or the bench. The clean-clone CI run of commit 1f22041, the same
+  sources as 2b5283b, took 6,165 CPU-s and 15.2 minutes on the machine of this project's later
+  sessions, where ngspice ran the function deck about 1.5 times faster (78 against 122 s a run).
+  The budget is met there; on the earlier machine it was not.
