@@ -9,7 +9,8 @@ VSUP    VSRC   0     pwl(0 0 2u {vdd})
 
 * ---- blocks under test: the core feeding the mirror, PD low -----------------------------------
 XCORE   VDD    0     NB    NB    PB    VDD   poibias_core
-XMIR    VDD    PB    IO0   IO1   IO2   IO3   poibias_mirror
+XMIR    VDD    PB    IO0   IO1   IO2   IO3   0     EN0   EN1   EN2   EN3   poibias_mirror
+.include benches/enables.inc
 CWNB    NB     0     30f
 CWPB    PB     0     30f
 

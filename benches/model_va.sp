@@ -10,7 +10,8 @@ VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     0
 
 * ---- model under test: its card comes from the fit ---------------------------------------------
-NDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias_fit
+NDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias_fit
+.include benches/enables.inc
 .include benches/load.inc
 
 * ---- run ---------------------------------------------------------------------------------------

@@ -22,7 +22,8 @@ VMR     VDD    VDDR  0
 XCORE   VDDC   0     NB    NB    PB    PDB   poibias_core
 XKICK   VDDK   0     PB    PDB   NB    poibias_kick
 XPD     VDDP   0     PD    PDI   PDB   NB    PB    poibias_pd
-XMIR    VDDM   PB    IO0   IO1   IO2   IO3   poibias_mirror
+XMIR    VDDM   PB    IO0   IO1   IO2   IO3   0     EN0   EN1   EN2   EN3   poibias_mirror
+.include benches/enables.inc
 XRDY    VDDR   0     NB    PB    PDI   PDB   RDY   poibias_rdy
 CWNB    NB     0     30f                                        $ the wires of wires.inc
 CWPB    PB     0     30f

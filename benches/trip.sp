@@ -12,7 +12,8 @@ RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     0
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias
+.include benches/enables.inc
 .include benches/load.inc
 
 * ---- forced copy -------------------------------------------------------------------------------
@@ -25,7 +26,8 @@ VPDD    PDSRCD 0     0
 XCORE   VDDD   0     NBG   NBG   PB    PDB   poibias_core
 XKICK   VDDD   0     PB    PDB   NBG   poibias_kick
 XPD     VDDD   0     PDD   PDI   PDB   NBG   PB    poibias_pd
-XMIR    VDDD   PB    IOD0  IOD1  IOD2  IOD3  poibias_mirror
+XMIR    VDDD   PB    IOD0  IOD1  IOD2  IOD3  0     END   END   END   END   poibias_mirror
+REND    VSRCD  END   10k
 XRDY    VDDD   0     NBG   PB    PDI   PDB   RDYD  poibias_rdy
 CWNBGD  NBG    0     30f
 CWPBD   PB     0     30f

@@ -1,40 +1,89 @@
 * ================================================================================================
-* poibias_mirror.sp   PMOS output mirror bank, four outputs of gain 2
+* poibias_mirror.sp   PMOS output mirror bank, four outputs of gain 2, each with its enable
 * ================================================================================================
-.subckt poibias_mirror VDD PB IOUT0 IOUT1 IOUT2 IOUT3
+.subckt poibias_mirror VDD PB IOUT0 IOUT1 IOUT2 IOUT3 VSS EN0 EN1 EN2 EN3
 
 * Each output is four of the core's PMOS units against the two of its PB diode. The units are
 * separate instances, so each takes its own mismatch draw, and the layout interleaves them in two
 * rows about one centre (ABCD DCBA over CDAB BADC).
 
 * ---- output 0 ----------------------------------------------------------------------------------
-XM0A    IOUT0  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ core unit: 5.2 uA at tt
-XM0B    IOUT0  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ L 4 um: gds/ID 0.03 /V, 0.8% over VDD
-XM0C    IOUT0  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ VSD,sat 0.2 V at gm/ID 7.6 /V
-XM0D    IOUT0  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ 128 um2 of gate: sigma(dVT) 0.19 mV
+XM0A    D0     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ core unit: 5.2 uA at tt
+XM0B    D0     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ L 4 um: gds/ID 0.03 /V, 0.8% over VDD
+XM0C    D0     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ VSD,sat 0.2 V at gm/ID 7.6 /V
+XM0D    D0     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ 128 um2 of gate: sigma(dVT) 0.19 mV
 
 * ---- output 1 ----------------------------------------------------------------------------------
-XM1A    IOUT1  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM1B    IOUT1  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM1C    IOUT1  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM1D    IOUT1  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM1A    D1     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM1B    D1     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM1C    D1     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM1D    D1     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 
 * ---- output 2 ----------------------------------------------------------------------------------
-XM2A    IOUT2  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM2B    IOUT2  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM2C    IOUT2  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM2D    IOUT2  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM2A    D2     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM2B    D2     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM2C    D2     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM2D    D2     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 
 * ---- output 3 ----------------------------------------------------------------------------------
-XM3A    IOUT3  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM3B    IOUT3  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM3C    IOUT3  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
-XM3D    IOUT3  PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM3A    D3     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM3B    D3     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM3C    D3     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+XM3D    D3     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 
 * ---- dummies, one at each row end --------------------------------------------------------------
 XMD0L   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8u    l=4u    $ every terminal on VDD: off
 XMD0R   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 XMD1L   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 XMD1R   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8u    l=4u
+
+* ---- enables: current steering -----------------------------------------------------------------
+* Each output's units feed Dk, which a pair of PMOS steers to the pin (ENk high) or to VSS (ENk
+* low), so the units never leave saturation and a disabled output still draws its 20 uA. Both
+* switches have the same size and gate drive, so Dk moves by 20 to 40 mV between the two states
+* and an enable puts about 1 fC onto PB (design review R15). The gate drivers are skewed so that a
+* switch turns on (gate falling, 0.5 to 2 ns) before the other turns off (gate rising, tens of
+* ns): make before break. A gap of 1 ns lifted Dk to 1.0 V and moved the other outputs by 19%, and
+* edges of 0.1 ns kicked them by 2% through the units' channel charge (Design failures, F30).
+
+* ---- enable 0 ----------------------------------------------------------------------------------
+XS0     IOUT0  EB0   D0    VDD   sg13_lv_pmos  w=4u    l=0.13u $ to the pin: D0 0.59 to 0.66 V
+XD0     VSS    ES0   D0    VDD   sg13_lv_pmos  w=4u    l=0.13u $ to VSS, the same VSG
+XE0BN   EB0    EN0   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u    $ EB: low threshold, falls in 2 ns
+XE0BP   EB0    EN0   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u    $ rises in about 20 ns
+XE0XN   EX0    EN0   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u    $ EX: high threshold
+XE0XP   EX0    EN0   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
+XE0SN   ES0    EX0   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u $ ES = not EX: off in PD, so L 0.13
+XE0SP   ES0    EX0   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u    $ rises in about 20 ns
+
+* ---- enable 1 ----------------------------------------------------------------------------------
+XS1     IOUT1  EB1   D1    VDD   sg13_lv_pmos  w=4u    l=0.13u
+XD1     VSS    ES1   D1    VDD   sg13_lv_pmos  w=4u    l=0.13u
+XE1BN   EB1    EN1   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
+XE1BP   EB1    EN1   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
+XE1XN   EX1    EN1   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u
+XE1XP   EX1    EN1   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
+XE1SN   ES1    EX1   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
+XE1SP   ES1    EX1   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
+
+* ---- enable 2 ----------------------------------------------------------------------------------
+XS2     IOUT2  EB2   D2    VDD   sg13_lv_pmos  w=4u    l=0.13u
+XD2     VSS    ES2   D2    VDD   sg13_lv_pmos  w=4u    l=0.13u
+XE2BN   EB2    EN2   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
+XE2BP   EB2    EN2   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
+XE2XN   EX2    EN2   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u
+XE2XP   EX2    EN2   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
+XE2SN   ES2    EX2   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
+XE2SP   ES2    EX2   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
+
+* ---- enable 3 ----------------------------------------------------------------------------------
+XS3     IOUT3  EB3   D3    VDD   sg13_lv_pmos  w=4u    l=0.13u
+XD3     VSS    ES3   D3    VDD   sg13_lv_pmos  w=4u    l=0.13u
+XE3BN   EB3    EN3   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
+XE3BP   EB3    EN3   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
+XE3XN   EX3    EN3   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u
+XE3XP   EX3    EN3   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
+XE3SN   ES3    EX3   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
+XE3SP   ES3    EX3   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
 
 .ends poibias_mirror

@@ -15,6 +15,7 @@ if {[catch {
     port makeall
     foreach {name class use} {
         PD    input  signal    RDY   output signal
+        EN0   input  signal    EN1   input  signal    EN2   input  signal    EN3   input  signal
         IOUT0 output analog    IOUT1 output analog    IOUT2 output analog    IOUT3 output analog
         VDD   inout  power     VSS   inout  ground
     } {

@@ -24,7 +24,8 @@ SPACE     = 0.5     # track to track, and leaf outline to the nearest track
 # Channel tracks, left to right: A between the left and middle columns, B beside the detector.
 # The supply tracks in A sit between PB, NBG and the PD lines to keep their coupling low.
 CHANNEL_A = ("PDI", "PDB", "VDD", "PB", "VSS", "NBG")
-CHANNEL_B = ("IOUT0", "IOUT1", "IOUT2", "IOUT3", "VSS", "NBG", "PB", "VDD")
+CHANNEL_B = ("IOUT0", "IOUT1", "IOUT2", "IOUT3", "EN0", "EN1", "EN2", "EN3", "VSS", "NBG", "PB",
+             "VDD")
 
 # Metal4 runs below the bottom row and above the PD buffer, lower edges
 LOW_RUNS  = {"PDI": 2.6, "PDB": 3.4}
@@ -192,12 +193,15 @@ def wire_supplies(top, leaves, a, b, vss, vdd):
     via_stack(top, 1, 2, x0, pad[0], x1, pad[1])
     a.tap(top, "VSS", 2, pad[0], pad[1], x0)
 
-    # Core VSS from its port at the substrate ring's corner, and the mirror's substrate ring
+    # Core VSS from its port at the substrate ring's corner, and the mirror's substrate ring from
+    # both sides
     _, x0, y0, _, y1 = core.port("VSS")
     via_stack(top, 1, 2, x0, y0, x0 + 1.0, y1)
     a.tap(top, "VSS", 2, y0, y1, x0 + 1.0)
     ring = mirror.outer(METAL[1])
     a.tap(top, "VSS", 1, snap(mirror.bottom + 3.0), snap(mirror.bottom + 4.0), ring + 0.3)
+    _, _, y0, x1, y1 = mirror.port("VSS")
+    b.tap(top, "VSS", 2, y0, y1, x1)
 
     # Detector: both ports on its left edge
     for net in ("VDD", "VSS"):
@@ -206,7 +210,8 @@ def wire_supplies(top, leaves, a, b, vss, vdd):
 
 
 def wire_pins(top, leaves, b, width):
-    """PD on the left edge, IOUT0 to IOUT3 on the lower edge, RDY on the right edge."""
+    """PD on the left edge, IOUT0 to IOUT3 and EN0 to EN3 on the lower edge, RDY on the right
+    edge."""
     pd, mirror, rdy = leaves["pd"], leaves["mirror"], leaves["rdy"]
     half = 0.25
 
@@ -215,8 +220,7 @@ def wire_pins(top, leaves, b, width):
     middle = snap((y0 + y1) / 2)
     port(top, 3, "PD", 0.0, middle - half, 1.0, middle + half)
 
-    for k in range(4):
-        net = f"IOUT{k}"
+    for net in [f"IOUT{k}" for k in range(4)] + [f"EN{k}" for k in range(4)]:
         x0, y0, _, y1 = lift(top, mirror.port(net), 4)
         b.tap(top, net, 4, y0, y1, x0)
         b.reach[net].append(0.0)

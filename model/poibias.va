@@ -4,9 +4,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY);
-    inout VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY;
-    electrical VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY;
+module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3);
+    inout VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3;
+    electrical VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3;
     electrical lag, share;
 
     // ---- settled output current (fitted by the model bench at each corner) ----------------------
@@ -32,7 +32,7 @@ module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY);
     parameter real v_knee    = 0.05   from (0:inf);     // V, output compliance knee below VDD
     parameter real r_rdy     = 1e3    from (0:inf);     // ohm, RDY driver
 
-    real vdd, temp_c, dt, dv, run, rate, enable, iset, icomp, rdy;
+    real vdd, temp_c, dt, dv, run, rate, enable, iset, icomp, rdy, on0, on1, on2, on3;
 
     // Logistic step with width w: 0 well below zero, 1 well above, smooth everywhere.
     analog function real step;
@@ -63,14 +63,20 @@ module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY);
         I(share) <+ ddt(V(share)) - (enable - V(share)) * rate;
 
         // ---- outputs ----------------------------------------------------------------------------
+        // A disabled output's current goes to VSS inside the macro, so the supply does not change.
+        on0 = step(V(EN0, VSS) - vdd / 2.0, 0.02);
+        on1 = step(V(EN1, VSS) - vdd / 2.0, 0.02);
+        on2 = step(V(EN2, VSS) - vdd / 2.0, 0.02);
+        on3 = step(V(EN3, VSS) - vdd / 2.0, 0.02);
         icomp = tanh((vdd - V(IOUT0, VSS)) / v_knee);
-        I(VDD, IOUT0) <+ (V(share) * iset + i_off) * icomp;
+        I(VDD, IOUT0) <+ (V(share) * iset * on0 + i_off) * icomp;
         icomp = tanh((vdd - V(IOUT1, VSS)) / v_knee);
-        I(VDD, IOUT1) <+ (V(share) * iset + i_off) * icomp;
+        I(VDD, IOUT1) <+ (V(share) * iset * on1 + i_off) * icomp;
         icomp = tanh((vdd - V(IOUT2, VSS)) / v_knee);
-        I(VDD, IOUT2) <+ (V(share) * iset + i_off) * icomp;
+        I(VDD, IOUT2) <+ (V(share) * iset * on2 + i_off) * icomp;
         icomp = tanh((vdd - V(IOUT3, VSS)) / v_knee);
-        I(VDD, IOUT3) <+ (V(share) * iset + i_off) * icomp;
+        I(VDD, IOUT3) <+ (V(share) * iset * on3 + i_off) * icomp;
+        I(VDD, VSS) <+ V(share) * iset * (4.0 - on0 - on1 - on2 - on3);
 
         // ---- supply, ready flag -----------------------------------------------------------------
         I(VDD, VSS) <+ i_pd + V(share) * i_overhead * iset / iout_nom;

@@ -757,3 +757,48 @@ def wake_figures(w, vnom) -> tuple[dict, list[Issue]]:
         raise MeasureError("wake: no PD-low window of at least 20 us after a PD-high window of "
                            "at least 5 us")
     return {"wake_us": 1e6 * max(wakes)}, issues
+
+
+EN_SETTLED = 2e-6    # enable bench: the others' references are their means over the 2 us ...
+EN_GUARD = 0.1e-6    # ... that end this long before EN0 falls
+
+
+def en_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """en: one wake (PD falls once), then EN0 low once and high again with EN1 to EN3 held high.
+    glitch_pct = the largest deviation of IO1 to IO3 from their values before EN0 falls, from then
+    to the end of the run, in % of each one's own value. off_na = the largest |IO0| over the last
+    2 us that end 0.1 us before EN0 rises. rdy_min_pct = RDY's lowest value over the same span as glitch_pct, in %
+    of the nominal VDD. off_ns and on_ns: from each EN0 crossing of vnom/2 to the last instant IO0
+    is outside 2% of its value before the toggle (off: of zero, on: of that value)."""
+    t, level = w["time"], vnom / 2
+    pd_falls = crossings(t, w["pd"], level, "fall")
+    if pd_falls.size != 1 or crossings(t, w["pd"], level, "rise").size:
+        raise MeasureError(f"en: PD must fall once and stay low; it falls {pd_falls.size} times")
+    falls, rises = (x[x > pd_falls[0]] for x in (crossings(t, w["en0"], level, "fall"),
+                                                 crossings(t, w["en0"], level, "rise")))
+    if falls.size != 1 or rises.size != 1 or not rises[0] > falls[0]:
+        raise MeasureError(f"en: after PD falls, EN0 must fall once and then rise once; it falls "
+                           f"{falls.size} and rises {rises.size} times")
+    t_off, t_on = float(falls[0]), float(rises[0])
+    start = t_off - EN_GUARD
+    if pd_falls[0] > start - EN_SETTLED:
+        raise MeasureError("en: EN0 falls too soon after PD")
+    refs = [mean_over(t, w[name], start - EN_SETTLED, start) for name in OUTPUTS]
+    for name, ref in zip(OUTPUTS, refs):
+        if ref <= 0:
+            raise MeasureError(f"en: {name} carries no current before EN0 falls ({ref:.4g} A)")
+    issues: list[Issue] = []
+    glitch = 0.0
+    for name, ref in zip(OUTPUTS[1:], refs[1:]):
+        _, y = stretch(t, w[name], start, float(t[-1]))
+        glitch = max(glitch, float(np.max(np.abs(y / ref - 1))) * 100)
+    _, rdy = stretch(t, w["rdy"], start, float(t[-1]))
+    if rdy.min() < level:
+        issues.append(Issue(start, "RDY fell while an output was switched"))
+    _, off = stretch(t, w["io0"], t_on - EN_GUARD - EN_SETTLED, t_on - EN_GUARD)
+    tt, y = stretch(t, w["io0"], t_off, t_on - EN_GUARD)
+    outside = np.abs(y) > TOL * refs[0]
+    off_ns = 0.0 if not outside.any() else float(tt[np.nonzero(outside)[0][-1]] - t_off) * 1e9
+    on_ns = settle_time(t, w["io0"], t_on, refs[0]) * 1e9
+    return {"glitch_pct": glitch, "off_na": float(np.max(np.abs(off))) * 1e9,
+            "rdy_min_pct": float(rdy.min()) / vnom * 100, "off_ns": off_ns, "on_ns": on_ns}, issues

@@ -48,8 +48,8 @@ def _number(name: str) -> float:
 
 # the device under test for benches that leave it to the model bench
 MACRO = (".include ip/poibias_open.sp", ".include ip/poibias.sp", ".include benches/wires.inc",
-         "XDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY poibias")
-MODEL = ("NDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY poibias_fit",)
+         "XDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY EN0 EN1 EN2 EN3 poibias", ".include benches/enables.inc")
+MODEL = ("NDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY EN0 EN1 EN2 EN3 poibias_fit", ".include benches/enables.inc")
 BLOCKS = ("core", "kick", "pd", "mirror", "rdy")
 SPLIT = ("core", "kick", "pd", "rdy")           # the mirror's own share is leakage
 

@@ -33,6 +33,7 @@ BENCHES = {
     "gm": (("temp", "gm"), measure.gm_figures, False),
     "rdy": (("time", "vdd", "pd", "rdy", "io"), measure.rdy_share_figures, True),
     "wake": (("time", "vdd", "pd", *IO), measure.wake_figures, True),
+    "en": (("time", "vdd", "pd", "rdy", "en0", *IO), measure.en_figures, True),
     # the sequence, and its closing sweep that gives the RDY floor
     "function": ({"function": ("time", "vdd", "pd", "rdy", *IO, "ivdd"),
                   "floor": ("tsweep", "vsweep", "rdysweep")}, measure.function_run_figures, True),

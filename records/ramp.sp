@@ -17,7 +17,8 @@ VSUP    VSRC   0     pwl(0 0 {ramp} {vdd})
 VPD     PDSRC  0     0
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias
+.include benches/enables.inc
 .include benches/load.inc
 
 * ---- run ---------------------------------------------------------------------------------------

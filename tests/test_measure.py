@@ -589,3 +589,51 @@ def test_wake_with_a_garbled_sample_is_an_error(step):
     w["io1"][-10] = math.nan
     fig, issues = measure.wake_figures(w, VNOM)
     assert issues and fig["wake_us"] > 29
+
+
+# ---- enable bench ------------------------------------------------------------------------------
+
+def _enable(glitch=0.01, rdy_dip=False, en_rises=True):
+    """PD falls at 20 us; EN0 falls at 35 us and rises at 55 us; IO0 follows it in 5 ns steps; the
+    others step by `glitch` of their value at 40 us for 10 ns."""
+    t = np.unique(np.concatenate((np.arange(0.0, 75 * US, 0.1 * US),
+                                  np.arange(34.9 * US, 35.1 * US, 1e-9),
+                                  np.arange(39.9 * US, 40.1 * US, 1e-9),
+                                  np.arange(54.9 * US, 55.1 * US, 1e-9), [75 * US])))
+    w = {"time": t, "vdd": np.full_like(t, VNOM), "pd": np.where(t < 20 * US, VNOM, 0.0)}
+    on = (t < 35 * US) | ((t >= 55 * US) if en_rises else False)
+    w["en0"] = np.where(on, VNOM, 0.0)
+    w["io0"] = np.where((t < 35.005 * US) | (t >= 55.005 * US if en_rises else False), 20e-6, 1e-12)
+    for k in (1, 2, 3):
+        w[f"io{k}"] = np.where((t >= 40 * US) & (t < 40.01 * US), 20e-6 * (1 + glitch), 20e-6)
+    w["rdy"] = np.where(t < 21 * US, 0.0, VNOM)
+    if rdy_dip:
+        w["rdy"] = np.where((t > 45 * US) & (t < 46 * US), 0.0, w["rdy"])
+    return w
+
+
+def test_enable_known_answer():
+    fig, issues = measure.en_figures(_enable(0.015), VNOM)
+    assert not issues
+    assert fig["glitch_pct"] == pytest.approx(1.5, rel=1e-6)
+    assert fig["off_na"] == pytest.approx(1e-3)
+    assert fig["rdy_min_pct"] == pytest.approx(100)
+    assert fig["off_ns"] == pytest.approx(5, abs=1.01)
+    assert fig["on_ns"] == pytest.approx(5, abs=1.01)
+
+
+def test_enable_with_rdy_falling_is_an_issue():
+    fig, issues = measure.en_figures(_enable(rdy_dip=True), VNOM)
+    assert issues and fig["rdy_min_pct"] == 0
+
+
+def test_enable_that_never_rises_is_an_error():
+    with pytest.raises(MeasureError, match="EN0 must fall once and then rise once"):
+        measure.en_figures(_enable(en_rises=False), VNOM)
+
+
+def test_enable_with_a_dead_output_is_an_error():
+    w = _enable()
+    w["io2"] = np.zeros_like(w["time"])
+    with pytest.raises(MeasureError, match="io2 carries no current"):
+        measure.en_figures(w, VNOM)

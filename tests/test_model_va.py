@@ -12,11 +12,13 @@ from poibias.spice import Deck, run
 # Default card, except for the two wake terms, which are set well apart to catch a swap.
 T_DELAY, TAU = 0.2e-6, 0.5e-6
 T_FALL, T_RISE = 5e-6, 12e-6
+T_EN_OFF, T_EN_ON = 9e-6, 10e-6
 DECK = f"""poibias model known answers
 .model card poibias t_delay={T_DELAY} tau={TAU} tc1=5e-3 line=0.1
 VSUP    VDD    0     1.2
 VPD     PD     0     pwl(0 1.2 {T_FALL} 1.2 {T_FALL + 1e-9} 0 {T_RISE} 0 {T_RISE + 1e-9} 1.2)
-NDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   card
+VEN3    EN3    0     pwl(0 1.2 {T_EN_OFF} 1.2 {T_EN_OFF + 1e-9} 0 {T_EN_ON} 0 {T_EN_ON + 1e-9} 1.2)
+NDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   VDD   VDD   VDD   EN3   card
 RL0     IO0    0     10k
 RL1     IO1    0     10k
 RL2     IO2    0     10k
@@ -77,3 +79,12 @@ def test_pd_high_leaves_the_off_current(wave):
     assert at(wave, "io0", T_FALL - 0.1e-6) == pytest.approx(1e-9, rel=0.05)
     assert at(wave, "io0", T_RISE + 0.5e-6) == pytest.approx(1e-9, rel=0.05)
     assert at(wave, "ivdd", T_FALL - 0.1e-6) == pytest.approx(50e-9 + 4e-9, rel=0.05)
+
+
+def test_a_disabled_output_moves_its_current_to_vss(wave):
+    settled = at(wave, "io3", T_EN_OFF - 0.1e-6)
+    supply = at(wave, "ivdd", T_EN_OFF - 0.1e-6)
+    assert at(wave, "io3", T_EN_ON - 0.1e-6) == pytest.approx(1e-9, rel=0.05)
+    assert at(wave, "io0", T_EN_ON - 0.1e-6) == pytest.approx(settled, rel=1e-3)
+    assert at(wave, "ivdd", T_EN_ON - 0.1e-6) == pytest.approx(supply, rel=1e-3)
+    assert at(wave, "io3", T_RISE - 0.1e-6) == pytest.approx(settled, rel=1e-3)

@@ -366,3 +366,21 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   sources as 2b5283b, took 6,165 CPU-s and 15.2 minutes on the machine of this project's later
   sessions, where ngspice ran the function deck about 1.5 times faster (78 against 122 s a run).
   The budget is met there; on the earlier machine it was not.
+
+## F30. An enable moved the other outputs by 2 to 19% (design review R15)
+- **Failed:** in one-off schematic runs at tt with output 0 switched off and on while the others
+  ran, the other outputs moved by 12.8% (a PMOS pass switch on EN0's inverse and an NMOS dump to
+  VSS on the same gate), by 19% (two PMOS switches, the dump's gate driven through a second
+  inverter) and by 2.1% (the final pair of PMOS switches with drivers that switched in 0.1 ns).
+- **Cause:** with one gate for both switches, D0 swung 0.6 V in 0.3 ns, and the units' channel
+  charge turned PB's 2 mV step into a current spike on every output. With the dump gate behind a
+  second inverter, the pass switch turned off at about 0.15 V on its gate while the dump turned on
+  only at about 0.5 V, so D0 rose to 1.0 V with neither on. With 0.1 ns edges, the moment both
+  switches conducted moved D0 by 70 mV in 0.1 ns.
+- **Fix:** both switches are PMOS of one size, so D0 sits at the same VSG in either state. Each
+  gate driver falls in 0.5 to 2 ns and rises in tens of ns, and the dump's gate comes from its own
+  high-threshold inverter on EN, so a switch always turns on before the other turns off. The
+  other outputs then moved by at most 1.56% (slow) on the schematic.
+- **Then failed:** the power-down supply at fast rose from 45 to 86 nA (limit 100). The dump
+  drivers' NMOS, off in PD, leaked 5.5 nA each at L 1 um. At L 0.13 um the halo keeps it at about
+  0.6 nA, and its faster fall still left the other outputs within 1.34% (slow, schematic).
