@@ -8,7 +8,8 @@ VSUP    VSRC   0     pwl(0 0 2u {vdd})
 RSUP    VSRC   VDD   1m
 
 * ---- device under test, loop closed through a meter, PD low -----------------------------------
-XDUT    VDD    0     NBD   NBG   PB    VDD   poibias_core
+XDUT    VDD    0     NBD   NBG   PB    VDD   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_core
+.include benches/trim.inc
 VLOOP   NBD    NBG   0
 
 * The kick cell is not here, so the bench lifts NBG once the supply is up and then lets go.

@@ -39,8 +39,9 @@ VPD     PDSRC  0     pwl(0 {vdd} 42u {vdd} 42.002u 0 63u 0 63.002u {vdd} 73u {vd
 +                    179.523u 0 179.525u {vdd} 184.523u {vdd} 184.525u 0)
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias
 .include benches/enables.inc
+.include benches/trim.inc
 .include benches/load.inc
 
 * ---- run ---------------------------------------------------------------------------------------

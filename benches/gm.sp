@@ -13,8 +13,9 @@ VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     0
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias
 .include benches/enables.inc
+.include benches/trim.inc
 * ---- IOUT0 into two core NMOS units at N1's density --------------------------------------------
 VM0     IO0    L0    0
 VMD     L0     LD    0

@@ -11,7 +11,7 @@ VPDB    PDBSRC 0     pwl(0 0 2u {vdd})
 RPDB    PDBSRC PDB   10k
 
 * ---- core fixture, loop closed, lifted once as in core.sp --------------------------------------
-XCORE   VDD    0     NBG   NBG   PB    PDB   poibias_core
+XCORE   VDD    0     NBG   NBG   PB    PDB   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_core
 ISTART  0      NBG   pwl(0 0 2u 0 2.1u 5u 3u 5u 3.1u 0)
 
 * ---- next stage on PB: a two-unit copy of P2 into a diode --------------------------------------
@@ -22,6 +22,7 @@ CL      LD     0     1p
 
 * ---- device under test, KO metered into NBG ----------------------------------------------------
 XDUT    VDD    0     PB    PDB   KO    poibias_kick
+.include benches/trim.inc
 VK      KO     NBG   0
 
 .control

@@ -11,8 +11,9 @@ VSUP    VSRC   0     {vdd}
 VPD     PDSRC  0     0
 
 * ---- device under test, KO on NBG --------------------------------------------------------------
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   NBD   NBG   NBG   EN0   EN1   EN2   EN3   poibias_open
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   NBD   NBG   NBG   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_open
 .include benches/enables.inc
+.include benches/trim.inc
 CWNBG   NBG      0     30f                                   $ as wires.inc, on poibias_open
 CWPB    XDUT.PB  0     30f
 

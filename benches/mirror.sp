@@ -13,7 +13,7 @@ XP2A    PB     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 XP2B    PB     PB    VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    PB    IO0   IO1   IO2   IO3   0     EN0   EN1   EN2   EN3   poibias_mirror
+XDUT    VDD    PB    IO0   IO1   IO2   IO3   0     EN0   EN1   EN2   EN3   0     poibias_mirror
 .include benches/enables.inc
 
 * ---- outputs metered at the pin, then the next stage -------------------------------------------

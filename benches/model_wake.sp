@@ -19,12 +19,13 @@ VMM     VDD    VDDM  0
 VMR     VDD    VDDR  0
 
 * ---- blocks under test -------------------------------------------------------------------------
-XCORE   VDDC   0     NB    NB    PB    PDB   poibias_core
+XCORE   VDDC   0     NB    NB    PB    PDB   TG0   TG1   TG2   TG3   TG4   poibias_core
 XKICK   VDDK   0     PB    PDB   NB    poibias_kick
-XPD     VDDP   0     PD    PDI   PDB   NB    PB    poibias_pd
-XMIR    VDDM   PB    IO0   IO1   IO2   IO3   0     EN0   EN1   EN2   EN3   poibias_mirror
+XPD     VDDP   0     PD    PDI   PDB   NB    PB    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4 poibias_pd
+XMIR    VDDM   PB    IO0   IO1   IO2   IO3   0     EN0   EN1   EN2   EN3   PDI   poibias_mirror
 .include benches/enables.inc
-XRDY    VDDR   0     NB    PB    PDI   PDB   RDY   poibias_rdy
+.include benches/trim.inc
+XRDY    VDDR   0     NB    PB    PDI   PDB   RDY   TG0   TG1   TG2   TG3   TG4   poibias_rdy
 CWNB    NB     0     30f                                        $ the wires of wires.inc
 CWPB    PB     0     30f
 .include benches/load.inc

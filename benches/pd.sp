@@ -10,7 +10,8 @@ VPD     PDSRC  0     pwl(0 0 2u {vdd})
 RPD     PDSRC  PD    10k
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    0     PD    PDI   PDB   NBG   PB    poibias_pd
+XDUT    VDD    0     PD    PDI   PDB   NBG   PB    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4 poibias_pd
+.include benches/trim.inc
 
 * ---- NBG as in the macro, about 3 pF -----------------------------------------------------------
 * The core's cap_cmim and its four N2 gates, and one more cap_cmim for the detector's replicas.

@@ -16,7 +16,7 @@ RPDB    PDBSRC PDB   10k
 
 * ---- waking core -------------------------------------------------------------------------------
 * The kick cell is not here, so the bench lifts NBG once at the wake and then lets go.
-XCORE   VDD    0     NBG   NBG   PB    VDD   poibias_core
+XCORE   VDD    0     NBG   NBG   PB    VDD   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_core
 ISTART  0      NBG   pwl(0 0 3u 0 3.05u 5u 3.5u 5u 3.55u 0)
 
 * PB reaches the detector and the output through about 270 kohm into their gates (about 1.5 pF),
@@ -24,7 +24,8 @@ ISTART  0      NBG   pwl(0 0 3u 0 3.05u 5u 3.5u 5u 3.55u 0)
 XLAG    PB     PBD   0     rhigh         w=0.5u  l=100u
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    0     NBG   PBD   PDI   PDB   RDY   poibias_rdy
+XDUT    VDD    0     NBG   PBD   PDI   PDB   RDY   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_rdy
+.include benches/trim.inc
 CRDY    RDY    0     20f
 
 * ---- one output, four units on the lagging PB, into its next stage -----------------------------

@@ -12,8 +12,9 @@ RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     0
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias
 .include benches/enables.inc
+.include benches/trim.inc
 .include benches/load.inc
 
 * ---- forced copy -------------------------------------------------------------------------------
@@ -23,12 +24,17 @@ RSUPD   VSRCD  VDDD  1m
 VSUPD   VSRCD  0     {vdd}
 RPDD    PDSRCD PDD   10k
 VPDD    PDSRCD 0     0
-XCORE   VDDD   0     NBG   NBG   PB    PDB   poibias_core
+XCORE   VDDD   0     NBG   NBG   PB    PDB   TGD0  TGD1  TGD2  TGD3  TGD4  poibias_core
 XKICK   VDDD   0     PB    PDB   NBG   poibias_kick
-XPD     VDDD   0     PDD   PDI   PDB   NBG   PB    poibias_pd
-XMIR    VDDD   PB    IOD0  IOD1  IOD2  IOD3  0     END   END   END   END   poibias_mirror
+XPD     VDDD   0     PDD   PDI   PDB   NBG   PB    TRD0 TRD1 TRD2 TRD3 TRD4 TGD0 TGD1 TGD2 TGD3 TGD4 poibias_pd
+XMIR    VDDD   PB    IOD0  IOD1  IOD2  IOD3  0     END   END   END   END   PDI   poibias_mirror
 REND    VSRCD  END   10k
-XRDY    VDDD   0     NBG   PB    PDI   PDB   RDYD  poibias_rdy
+XRDY    VDDD   0     NBG   PB    PDI   PDB   RDYD  TGD0  TGD1  TGD2  TGD3  TGD4  poibias_rdy
+RTRD0   0      TRD0  10k                                     $ the default code, as trim.inc
+RTRD1   VSRCD  TRD1  10k
+RTRD2   0      TRD2  10k
+RTRD3   0      TRD3  10k
+RTRD4   VSRCD  TRD4  10k
 CWNBGD  NBG    0     30f
 CWPBD   PB     0     30f
 

@@ -27,7 +27,8 @@ REN2    E2SRC  EN2   10k
 REN3    EASRC  EN3   10k
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias
+.include benches/trim.inc
 .include benches/load.inc
 
 * ---- run ---------------------------------------------------------------------------------------

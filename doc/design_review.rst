@@ -10,8 +10,8 @@ poibias design review
 
 The table below answers the findings of the design review of the plan (R1 to R9), of the
 second review of the plan (S1, S2), of the review of the built first cut (R10, R11), of the review
-of the built macro (R12 to R14) and of the review of the plan for the drawn macro (R18, R19; R15
-to R17 concern the modes, which are not built yet). Each row
+of the built macro (R12 to R14) and of the review of the plans for the drawn macro and the modes
+(R15 to R19). Each row
 gives the failing case, its severity, the fix and the test or run that covers it. Severity is
 *high* where a row of the specification would be judged wrong or fail in use, *medium* where a
 margin or a figure's meaning was at stake, and *low* for measurement hygiene. Figures come from the
@@ -154,6 +154,39 @@ runs named in the README's results table unless a run is named here.
        the corner's point (``benches/model_pdwake.sp``).
      - Own row ``model_supply`` (``model.ivdd_err_pct`` at most 5% at every corner); figures
        ``model.pd_err_pct`` and ``model.rdy_err_ns``; ``tests/test_fit.py``.
+   * - R15
+     - An enable that stops an output by a series switch takes its units out of saturation and
+       moves PB, and every other output, by 10 to 30% for about 0.5 us.
+     - high
+     - Current steering in ``ip/poibias_mirror.sp``: two PMOS of one size send each output's
+       units to its pin or to VSS, so the units stay saturated and their drain moves by 20 to
+       40 mV. The gate drivers are skewed (fast fall, slow rise) and the dump's gate has its own
+       high-threshold inverter, so a switch always turns on before the other turns off (Design
+       failures, F30). A disabled output still draws its 20 uA from VDD.
+     - Own rows ``en_off``, ``en_glitch`` and ``en_rdy`` at every corner (``benches/en.sp``);
+       the datasheet's enable runs (``datasheet/enable.sp``).
+   * - R16
+     - Seven binary codes could not span +28% in 3.5% steps, steps were uneven, and code 0 gave
+       45.6 uA at fast, 85 C.
+     - high
+     - Five bits, a higher code giving more current. Code 18 is today's R; the segments are
+       sized so that each one less its switch's on-resistance counts in binary (plain binary
+       segments made the step at code 16 2.5%, F31). Code 0 gives 0.75 and code 31 1.29 times
+       the default's current at tt, 27 C, in steps of 1.0 to 2.3%; code 0 at slow, -20 C gives
+       10.2 uA and code 31 at fast, 85 C 42.9 uA (schematic). The search
+       (``poibias/trim.py``) predicts the code from one run and measures it and its
+       neighbours.
+     - Own rows ``trim_iout`` (every corner) and ``trim_iout_mc`` (30 seeds at tt) on the
+       ``trim`` command bench, ``trim_ends`` at both end codes at slow and fast and both
+       temperature ends; ``tests/test_trim.py``.
+   * - R17
+     - The kick releases at a fixed current, so its release share goes as 1 / I(code) and
+       leaves its window at the lowest-current code (0.60 to 0.67 at ff, -20 C).
+     - medium
+     - The kick is unchanged, and the release-share row is shown met at both end codes at both
+       temperature ends: 0.589 at fast, -20 C, code 0 and 0.148 at slow, 85 C, code 31
+       (schematic), with 0.011 of margin at the top of the band.
+     - Own row ``trim_ends`` (its ``release_share`` held within 0.10 to 0.60).
    * - R18
      - The top's schematic held the ideal wire capacitors of ``poibias_open``, which LVS of a
        drawn top refuses.

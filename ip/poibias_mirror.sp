@@ -1,7 +1,7 @@
 * ================================================================================================
 * poibias_mirror.sp   PMOS output mirror bank, four outputs of gain 2, each with its enable
 * ================================================================================================
-.subckt poibias_mirror VDD PB IOUT0 IOUT1 IOUT2 IOUT3 VSS EN0 EN1 EN2 EN3
+.subckt poibias_mirror VDD PB IOUT0 IOUT1 IOUT2 IOUT3 VSS EN0 EN1 EN2 EN3 PDI
 
 * Each output is four of the core's PMOS units against the two of its PB diode. The units are
 * separate instances, so each takes its own mismatch draw, and the layout interleaves them in two
@@ -45,8 +45,14 @@ XMD1R   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 * switch turns on (gate falling, 0.5 to 2 ns) before the other turns off (gate rising, tens of
 * ns): make before break. A gap of 1 ns lifted Dk to 1.0 V and moved the other outputs by 19%, and
 * edges of 0.1 ns kicked them by 2% through the units' channel charge (Design failures, F30).
+* Each Dk carries an NMOS capacitor to VSS, so that a step on one Dk does not reach its
+* neighbours through the drawn tracks' 4 fF (F35). A weak NMOS on PDI empties it when PD rises:
+* through the pass switch alone it drained into the pin for microseconds (14 nA at fast a
+* microsecond on), and a strong one cut the outputs before RDY fell.
 
 * ---- enable 0 ----------------------------------------------------------------------------------
+XC0     VSS    D0    VSS   VSS   sg13_lv_nmos  w=8u    l=4u    $ 230 fF, against 4 fF to the next D
+XK0     D0     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u   $ empties Dk in about 30 ns, after RDY
 XS0     IOUT0  EB0   D0    VDD   sg13_lv_pmos  w=4u    l=0.13u $ to the pin: D0 0.59 to 0.66 V
 XD0     VSS    ES0   D0    VDD   sg13_lv_pmos  w=4u    l=0.13u $ to VSS, the same VSG
 XE0BN   EB0    EN0   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u    $ EB: low threshold, falls in 2 ns
@@ -57,6 +63,8 @@ XE0SN   ES0    EX0   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u $ ES = not EX: of
 XE0SP   ES0    EX0   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u    $ rises in about 20 ns
 
 * ---- enable 1 ----------------------------------------------------------------------------------
+XC1     VSS    D1    VSS   VSS   sg13_lv_nmos  w=8u    l=4u
+XK1     D1     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
 XS1     IOUT1  EB1   D1    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XD1     VSS    ES1   D1    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XE1BN   EB1    EN1   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
@@ -67,6 +75,8 @@ XE1SN   ES1    EX1   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE1SP   ES1    EX1   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
 
 * ---- enable 2 ----------------------------------------------------------------------------------
+XC2     VSS    D2    VSS   VSS   sg13_lv_nmos  w=8u    l=4u
+XK2     D2     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
 XS2     IOUT2  EB2   D2    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XD2     VSS    ES2   D2    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XE2BN   EB2    EN2   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
@@ -77,6 +87,8 @@ XE2SN   ES2    EX2   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE2SP   ES2    EX2   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
 
 * ---- enable 3 ----------------------------------------------------------------------------------
+XC3     VSS    D3    VSS   VSS   sg13_lv_nmos  w=8u    l=4u
+XK3     D3     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
 XS3     IOUT3  EB3   D3    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XD3     VSS    ES3   D3    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XE3BN   EB3    EN3   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u

@@ -1,7 +1,7 @@
 * ================================================================================================
-* poibias_pd.sp   power-down buffer with release delay, and clamps
+* poibias_pd.sp   power-down buffer, release delay, clamps and trim gates
 * ================================================================================================
-.subckt poibias_pd VDD VSS PD PDI PDB NBG PB
+.subckt poibias_pd VDD VSS PD PDI PDB NBG PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4
 
 * PDI follows PD up at once and falls about 25 ns (tt) after it, so even a 3 ns PD pulse lasts
 * long enough inside for the detector's resets as well as the clamps (Design failures, F8).
@@ -33,5 +33,44 @@ XI2N    PDB    PDI   VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u
 * ---- clamps -----------------------------------------------------------------------------------
 XCN     NBG    PDI   VSS   VSS   sg13_lv_nmos  w=2u     l=0.13u   $ NBG (about 3 pF) to VSS in 10 ns
 XCP     PB     PDB   VDD   VDD   sg13_lv_pmos  w=4u     l=0.13u   $ PB (about 5 pF) to VDD in 10 ns
+
+* ---- trim gates: TGk = TRIMk and PDB -----------------------------------------------------------
+* The trim switches in the core and the detector hold 100 um of gate per bit, which leaks about
+* 39 nA at ff, 85 C with its gate high. Their gates are therefore driven from here and held low
+* in PD; the TRIM pins see one small gate each (Design failures, F36).
+XT0A    TN0   TRIM0 TM0   VSS   sg13_lv_nmos  w=0.3u   l=0.13u    $ NAND: TRIMk and PDB
+XT0B    TM0   PDB   VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT0C    TN0   TRIM0 VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT0D    TN0   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT0E    TG0   TN0   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u    $ about 150 fF of switch gate
+XT0F    TG0   TN0   VDD   VDD   sg13_lv_pmos  w=1u     l=0.5u
+
+XT1A    TN1   TRIM1 TM1   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT1B    TM1   PDB   VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT1C    TN1   TRIM1 VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT1D    TN1   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT1E    TG1   TN1   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
+XT1F    TG1   TN1   VDD   VDD   sg13_lv_pmos  w=1u     l=0.5u
+
+XT2A    TN2   TRIM2 TM2   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT2B    TM2   PDB   VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT2C    TN2   TRIM2 VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT2D    TN2   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT2E    TG2   TN2   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
+XT2F    TG2   TN2   VDD   VDD   sg13_lv_pmos  w=1u     l=0.5u
+
+XT3A    TN3   TRIM3 TM3   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT3B    TM3   PDB   VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT3C    TN3   TRIM3 VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT3D    TN3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT3E    TG3   TN3   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
+XT3F    TG3   TN3   VDD   VDD   sg13_lv_pmos  w=1u     l=0.5u
+
+XT4A    TN4   TRIM4 TM4   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT4B    TM4   PDB   VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u
+XT4C    TN4   TRIM4 VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT4D    TN4   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.5u
+XT4E    TG4   TN4   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
+XT4F    TG4   TN4   VDD   VDD   sg13_lv_pmos  w=1u     l=0.5u
 
 .ends poibias_pd

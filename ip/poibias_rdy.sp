@@ -1,7 +1,7 @@
 * ================================================================================================
 * poibias_rdy.sp   ready detector, RDY = F and L and H and not PD
 * ================================================================================================
-.subckt poibias_rdy VDD VSS NBG PB PDI PDB RDY
+.subckt poibias_rdy VDD VSS NBG PB PDI PDB RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * F compares a replica of N1 (gain 1/g, g = 0.9) with a full replica of the N2 branch on R' = R.
 * Below the operating point the core has I2 > I1, at it I2 = I1, so F trips at a share of final set
@@ -11,7 +11,7 @@
 * Replica drains sit where the core holds its own, because the kit's lv NMOS has gds/ID of 0.3 to
 * 0.7 /V here and a loose drain moves the ratios by percents.
 
-* ---- comparator F: N1 replica and its 10/9 mirror ---------------------------------------------
+* ---- comparator F: N1 replica and its 10/9 mirror ----------------------------------------------
 XF1     FD1    NBG   VSS   VSS   sg13_lv_nmos  w=4u      l=2u     $ one core unit, 10.4 uA at tt
 XFC1    PF     VC1   FD1   VSS   sg13_lv_nmos  w=16u     l=0.5u   $ FD1 10 to 16.5 mV below NBG
 * The mirror's sources and wells sit on SF behind the PD header, so in PD no reverse-biased
@@ -44,13 +44,13 @@ XFPX6   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPX7   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPX8   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 
-* ---- comparator F: PD header ------------------------------------------------------------------
+* ---- comparator F: PD header -------------------------------------------------------------------
 * N1' leaks about 8 nA/um at VGS = 0 (ff, 85 C); without the header the mirror copied it into the
 * FN reset (46 nA in PD). Two in series leak less than one of the same on-resistance.
 XFH1    SF     PDI   SH    VDD   sg13_lv_pmos  w=20u     l=0.5u   $ 12 to 32 mV running
 XFH2    SH     PDI   VDD   VDD   sg13_lv_pmos  w=20u     l=0.5u
 
-* ---- comparator F: N2 replica on R' -----------------------------------------------------------
+* ---- comparator F: N2 replica on R' ------------------------------------------------------------
 XF2A    FD2    NBG   FS2   VSS   sg13_lv_nmos  w=4u      l=2u
 XF2B    FD2    NBG   FS2   VSS   sg13_lv_nmos  w=4u      l=2u
 XF2C    FD2    NBG   FS2   VSS   sg13_lv_nmos  w=4u      l=2u
@@ -59,32 +59,62 @@ XNDL    VSS    VSS   VSS   VSS   sg13_lv_nmos  w=4u      l=2u     $ dummy, every
 XNDR    VSS    VSS   VSS   VSS   sg13_lv_nmos  w=4u      l=2u     $ dummy
 * XFC2 copies NC2; FD2 still sits up to 33 mV above ND2 (ff, 1.08 V, 85 C).
 XFC2    FN     VC2   FD2   VSS   sg13_lv_nmos  w=16u     l=0.5u
+* R' is R with the same trim segments and switches on the same code, so F's trip share holds at
+* every code.
 XFRA    FS2    FR1   VSS   rppd  w=1u    l=8u
 XFRB    FR1    FR2   VSS   rppd  w=1u    l=8u
 XFRC    FR2    FR3   VSS   rppd  w=1u    l=8u
-XFRD    FR3    VSS   VSS   rppd  w=1u    l=8u
+XFRD    FR3    FT4   VSS   rppd  w=1u    l=2.92u
+XFRT4   FT4    FT3   VSS   rppd  w=1u    l=5.47u
+XFRT3   FT3    FT2   VSS   rppd  w=1u    l=2.65u
+XFRT2   FT2    FT1   VSS   rppd  w=1u    l=1.24u
+XFRT1   FT1    FT0   VSS   rppd  w=1u    l=0.53u
+XFRT0A  FT0    VSS   VSS   rppd  w=1u    l=0.5u
+XFRT0B  FT0    VSS   VSS   rppd  w=1u    l=0.75u
+XFS4    FT4    TRIM4 FT3   VSS   sg13_lv_nmos  w=40u     l=0.13u
+XFS3    FT3    TRIM3 FT2   VSS   sg13_lv_nmos  w=40u     l=0.13u
+XFS2    FT2    TRIM2 FT1   VSS   sg13_lv_nmos  w=40u     l=0.13u
+XFS1    FT1    TRIM1 FT0   VSS   sg13_lv_nmos  w=40u     l=0.13u
+XFS0    FT0    TRIM0 VSS   VSS   sg13_lv_nmos  w=40u     l=0.13u
 XFRDL   VSS    VSS   VSS   rppd  w=1u    l=8u
 XFRDR   VSS    VSS   VSS   rppd  w=1u    l=8u
 
-* ---- comparator L -----------------------------------------------------------------------------
+* ---- comparator L ------------------------------------------------------------------------------
 XLP     LN     PB    VDD   VDD   sg13_lv_pmos  w=8.889u  l=4u     $ output unit drawn 1/g_L wide
 XLPDL   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8.889u  l=4u     $ dummy, every terminal on VDD
 XLPDR   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8.889u  l=4u     $ dummy
 XL2A    LD2    NBG   LS2   VSS   sg13_lv_nmos  w=4u      l=2u     $ half-scale N2 replica, 5.2 uA
 XL2B    LD2    NBG   LS2   VSS   sg13_lv_nmos  w=4u      l=2u
 XLC2    LN     VC2   LD2   VSS   sg13_lv_nmos  w=8u      l=0.5u   $ LD2 within 4 mV of ND2
-XLRA    LS2    LR1   VSS   rppd  w=1u    l=8u                     $ 2R'': eight strips
+XLRA    LS2    LR1   VSS   rppd  w=1u    l=8u                     $ 2R'': R's strips twice
 XLRB    LR1    LR2   VSS   rppd  w=1u    l=8u
 XLRC    LR2    LR3   VSS   rppd  w=1u    l=8u
 XLRD    LR3    LR4   VSS   rppd  w=1u    l=8u
 XLRE    LR4    LR5   VSS   rppd  w=1u    l=8u
 XLRF    LR5    LR6   VSS   rppd  w=1u    l=8u
-XLRG    LR6    LR7   VSS   rppd  w=1u    l=8u
-XLRH    LR7    VSS   VSS   rppd  w=1u    l=8u
+XLRG    LR6    LR7   VSS   rppd  w=1u    l=2.92u
+XLRH    LR7    LT4   VSS   rppd  w=1u    l=2.92u
+XLRT4A  LT4    LT4M  VSS   rppd  w=1u    l=5.47u
+XLRT4B  LT4M   LT3   VSS   rppd  w=1u    l=5.47u
+XLRT3A  LT3    LT3M  VSS   rppd  w=1u    l=2.65u
+XLRT3B  LT3M   LT2   VSS   rppd  w=1u    l=2.65u
+XLRT2A  LT2    LT2M  VSS   rppd  w=1u    l=1.24u
+XLRT2B  LT2M   LT1   VSS   rppd  w=1u    l=1.24u
+XLRT1A  LT1    LT1M  VSS   rppd  w=1u    l=0.53u
+XLRT1B  LT1M   LT0   VSS   rppd  w=1u    l=0.53u
+XLRT0A  LT0    LT0M  VSS   rppd  w=1u    l=0.5u
+XLRT0B  LT0    LT0M  VSS   rppd  w=1u    l=0.75u
+XLRT0C  LT0M   VSS   VSS   rppd  w=1u    l=0.5u
+XLRT0D  LT0M   VSS   VSS   rppd  w=1u    l=0.75u
+XLS4    LT4    TRIM4 LT3   VSS   sg13_lv_nmos  w=20u     l=0.13u  $ half width: L runs at 5.2 uA
+XLS3    LT3    TRIM3 LT2   VSS   sg13_lv_nmos  w=20u     l=0.13u
+XLS2    LT2    TRIM2 LT1   VSS   sg13_lv_nmos  w=20u     l=0.13u
+XLS1    LT1    TRIM1 LT0   VSS   sg13_lv_nmos  w=20u     l=0.13u
+XLS0    LT0    TRIM0 VSS   VSS   sg13_lv_nmos  w=20u     l=0.13u
 XLRDL   VSS    VSS   VSS   rppd  w=1u    l=8u
 XLRDR   VSS    VSS   VSS   rppd  w=1u    l=8u
 
-* ---- cascode biases from PB -------------------------------------------------------------------
+* ---- cascode biases from PB --------------------------------------------------------------------
 XBP2    VC2    PB    VDD   VDD   sg13_lv_pmos  w=2u      l=4u     $ quarter unit, 1.3 uA at tt
 XBN2    VC2    VC2   VSS   VSS   sg13_lv_nmos  w=0.5u    l=8u     $ NCB's density; PCells stop at L 10
 XBP1    VC1    PB    VDD   VDD   sg13_lv_pmos  w=2u      l=4u
@@ -92,7 +122,7 @@ XBP1    VC1    PB    VDD   VDD   sg13_lv_pmos  w=2u      l=4u
 XBA     VC1    VC1   VB1   VSS   sg13_lv_nmos  w=6u      l=0.5u
 XBB     VB1    VB1   VSS   VSS   sg13_lv_nmos  w=1u      l=4u     $ N1's density at I1/8
 
-* ---- weak sinks -------------------------------------------------------------------------------
+* ---- weak sinks --------------------------------------------------------------------------------
 * The sinks run from a reference that PDI switches, not from VDD: a sink gated by VDD needs L of
 * about 160 um, and its gate leakage alone would break the PD budget.
 XKP1    KP1    PDI   VDD   VDD   sg13_lv_pmos  w=0.15u   l=10u    $ 0.29 uA at tt
@@ -101,7 +131,7 @@ XKN     KB     KB    VSS   VSS   sg13_lv_nmos  w=2u      l=2u
 XFK     FN     KB    VSS   VSS   sg13_lv_nmos  w=0.75u   l=2u     $ 1.2 to 1.6% of F's trip current
 XLK     LN     KB    VSS   VSS   sg13_lv_nmos  w=0.4u    l=2u     $ 1.1 to 2.0% of L's trip current
 
-* ---- node capacitors and resets ---------------------------------------------------------------
+* ---- node capacitors and resets ----------------------------------------------------------------
 * Each MOS capacitor is larger near 0 V (14% of Cox) than its node's drain coupling to VDD, so FN
 * and LN stay low through a supply ramp with the core off (review finding R5).
 XFCAP   VSS    FN    VSS   VSS   sg13_lv_nmos  w=6u      l=6u
@@ -116,7 +146,7 @@ XLR     LN     PDI   VSS   VSS   sg13_lv_nmos  w=0.3u    l=0.13u
 XHRF    FN     VB    VSS   VSS   sg13_lv_nmos  w=0.3u    l=0.13u  $ H low resets F and L
 XHRL    LN     VB    VSS   VSS   sg13_lv_nmos  w=0.3u    l=0.13u
 
-* ---- comparator H -----------------------------------------------------------------------------
+* ---- comparator H ------------------------------------------------------------------------------
 * H asks for VDD - NBG above a PMOS threshold. NBG stands for the outputs' load: N1 runs at the
 * load diode's density, and the cap_cmim holds NBG up while VDD collapses. A replica fed from PB
 * starved with VDD and tripped after the outputs had halved at ff, 85 C (design review R10).
@@ -127,7 +157,7 @@ XHI1P   VB     VN    VDD   VDD   sg13_lv_pmos  w=0.9u    l=0.13u
 XHI2N   HB     VB    VSS   VSS   sg13_lv_nmos  w=0.15u   l=0.13u
 XHI2P   HB     VB    VDD   VDD   sg13_lv_pmos  w=0.3u    l=0.5u
 
-* ---- squaring inverters -----------------------------------------------------------------------
+* ---- squaring inverters ------------------------------------------------------------------------
 * Every device that is off in PD is an NMOS at L 0.13 or a PMOS at L 0.5.
 XFI1N   FB     FN    VSS   VSS   sg13_lv_nmos  w=0.3u    l=0.13u
 XFI1P   FB     FN    VDD   VDD   sg13_lv_pmos  w=0.9u    l=0.13u
@@ -138,7 +168,7 @@ XLI1P   LB     LN    VDD   VDD   sg13_lv_pmos  w=0.9u    l=0.13u
 XLI2N   LO     LB    VSS   VSS   sg13_lv_nmos  w=0.15u   l=0.13u
 XLI2P   LO     LB    VDD   VDD   sg13_lv_pmos  w=0.3u    l=0.5u
 
-* ---- gate: RDY = NOR(NAND(F, L), NAND(H, PDB)) ------------------------------------------------
+* ---- gate: RDY = NOR(NAND(F, L), NAND(H, PDB)) -------------------------------------------------
 * No stack is higher than two: a NAND4 stopped ngspice with "timestep too small" whenever RDY rose
 * on slow inputs at low VDD (Design failures, F7).
 XGA1    XB     FO    GA1   VSS   sg13_lv_nmos  w=0.6u    l=0.13u

@@ -1,18 +1,19 @@
 # ================================================================================================
-# core.py   poibias_core layout: K = 4 core with its R and cap_cmim
+# core.py   poibias_core layout: K = 4 core, trimmed R and cap_cmim
 # ================================================================================================
 import gdstk
 
 from primitives import (
-    METAL, NWELL, PSD, Placed, TOPMETAL1, TOPVIA1, gate_pad, gate_to_strip, gate_via,
-    nwell_tie_ring, pcell, port, rect, strap, strip_row, strip_via, substrate_tie_ring,
-    tie_bar, via_stack,
+    METAL, NWELL, PSD, PSD_C, Placed, TOPMETAL1, TOPVIA1, gate_pad, gate_to_strip, gate_via,
+    nwell_tie_ring, pcell, port, rect, strap, strip_via, substrate_tie_ring, tie_bar, via_stack,
 )
 
 TIE       = 0.6     # tie ring and bar width
 N_PITCH   = 3.48    # matched NMOS row, W 4 / L 2 units
 P_PITCH   = 5.68    # PMOS row, W 8 / L 4 units
 R_PITCH   = 2.0     # rppd strips
+S_PITCH   = 2.84    # trim switches, W 40 / L 0.13 in four fingers
+TRACK     = 0.6     # trim gate tracks
 
 # Matched NMOS row, left to right: (name, left strip, right strip, gate)
 N_ROW = (("NDL", "VSS", "VSS", "VSS"), ("N2A", "NS2", "ND2", "NBG"), ("N2B", "NS2", "ND2", "NBG"),
@@ -22,8 +23,14 @@ N_ROW = (("NDL", "VSS", "VSS", "VSS"), ("N2A", "NS2", "ND2", "NBG"), ("N2B", "NS
 P_ROW = (("PDL", "VDD", "VDD", "VDD"), ("P1A", "VDD", "NBD", "PB"), ("P2A", "VDD", "PB", "PB"),
          ("PCB", "VDD", "NCB", "PB"), ("P2B", "PB", "VDD", "PB"), ("P1B", "NBD", "VDD", "PB"),
          ("PDR", "VDD", "VDD", "VDD"))
-# rppd strips, left to right; RA's lower end is NS2
-R_ROW = ("RDL", "RD", "RC", "RB", "RA", "RDR")
+# rppd strips, left to right, with their lengths: the trim segments from the VSS end up, then R's
+# fixed part. RA's lower end is NS2
+R_ROW = (("RDL", 8), ("RT0B", 0.75), ("RT0A", 0.5), ("RT1", 0.53), ("RT2", 1.24), ("RT3", 2.65),
+         ("RT4", 5.47), ("RD", 2.92), ("RC", 8), ("RB", 8), ("RA", 8), ("RDR", 8))
+# Trim switches, left to right: (name, even strips, odd strips, gate)
+S_ROW = (("S0", "VSS", "NT0", "TRIM0"), ("S1", "NT0", "NT1", "TRIM1"),
+         ("S2", "NT1", "NT2", "TRIM2"), ("S3", "NT2", "NT3", "TRIM3"),
+         ("S4", "NT3", "NT4", "TRIM4"))
 
 
 def draw_core(lib):
@@ -34,11 +41,11 @@ def draw_core(lib):
     start = pcell(lib, "nmos", w="4u", l="0.5u", ng=1)
     footer = pcell(lib, "nmos", w="4u", l="0.13u", ng=1)
     bias = pcell(lib, "nmos", w="1u", l="4u", ng=1)
-    strip = pcell(lib, "rppd", w="1u", l="8u")
+    switch = pcell(lib, "nmos", w="40u", l="0.13u", ng=4)
     cap = pcell(lib, "cmim", w="30u", l="30u")
 
     # ---- substrate ring with a cross bar between the two NMOS rows -----------------------------
-    ring = (0.4, 0.4, 39.76, 15.6)
+    ring = (-25.9, 0.4, 39.76, 15.6)
     substrate_tie_ring(top, *ring, TIE)
     tie_bar(top, 14.0, 7.6, ring[2] - TIE, 7.6 + TIE)
     vss_low, vss_mid, vss_high = ring[1] + TIE, 7.6, ring[3] - TIE
@@ -68,18 +75,40 @@ def draw_core(lib):
             ends.setdefault("NBG", []).append(pad)
     nd2_low = tracks["ND2"]
 
-    # ---- rppd strips ---------------------------------------------------------------------------
-    heads, low_head, high_head = strip_row(top, strip, 2.2, 3.15, R_ROW, R_PITCH)
+    # ---- rppd strips, lower heads in one line --------------------------------------------------
+    r_x, r_y = -9.8, 3.15
+    heads, upper = {}, {}
+    for k, (name, length) in enumerate(R_ROW):
+        left = r_x + k * R_PITCH
+        top.add(gdstk.Reference(pcell(lib, "rppd", w="1u", l=f"{length:g}u"), (left, r_y)))
+        heads[name] = (left + 0.02, left + 0.98)
+        upper[name] = (r_y + length + 0.13, r_y + length + 0.43)
+    low_head, high_head = (r_y - 0.43, r_y - 0.13), upper["RA"]
 
     def join(a, b, head):
         rect(top, METAL[1], heads[a][0], head[0], heads[b][1], head[1])
 
+    def carry(name, y):
+        rect(top, METAL[1], heads[name][0], upper[name][0], heads[name][1], y)
+
+    carry("RD", high_head[1])
     join("RD", "RC", high_head)
     join("RC", "RB", low_head)
     join("RB", "RA", high_head)
-    for name in ("RDL", "RD", "RDR"):
-        rect(top, METAL[1], heads[name][0], vss_low, heads[name][1], low_head[1])
+
+    # Trim segments
+    join("RT4", "RD", low_head)
+    carry("RT3", upper["RT4"][1])
+    join("RT3", "RT4", upper["RT4"])
+    join("RT2", "RT3", low_head)
+    carry("RT1", upper["RT2"][1])
+    join("RT1", "RT2", upper["RT2"])
+    join("RT0B", "RT1", low_head)
+    for name in ("RT0A", "RT0B"):
+        carry(name, vss_high)
+
     for name in ("RDL", "RDR"):
+        rect(top, METAL[1], heads[name][0], vss_low, heads[name][1], low_head[1])
         rect(top, METAL[1], heads[name][0], high_head[0], heads[name][1], vss_high)
 
     # NS2: one wide Metal2 track from the N2 sources straight onto RA's lower head
@@ -89,6 +118,46 @@ def draw_core(lib):
           tracks["NS2"][1])
     strap(top, 2, min(x0 for x0, _ in ends["ND2"]), nd2_low[0],
           max(x1 for _, x1 in ends["ND2"]), nd2_low[1])
+
+    # ---- trim switches left of the strips ------------------------------------------------------
+    # Each node leaves its joint on a Metal1 riser in the gap right of one strip and runs left to
+    # the switches on its own Metal2 track: (strip, riser foot, track)
+    nodes = {"NT0": ("RT0A", low_head[0], 6.2),
+             "NT1": ("RT1", upper["RT2"][0], upper["RT2"][0]),
+             "NT2": ("RT2", low_head[0], 7.5),
+             "NT3": ("RT3", upper["RT4"][0], upper["RT4"][0]),
+             "NT4": ("RT4", low_head[0], 10.0)}
+    node_x = {}
+    for net, (name, foot, y) in nodes.items():
+        middle = (heads[name][0] + heads[name][1] + R_PITCH) / 2
+        rect(top, METAL[1], middle - 0.15, foot, middle + 0.15, y + 0.3)
+        via_stack(top, 1, 2, middle - 0.15, y, middle + 0.15, y + 0.3)
+        node_x[net] = [middle + 0.15]
+
+    # The gates leave on a staircase of Metal2 tracks, the leftmost switch's highest, so that no
+    # track crosses another switch's stub on its way to the left edge.
+    edge = ring[0] - PSD_C
+    trim_tracks = {}
+    for k, (name, even, odd, gate) in enumerate(S_ROW):
+        unit = Placed(top, switch, -24.3 + k * S_PITCH, 4.25)
+        pad = gate_pad(top, unit, -1)
+        gate_via(top, unit, -1, pad)
+        middle = (pad[0] + pad[1]) / 2
+        track = (3.7 - k * TRACK, 4.0 - k * TRACK)
+        strap(top, 2, middle - 0.15, track[0], middle + 0.15, unit.y0 - 0.25)
+        strap(top, 2, edge, track[0], middle + 0.15, track[1])
+        trim_tracks[gate] = track
+        for index in range(len(unit.strips)):
+            net = odd if index % 2 else even
+            if net == "VSS":
+                unit.extend(top, index, vss_high)
+            else:
+                y = nodes[net][2]
+                strip_via(top, unit, index, y, y + 0.3)
+                node_x[net].append(unit.strips[index][0])
+    for net, xs in node_x.items():
+        y = nodes[net][2]
+        strap(top, 2, min(xs), y, max(xs), y + 0.3)
 
     # ---- cascode row: NCB, NC2, NS, NF ---------------------------------------------------------
     misc_top = 13.6
@@ -199,4 +268,6 @@ def draw_core(lib):
     port(top, 2, "NBG", 30.0, nbg_track[0], 31.0, nbg_track[1])
     port(top, 2, "PB", pb_pads[0][0], pb_track[0], pb_pads[0][0] + 1.0, pb_track[1])
     port(top, 2, "NBD", nbd_strips[0][0], nbd_track[0], nbd_strips[0][0] + 1.0, nbd_track[1])
+    for gate, (y0, y1) in trim_tracks.items():
+        port(top, 2, gate, edge, y0, edge + 1.0, y1)
     return top

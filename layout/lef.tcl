@@ -16,6 +16,8 @@ if {[catch {
     foreach {name class use} {
         PD    input  signal    RDY   output signal
         EN0   input  signal    EN1   input  signal    EN2   input  signal    EN3   input  signal
+        TRIM0 input  signal    TRIM1 input  signal    TRIM2 input  signal    TRIM3 input  signal
+        TRIM4 input  signal
         IOUT0 output analog    IOUT1 output analog    IOUT2 output analog    IOUT3 output analog
         VDD   inout  power     VSS   inout  ground
     } {

@@ -5,8 +5,8 @@ import gdstk
 
 from primitives import (
     ACTIV, GATPOLY, METAL, NW_E, NW_F, NWELL, PAD, PSD, PSD_C, Placed, activ_size, contacts,
-    dogbone, gate_pad, gate_tap, largest_box, nwell_tie_ring, pcell, port, rect, strap, strip_via,
-    substrate_tie_ring, via_stack,
+    dogbone, gate_pad, gate_tap, gate_via, largest_box, nwell_tie_ring, pcell, port, rect, snap,
+    strap, strip_via, substrate_tie_ring, via_stack,
 )
 
 # Outputs 0 to 3 (A to D) in each row, left to right; "-" is a dummy
@@ -41,7 +41,7 @@ P_X       = 3.95     # driver PMOS
 NW_X      = 7.25     # N-well edge
 RISER     = (6.95, 7.25)     # EX and EN risers on Metal2
 N_X       = 7.65     # driver NMOS
-RING_GAP  = 0.60     # widest NMOS to the substrate ring
+RING_GAP  = 0.60     # widest NMOS to the Dk capacitor, and the capacitor to the substrate ring
 JOGS      = (0.60, 1.60)     # outer and inner lanes' D jogs, right of the last column
 
 # Wire bands in a lane
@@ -56,11 +56,13 @@ SWITCH    = ("pmos", "4u", "0.13u")
 DRIVERS   = (("S", 0.3, ("pmos", "0.15u", "2u"), ("nmos", "0.15u", "0.13u")),
              ("X", 2.5, ("pmos", "1u", "0.5u"), ("nmos", "0.15u", "2u")),
              ("B", 4.0, ("pmos", "0.15u", "2u"), ("nmos", "0.15u", "1u")))
+CAPACITOR = ("nmos", "8u", "4u", 2)     # Dk to VSS, two fingers of 4 um to fit the lane
+DISCHARGE = ("nmos", "0.15u", "1u")     # Dk to VSS on PDI, left of the capacitor's D contact
 
 
 def kit(lib, device):
-    kind, w, l = device
-    return pcell(lib, kind, w=w, l=l, ng=1)
+    kind, w, l, *fingers = device
+    return pcell(lib, kind, w=w, l=l, ng=fingers[0] if fingers else 1)
 
 
 def draw_mirror(lib):
@@ -83,7 +85,7 @@ def draw_mirror(lib):
     ntie = (-NTIE[1], -NTIE[1], x_last + NTIE[1], y_last + NTIE[1])
     grow = NW_E + NW_F + PTIE_W
     widest = max(activ_size(kit(lib, row[3]))[0] for row in DRIVERS)
-    right = ntie[2] + N_X + widest + RING_GAP + PTIE_W
+    right = ntie[2] + N_X + widest + activ_size(kit(lib, CAPACITOR))[0] + 2 * RING_GAP + PTIE_W
     outline = (ntie[0] - grow, ntie[1] - grow, right, ntie[3] + grow)
 
     for row_y, sense, pattern in rows:
@@ -165,13 +167,14 @@ def draw_mirror(lib):
     # the inner lanes', so that no inner lane's D run crosses them.
     middle = UNIT_W + CHANNEL / 2
     half = activ_size(kit(lib, SWITCH))[1] / 2
+    taps = []
     for k, track in enumerate(tracks):
         lane_y = middle - half + (k - 1.5) * LANE
         jog = x_last + JOGS[min(k, 3 - k)]
         strap(top, 3, pitch, track, jog + TRACK, track + TRACK)
         strap(top, 3, jog, min(track, lane_y + D_BAND[0]), jog + TRACK,
               max(track + TRACK, lane_y + D_BAND[1]))
-        draw_lane(top, lib, k, x, lane_y, outline[2], jog)
+        taps.append(draw_lane(top, lib, k, x, lane_y, outline[2], jog))
 
     # Ports
     via_stack(top, 2, 3, PB_X[0], middle - 0.25, PB_X[1], middle + 0.25)
@@ -180,22 +183,35 @@ def draw_mirror(lib):
     port(top, 2, "VDD", x0, y1 - 1.0, x0 + 1.0, y1)
     via_stack(top, 1, 2, outline[2] - PTIE_W, VSS_Y[0], outline[2], VSS_Y[1])
     port(top, 2, "VSS", outline[2] - PTIE_W, VSS_Y[0], outline[2], VSS_Y[1])
+
+    # PDI on Metal5 over the four discharge gates, down to the lower edge. Metal5 is free over the
+    # whole strip, so the line crosses the lanes' bands without a jog.
+    line = taps[0][:2]
+    strap(top, 5, line[0], outline[1], line[1], taps[-1][2])
+    port(top, 5, "PDI", line[0], outline[1], line[1], outline[1] + 1.0)
     return top
 
 
 def draw_lane(top, lib, k, x, y, right, jog):
-    """Output k's two switches and three gate drivers, from the array's N-well ring at x to the
-    outline at right. y is the switches' Activ bottom."""
+    """Output k's two switches, three gate drivers, Dk capacitor and discharge NMOS, from the
+    array's N-well ring at x to the outline at right. y is the switches' Activ bottom. Returns the
+    discharge gate's Metal5 via as x0, x1 and its upper edge."""
     switch = kit(lib, SWITCH)
     xs = Placed(top, switch, x + XS_X, y)
     xd = Placed(top, switch, xs.x1 + PAIR_GAP, y)
     rect(top, PSD, xs.x0 - PSD_C, y - 0.3, xd.x1 + PSD_C, xd.y1 + 0.3)
     ring = right - PTIE_W
+    capacitor = kit(lib, CAPACITOR)
+    cap = Placed(top, capacitor, ring - RING_GAP - activ_size(capacitor)[0], y)
+    pad = gate_pad(top, cap, +1)
 
-    # Dk from its jog onto the inner strips, IOUTk out on Metal4, the dump's drain to the ring
+    # Dk from its jog onto the inner strips and on to the capacitor's gate, IOUTk out on Metal4,
+    # the dump's drain to the ring
     y0, y1 = y + D_BAND[0], y + D_BAND[1]
-    strap(top, 3, jog, y0, xd.strips[0][1], y1)
+    strap(top, 3, jog, y0, pad[0] + 0.5, y1)
     via_stack(top, 1, 3, xs.strips[1][0], y0, xd.strips[0][1], y1)
+    via_stack(top, 1, 3, pad[0], cap.y1 + 0.25, pad[0] + 0.5, cap.y1 + 0.55)
+    strap(top, 3, pad[0], y0, pad[0] + 0.5, cap.y1 + 0.55)
     y0, y1 = y + IOUT_BAND[0], y + IOUT_BAND[1]
     via_stack(top, 1, 4, xs.strips[0][0], y0, xs.strips[0][1], y1)
     strap(top, 4, xs.strips[0][0], y0, right, y1)
@@ -210,7 +226,8 @@ def draw_lane(top, lib, k, x, y, right, jog):
     eb = gate_tap(top, xs, +1, gate_pad(top, xs, +1), tap)
     es = gate_tap(top, xd, -1, gate_pad(top, xd, -1), tap)
 
-    # Drivers: PMOS and NMOS on one row, gates and outputs joined across the N-well edge
+    # Drivers: PMOS and NMOS on one row, gates and outputs joined across the N-well edge. The
+    # NMOS sources run to the ring across the capacitor, whose strips they tie to VSS.
     rows = {}
     for name, high, p_device, n_device in DRIVERS:
         units = []
@@ -248,3 +265,15 @@ def draw_lane(top, lib, k, x, y, right, jog):
     y0, y1 = y + EN_BAND[0], y + EN_BAND[1]
     strap(top, 2, r0, y0, right, y1)
     port(top, 2, f"EN{k}", right - 1.0, y0, right, y1)
+
+    # Discharge: XKk in line with the D contact, source down onto B's source run, drain across to
+    # the contact, gate up to Metal5
+    discharge = kit(lib, DISCHARGE)
+    xk = Placed(top, discharge, cap.x0 - activ_size(discharge)[0], cap.y1 + 0.25)
+    dogbone(top, xk, +1)
+    xk.extend(top, 0, rows["B"][1] - 0.3)
+    rect(top, METAL[1], xk.strips[1][0], xk.y0, pad[0], xk.y1)
+    gate = gate_pad(top, xk, +1)
+    gate_via(top, xk, +1, gate, top_metal=5)
+    middle = (gate[0] + gate[1]) / 2
+    return snap(middle - 0.25), snap(middle + 0.25), xk.y1 + 0.55

@@ -13,7 +13,7 @@ from rdy import draw_rdy
 # ---- floorplan (um) ----------------------------------------------------------------------------
 EDGE      = 1.0     # left column to the left edge
 RIGHT     = 1.5     # detector to the right edge, room for the RDY via
-LOW       = 4.5     # bottom row above the lower edge: VSS strap, then the PDI and PDB channel
+LOW       = 4.5     # bottom row above the lower edge: VSS strap over the TG runs, then PDI, PDB
 ROW_GAP   = 1.0     # mirror to core
 HIGH      = 1.5     # tallest leaf to the VDD strap
 STRAP     = 2.0     # VDD and VSS straps on Metal5
@@ -22,8 +22,12 @@ SUPPLY    = 1.0
 SPACE     = 0.5     # track to track, and leaf outline to the nearest track
 
 # Channel tracks, left to right: A between the left and middle columns, B beside the detector.
-# The supply tracks in A sit between PB, NBG and the PD lines to keep their coupling low.
-CHANNEL_A = ("PDI", "PDB", "VDD", "PB", "VSS", "NBG")
+# The supply tracks in A sit between PB, NBG and the PD and trim lines to keep their coupling low.
+# TG4 comes first so that each gate's Metal3 tap from the PD buffer passes over the ends of the
+# tracks to its left.
+TRIM      = tuple(f"TRIM{k}" for k in range(5))
+GATED     = tuple(f"TG{k}" for k in range(5))
+CHANNEL_A = GATED[::-1] + ("PDI", "PDB", "VDD", "PB", "VSS", "NBG")
 CHANNEL_B = ("IOUT0", "IOUT1", "IOUT2", "IOUT3", "EN0", "EN1", "EN2", "EN3", "VSS", "NBG", "PB",
              "VDD")
 
@@ -31,6 +35,12 @@ CHANNEL_B = ("IOUT0", "IOUT1", "IOUT2", "IOUT3", "EN0", "EN1", "EN2", "EN3", "VS
 LOW_RUNS  = {"PDI": 2.6, "PDB": 3.4}
 HIGH_RUNS = {"PDB": 0.4, "PDI": 1.1}
 RUN       = 0.3
+
+# Metal2 runs under the VSS strap, lower edges
+TG_RUNS   = {net: snap(0.4 + 0.6 * k) for k, net in enumerate(GATED)}
+
+# TRIM pins on the left edge, TRIM0 highest, upper edges this far below the PD buffer
+TRIM_PINS = {net: snap(2.0 + 1.0 * k) for k, net in enumerate(TRIM)}
 
 
 class Leaf:
@@ -134,8 +144,8 @@ def wire_bias(top, leaves, a, b):
 
 def wire_power_down(top, leaves, a):
     """PDI and PDB from the PD buffer's upper edge down channel A and under the bottom row to the
-    detector's lower edge. PDB also enters the kick and the core."""
-    core, kick, pd, rdy = (leaves[k] for k in ("core", "kick", "pd", "rdy"))
+    detector's lower edge. PDI also enters the mirror, PDB the kick and the core."""
+    core, kick, pd, mirror, rdy = (leaves[k] for k in ("core", "kick", "pd", "mirror", "rdy"))
     for net in ("PDI", "PDB"):
         x0, y0, x1, _ = pd.port(net)[1:]
         high = snap(pd.top + HIGH_RUNS[net])
@@ -152,6 +162,41 @@ def wire_power_down(top, leaves, a):
     a.tap(top, "PDB", 4, y0, y1, x0)
     _, y0, x1, y1 = lift(top, core.port("PDB"), 4)
     a.tap(top, "PDB", 4, y0, y1, x1)
+
+    # Mirror PDI straight down on Metal5 onto the run below it
+    _, x0, _, x1, y1 = mirror.port("PDI")
+    low = LOW_RUNS["PDI"]
+    rect(top, METAL[5], x0, low, x1, y1)
+    via_stack(top, 4, 5, x0, low, x1, low + RUN)
+
+
+def wire_trim(top, leaves, a):
+    """TRIM0 to TRIM4 from their pins into the PD buffer's lower edge. TG0 to TG4 from its right
+    edge down channel A to the core's left edge, then under the bottom row to the detector's lower
+    edge."""
+    core, pd, rdy = leaves["core"], leaves["pd"], leaves["rdy"]
+
+    # Pins on the left edge, each an L on Metal3 up into the buffer. TRIM0 is the leftmost port
+    # and turns highest, so that no L crosses another.
+    for net in TRIM:
+        x0, y0, x1, _ = pd.port(net)[1:]
+        low = snap(pd.bottom - TRIM_PINS[net] - SIGNAL)
+        rect(top, METAL[3], x0, low, x1, y0)
+        rect(top, METAL[3], 0.0, low, x1, low + SIGNAL)
+        port(top, 3, net, 0.0, low, 1.0, low + SIGNAL)
+
+    for net in GATED:
+        _, y0, x1, y1 = pd.port(net)[1:]
+        a.tap(top, net, 3, y0, y1, x1)
+
+        x0, y0, _, y1 = core.port(f"TRIM{net[-1]}")[1:]
+        a.tap(top, net, 2, y0, y1, x0)
+
+        low = TG_RUNS[net]
+        x0, y0, x1, _ = rdy.port(f"TRIM{net[-1]}")[1:]
+        rect(top, METAL[3], x0, low, x1, y0)
+        via_stack(top, 2, 3, x0, low, x1, low + RUN)
+        a.tap(top, net, 2, low, low + RUN, x1)
 
 
 def wire_supplies(top, leaves, a, b, vss, vdd):
@@ -262,6 +307,7 @@ def draw_top(lib):
 
     wire_bias(top, leaves, a, b)
     wire_power_down(top, leaves, a)
+    wire_trim(top, leaves, a)
     wire_supplies(top, leaves, a, b, vss, vdd)
     wire_pins(top, leaves, b, width)
     a.draw(top)

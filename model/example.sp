@@ -13,8 +13,9 @@ VSUP    VSRC   0     pwl(0 0 10u 1.2)
 VPD     PDSRC  0     pwl(0 0 1u 1.2 20u 1.2 20.002u 0 30u 0 30.002u 1.2 30.2u 1.2 30.202u 0)
 
 * ---- macro -------------------------------------------------------------------------------------
-NBIAS   VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias_fit
+NBIAS   VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_fit
 .include benches/enables.inc
+.include benches/trim.inc
 .include benches/load.inc
 
 * ---- run ---------------------------------------------------------------------------------------

@@ -4,9 +4,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3);
+module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3,
+               TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
     inout VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3;
+    inout TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
     electrical VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3;
+    electrical TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
     electrical lag, share;
 
     // ---- settled output current (fitted by the model bench at each corner) ----------------------
@@ -17,6 +20,11 @@ module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3
     parameter real line_tc   = 0.0;                     // 1/(V K)
     parameter real vdd_nom   = 1.2    from (0:inf);     // V
     parameter real temp_nom  = 27.0;                    // C
+
+    // ---- trim code: the current goes as exp(code_k1 d + code_k2 d^2), d = code - code_nom -------
+    parameter real code_nom  = 18.0;
+    parameter real code_k1   = 0.0;                     // 1/code
+    parameter real code_k2   = 0.0;                     // 1/code^2
 
     // ---- wake-up -------------------------------------------------------------------------------
     parameter real t_delay   = 50e-9  from (0:inf);     // s, PD falling to the outputs leaving zero
@@ -32,7 +40,7 @@ module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3
     parameter real v_knee    = 0.05   from (0:inf);     // V, output compliance knee below VDD
     parameter real r_rdy     = 1e3    from (0:inf);     // ohm, RDY driver
 
-    real vdd, temp_c, dt, dv, run, rate, enable, iset, icomp, rdy, on0, on1, on2, on3;
+    real vdd, temp_c, dt, dv, run, rate, enable, iset, icomp, rdy, on0, on1, on2, on3, code, dc;
 
     // Logistic step with width w: 0 well below zero, 1 well above, smooth everywhere.
     analog function real step;
@@ -48,7 +56,12 @@ module poibias(VDD, VSS, PD, IOUT0, IOUT1, IOUT2, IOUT3, RDY, EN0, EN1, EN2, EN3
         dv     = vdd - vdd_nom;
 
         // ---- settled current --------------------------------------------------------------------
-        iset = iout_nom * (1.0 + tc1 * dt + tc2 * dt * dt + line * dv + line_tc * dv * dt);
+        code = step(V(TRIM0, VSS) - vdd / 2.0, 0.02) + 2.0 * step(V(TRIM1, VSS) - vdd / 2.0, 0.02)
+             + 4.0 * step(V(TRIM2, VSS) - vdd / 2.0, 0.02) + 8.0 * step(V(TRIM3, VSS) - vdd / 2.0, 0.02)
+             + 16.0 * step(V(TRIM4, VSS) - vdd / 2.0, 0.02);
+        dc = code - code_nom;
+        iset = iout_nom * (1.0 + tc1 * dt + tc2 * dt * dt + line * dv + line_tc * dv * dt)
+               * exp(code_k1 * dc + code_k2 * dc * dc);
 
         // ---- state ------------------------------------------------------------------------------
         // run is 1 with PD low and the supply up. The lag node rises through 1 after t_delay and

@@ -117,6 +117,28 @@ def fit_settled(points) -> Settled:
     return Settled(c0, coef[1] / c0, coef[2] / c0, coef[3] / c0, coef[4] / c0, residual)
 
 
+CODE_NOM = 18        # the default trim code
+
+
+def fit_code(currents) -> tuple[float, float]:
+    """(k1, k2) of I(code) = I(CODE_NOM) exp(k1 d + k2 d^2), d = code - CODE_NOM, through
+    (code, current) points at CODE_NOM and at two other codes, one on each side."""
+    rows = list(currents)
+    if len(rows) != 3 or any(len(row) != 2 for row in rows):
+        raise FitError("the code fit takes three (code, current) points")
+    data = _finite("code points", rows)
+    codes, values = data.T
+    if np.any(values <= 0):
+        raise FitError("a current is not positive")
+    if sorted(codes)[1] != CODE_NOM or len(np.unique(codes)) != 3:
+        raise FitError(f"the code fit needs code {CODE_NOM} between two others")
+    nominal = float(values[codes == CODE_NOM][0])
+    d = codes[codes != CODE_NOM] - CODE_NOM
+    y = np.log(values[codes != CODE_NOM] / nominal)
+    k1, k2 = np.linalg.solve(np.column_stack([d, d * d]), y)
+    return float(k1), float(k2)
+
+
 def _crossing(t: np.ndarray, y: np.ndarray, level: float, start: int, rising: bool) -> float:
     """First time at or after sample `start` that y crosses `level` in the given direction,
     interpolated; nan if it never does."""

@@ -802,3 +802,73 @@ def en_figures(w, vnom) -> tuple[dict, list[Issue]]:
     on_ns = settle_time(t, w["io0"], t_on, refs[0]) * 1e9
     return {"glitch_pct": glitch, "off_na": float(np.max(np.abs(off))) * 1e9,
             "rdy_min_pct": float(rdy.min()) / vnom * 100, "off_ns": off_ns, "on_ns": on_ns}, issues
+
+
+WAKE_MAX = 5e-6             # trim_ends: the wake-up limit
+RELEASE_BAND = (0.10, 0.60)  # trim_ends: the kick's release share of final
+
+
+def trim_ends_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """trim_ends: a start-up on a supply ramp, a wake from PD and a short PD pulse at one code.
+    errors counts the function bench's invariants (under 10 nA and RDY low while PD is high, RDY
+    never high with an output below half its final, above STARTUP_FLOOR), every eligible window
+    settled with finals within 9 to 45 uA, the wake within WAKE_MAX and the kick's release share
+    (the outputs' mean where KG rises through vnom/2 after the wake's PD fall, over their finals)
+    within RELEASE_BAND. nc2_vds_mv is the cascode's VDS (column vds) over the last 5 us."""
+    t, pd, vdd, rdy = w["time"], w["pd"], w["vdd"], w["rdy"]
+    outs = [w[name] for name in OUTPUTS]
+    level = vnom / 2
+    wins = windows(t, pd, vdd, vnom)
+    highs = [x for x in wins if x.pd_high and x.length >= WAKE_FROM]
+    lows = [x for x in wins if not x.pd_high and x.length >= ELIGIBLE]
+    if not highs or not lows:
+        raise MeasureError("trim_ends: needs a PD-high window of 5 us and PD-low windows of 20 us")
+    issues: list[Issue] = []
+    settled, wakes = [], []
+    for x in lows:
+        finals, unsettled = window_finals(t, outs, x)
+        out_of_range = range_issue(x, finals)
+        issues += [i for i in (unsettled, out_of_range) if i is not None]
+        if unsettled is None:
+            settled.append((x, finals))
+        if x.cause == "pd" and any(abs(h.end - x.start) <= 1e-15 for h in highs):
+            wakes.append((x, finals, unsettled is None and not out_of_range))
+    if not wakes:
+        raise MeasureError("trim_ends: no wake from a PD-high window of at least 5 us")
+    x, finals, good = wakes[0]
+    wake = wake_time(t, pd, outs, x.start, x.end, finals, vnom) if good else x.length
+    if wake > WAKE_MAX:
+        issues.append(Issue(x.start, f"wake of {wake * 1e6:.3f} us"))
+
+    fired = crossings(t, w["kg"], level, "fall")
+    fired = fired[(fired > x.start) & (fired < x.end)]
+    released = crossings(t, w["kg"], level, "rise")
+    released = released[released > (fired[0] if fired.size else x.end)]
+    if not fired.size or not released.size or released[0] > x.end:
+        share = KICK_NEVER
+        issues.append(Issue(x.start, "the kick did not fire and release in the wake"))
+    else:
+        now = np.mean([np.interp(released[0], t, y) for y in outs])
+        share = float(now / np.mean(finals))
+        if not RELEASE_BAND[0] <= share <= RELEASE_BAND[1]:
+            issues.append(Issue(x.start, f"kick released at {share:.3f} of final"))
+
+    rdy_frac, found = rdy_judged(t, vdd, rdy, outs, settled, wins, STARTUP_FLOOR)
+    issues += found
+    off = 0.0
+    for h in highs:
+        a = h.start + OFF_DELAY
+        worst = max(float(np.abs(stretch(t, y, a, h.settled_end)[1]).max()) for y in outs)
+        off = max(off, worst)
+        if worst > OFF_MAX:
+            issues.append(Issue(h.start, f"output at {worst * 1e9:.3f} nA while PD is high"))
+        if stretch(t, rdy, a, h.settled_end)[1].max() > level:
+            issues.append(Issue(h.start, "RDY high while PD is high"))
+    end = float(t[-1])
+    finals_all = [f for _, fs in settled for f in fs]
+    issues.sort(key=lambda i: i.t)
+    return {"errors": len(issues), "wake_us": wake * 1e6, "rdy_frac": rdy_frac,
+            "release_share": share, "off_na": off * 1e9,
+            "iout_min_ua": min(finals_all, default=0.0) * 1e6,
+            "iout_max_ua": max(finals_all, default=0.0) * 1e6,
+            "nc2_vds_mv": mean_over(t, w["vds"], end - SPAN, end) * 1e3}, issues

@@ -4,15 +4,18 @@
 """The model bench: `python3 -m poibias.modelbench`, from the repository root, as signoff's
 command bench at one corner.
 
-The core and mirror (benches/model_blocks.sp) run on a grid of supply and temperature, and all
-five blocks, each on its own supply meter, wake once from PD high at the corner's own point
-(benches/model_wake.sp). The model's card is fitted from those runs alone: the settled outputs,
-the wake, the RDY share, the PD-high supply current and the overhead. The whole macro
+The core and mirror (benches/model_blocks.sp) run on a grid of supply and temperature, and at the
+default trim code and both end codes at the corner's supply and 27 C. All five blocks, each on
+its own supply meter, wake once from PD high at the corner's own point (benches/model_wake.sp).
+The model's card is fitted from those runs alone: the settled outputs, the current against the
+code, the wake, the RDY share, the PD-high supply current and the overhead. The whole macro
 (benches/bias.sp) and the fitted model (benches/model_va.sp) then settle at points off the grid,
 the corner's own among them: err_pct is the largest difference of any output and ivdd_err_pct
 that of the supply current, each in % of the macro's. Both also wake once from PD high at the
-corner's point (benches/model_pdwake.sp), for the PD-high current and the RDY delay. The fitted
-parameters and each block's supply current print as figures too. A simulation that fails, or a
+corner's point (benches/model_pdwake.sp), for the PD-high current and the RDY delay, and settle
+at both end codes at 27 C (the macro on benches/trim_point.sp): code_err_pct is the largest
+difference of any output there. The fitted parameters and each block's supply current print as
+figures too. A simulation that fails, or a
 fit that is refused, exits with status 1.
 """
 
@@ -28,6 +31,7 @@ from poibias import fit, measure
 from poibias.measure import MeasureError
 from poibias.post import env, line
 from poibias.spice import Deck, SpiceError, run
+from poibias.trim import TrimError, bits, session_deck, slot_finals
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "poibias.osdi"
@@ -35,6 +39,8 @@ OSDI = ROOT / "build" / "model" / "poibias.osdi"
 GRID_VDD = (1.10, 1.30)
 GRID_TEMP = (-15.0, 10.0, 45.0, 80.0)
 CHECKS = ((1.08, -20.0), (1.20, 27.0), (1.32, 85.0))
+CODE_TEMP = 27.0
+END_CODES = (0, 31)
 JOBS = 2
 
 
@@ -48,20 +54,23 @@ def _number(name: str) -> float:
 
 # the device under test for benches that leave it to the model bench
 MACRO = (".include ip/poibias_open.sp", ".include ip/poibias.sp", ".include benches/wires.inc",
-         "XDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY EN0 EN1 EN2 EN3 poibias", ".include benches/enables.inc")
-MODEL = ("NDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY EN0 EN1 EN2 EN3 poibias_fit", ".include benches/enables.inc")
+         "XDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY EN0 EN1 EN2 EN3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias",
+         ".include benches/enables.inc", ".include benches/trim.inc")
+MODEL = ("NDUT VDD 0 PD IO0 IO1 IO2 IO3 RDY EN0 EN1 EN2 EN3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_fit",
+         ".include benches/enables.inc", ".include benches/trim.inc")
 BLOCKS = ("core", "kick", "pd", "mirror", "rdy")
 SPLIT = ("core", "kick", "pd", "rdy")           # the mirror's own share is leakage
 
 
 def deck(bench: str, vdd: float, temp: float, output: str, card: Path | None = None,
-         dut: tuple[str, ...] = ()) -> Deck:
-    """A bench deck at one point, under signoff's header and the corner's cells."""
-    lines = [f"poibias model bench: {bench} at {vdd:g} V, {temp:g} C",
+         dut: tuple[str, ...] = (), code: int = fit.CODE_NOM) -> Deck:
+    """A bench deck at one point and trim code, under signoff's header and the corner's cells."""
+    lines = [f"poibias model bench: {bench} at {vdd:g} V, {temp:g} C, code {code}",
              f".include {env('SIGNOFF_HEADER')}",
              f".include {env('SIGNOFF_NETLIST')}",
              f".temp {temp:g}",
-             f".param vdd={vdd:g}"]
+             f".param vdd={vdd:g}",
+             ".param " + " ".join(f"trim{k}={b}" for k, b in enumerate(bits(code)))]
     if card is not None:
         lines.append(f".include {card}")
     lines.extend(dut)
@@ -86,13 +95,14 @@ def finals(wave: dict, label: str) -> list[float]:
 
 
 def card(settled: fit.Settled, wake: fit.Wake, rdy_share: float, supply: fit.Supply,
-         i_overhead: float) -> str:
+         i_overhead: float, code_k: tuple[float, float]) -> str:
     return (".model poibias_fit poibias"
             f" iout_nom={settled.iout_nom:.6e} tc1={settled.tc1:.6e} tc2={settled.tc2:.6e}"
             f" line={settled.line:.6e} line_tc={settled.line_tc:.6e}"
             f" vdd_nom={fit.VDD_NOM} temp_nom={fit.TEMP_NOM}"
             f" t_delay={wake.t_delay:.6e} tau={wake.tau:.6e} rdy_share={rdy_share:.6e}"
-            f" i_overhead={i_overhead:.6e} i_pd={supply.i_pd:.6e} i_off={supply.i_off:.6e}\n")
+            f" i_overhead={i_overhead:.6e} i_pd={supply.i_pd:.6e} i_off={supply.i_off:.6e}"
+            f" code_nom={fit.CODE_NOM} code_k1={code_k[0]:.6e} code_k2={code_k[1]:.6e}\n")
 
 
 def supply_final(wave: dict, label: str) -> float:
@@ -122,12 +132,17 @@ def bench() -> list[str]:
     grid = [(v, t) for v in GRID_VDD for t in GRID_TEMP]
     runs = [(f"grid_{v:g}V_{t:g}C", deck("model_blocks.sp", v, t, "blocks.dat")) for v, t in grid]
     runs.append(("wake", deck("model_wake.sp", vdd, temp, "wake.dat")))
+    codes = (END_CODES[0], fit.CODE_NOM, END_CODES[1])
+    runs += [(f"code_{c}", deck("model_blocks.sp", vdd, CODE_TEMP, "blocks.dat", code=c))
+             for c in codes]
     waves = simulate(runs, folder)
 
     points = []
     for (label, _), (v, t) in zip(runs, grid):
         points.append((v, t, float(np.mean(finals(waves[label], label)))))
     settled = fit.fit_settled(points)
+    code_k = fit.fit_code([(c, float(np.mean(finals(waves[f"code_{c}"], f"code {c}"))))
+                           for c in codes])
 
     w = waves["wake"]
     outputs = np.mean([w[name] for name in measure.OUTPUTS], axis=0)
@@ -142,7 +157,7 @@ def bench() -> list[str]:
     # The card's overhead is at vdd_nom and temp_nom, and the model scales it with the outputs
     i_overhead = (supply.overhead - supply.i_pd) * settled.iout_nom / settled.current(vdd, temp)
     fitted = folder / "poibias_fit.mod"
-    fitted.write_text(card(settled, wake, rdy_share, supply, i_overhead))
+    fitted.write_text(card(settled, wake, rdy_share, supply, i_overhead, code_k))
 
     # ---- macro and model off the grid ----------------------------------------------------------
     runs = []
@@ -152,7 +167,12 @@ def bench() -> list[str]:
     runs.append(("macro_pdwake", deck("model_pdwake.sp", vdd, temp, "pdwake.dat", dut=MACRO)))
     runs.append(("model_pdwake", deck("model_pdwake.sp", vdd, temp, "pdwake.dat", fitted,
                                       dut=MODEL)))
+    runs += [(f"model_code_{c}", deck("model_va.sp", vdd, CODE_TEMP, "bias.dat", fitted, code=c))
+             for c in END_CODES]
     waves = simulate(runs, folder)
+    macro_codes = run(session_deck(list(END_CODES), vdd, CODE_TEMP), folder / "macro_codes",
+                      (f"setcs sourcepath = ( $sourcepath '{ROOT}' )",))
+    macro_codes = slot_finals(macro_codes["trim.dat"], list(END_CODES))
 
     err = ivdd_err = 0.0
     for v, t in CHECKS:
@@ -164,6 +184,11 @@ def bench() -> list[str]:
         macro = supply_final(waves["macro_" + label], f"macro at {v:g} V, {t:g} C")
         model = supply_final(waves["model_" + label], f"model at {v:g} V, {t:g} C")
         ivdd_err = max(ivdd_err, abs(model - macro) / macro)
+    code_err = 0.0
+    for c in END_CODES:
+        macro = macro_codes[c]
+        model = finals(waves[f"model_code_{c}"], f"model at code {c}")
+        code_err = max(code_err, max(abs(a - b) / abs(b) for a, b in zip(model, macro)))
     macro_pd, macro_rdy = pd_and_rdy(waves["macro_pdwake"], vdd)
     model_pd, model_rdy = pd_and_rdy(waves["model_pdwake"], vdd)
 
@@ -171,6 +196,9 @@ def bench() -> list[str]:
                "ivdd_err_pct": 100 * ivdd_err,
                "pd_err_pct": 100 * abs(model_pd - macro_pd) / macro_pd,
                "rdy_err_ns": 1e9 * (model_rdy - macro_rdy),
+               "code_err_pct": 100 * code_err,
+               "code_k1": code_k[0],
+               "code_k2": code_k[1],
                "iout_nom_ua": 1e6 * settled.iout_nom,
                "tc1_ppm": 1e6 * settled.tc1,
                "tc2_ppm": 1e6 * settled.tc2,
@@ -190,7 +218,7 @@ def bench() -> list[str]:
 def main() -> int:
     try:
         lines = bench()
-    except (SpiceError, MeasureError, fit.FitError) as err:
+    except (SpiceError, MeasureError, fit.FitError, TrimError) as err:
         print(f"poibias.modelbench: error: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -232,6 +232,37 @@ def make_model_wake(root, out):
         raise PlotError(f"{path}: {err}") from None
 
 
+# ---- trim code ---------------------------------------------------------------------------------
+
+CODE_RUNS = Path("build/signoff/datasheet.sim.codes/spec/codes")
+CODE_TEMPS = (-20.0, 27.0, 85.0)
+
+
+def read_codes(path) -> tuple[np.ndarray, np.ndarray]:
+    """codes.csv of one sweep run: the codes and the four outputs' mean, in uA."""
+    rows = read_records(path, ["code", *OUTPUTS])
+    if [r["code"] for r in rows] != list(range(32)):
+        raise PlotError(f"{path}: the codes are not 0 to 31 in order")
+    return (np.array([r["code"] for r in rows]),
+            np.array([np.mean([r[o] for o in OUTPUTS]) for r in rows]))
+
+
+def make_codes(root, out):
+    fig, ax = plt.subplots(figsize=SIZE, layout="constrained")
+    for corner in ("tt", "slow", "fast"):
+        for temp, style in zip(CODE_TEMPS, (":", "-", "--")):
+            codes, current = read_codes(root / CODE_RUNS / f"{corner}_temp_{temp:.1f}" / "codes.csv")
+            ax.plot(codes, current, style, marker=".", color=COLOURS[corner],
+                    label=f"{corner}, {temp:g} C")
+    ax.axhline(20.0, color="black", linewidth=0.8)
+    ax.axvline(18, color="grey", linewidth=0.8)
+    ax.set_xlabel("trim code (TRIM4 the MSB)")
+    ax.set_ylabel("output current (uA)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=3)
+    return _save(fig, out / "trim_codes.png")
+
+
 PLOTS = {
     "temp": make_temp,
     "vdd": make_vdd,
@@ -239,6 +270,7 @@ PLOTS = {
     "wake_tt": lambda root, out: make_wake(root, out, "tt"),
     "wake_slow": lambda root, out: make_wake(root, out, "slow"),
     "model_wake": make_model_wake,
+    "codes": make_codes,
 }
 
 

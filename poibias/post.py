@@ -34,6 +34,7 @@ BENCHES = {
     "rdy": (("time", "vdd", "pd", "rdy", "io"), measure.rdy_share_figures, True),
     "wake": (("time", "vdd", "pd", *IO), measure.wake_figures, True),
     "en": (("time", "vdd", "pd", "rdy", "en0", *IO), measure.en_figures, True),
+    "trim_ends": (("time", "vdd", "pd", "rdy", "kg", "vds", *IO), measure.trim_ends_figures, True),
     # the sequence, and its closing sweep that gives the RDY floor
     "function": ({"function": ("time", "vdd", "pd", "rdy", *IO, "ivdd"),
                   "floor": ("tsweep", "vsweep", "rdysweep")}, measure.function_run_figures, True),
@@ -43,7 +44,7 @@ BENCHES = {
 }
 
 # printed as integers, or with 4 significant digits; the rest with 6
-INTEGER = {"errors", "settled"}
+INTEGER = {"errors", "settled", "code", "codes"}
 DIGITS4 = {"rdy_frac", "f_share", "l_share", "release_share", "rdy_floor_v"}
 
 

@@ -18,8 +18,9 @@ VSUP    VSRC   0     pwl(0 0 10u {vdd})
 VPD     PDSRC  0     pwl(0 0 50u 0 {50u + 0.1n} {vdd} {50u + width} {vdd} {50u + width + 0.1n} 0)
 
 * ---- device under test -------------------------------------------------------------------------
-XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   poibias
+XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias
 .include benches/enables.inc
+.include benches/trim.inc
 .include benches/load.inc
 
 * ---- run ---------------------------------------------------------------------------------------

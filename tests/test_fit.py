@@ -218,3 +218,24 @@ def test_rdy_share_refuses_a_rise_out_of_reach():
     t, pd, rdy = rdy_wave(t_rdy=0.1e-6)
     with pytest.raises(FitError, match="out of reach"):
         fit.fit_rdy_share(t, pd, rdy, 1.2, fit.Wake(0.24e-6, 0.31e-6))
+
+
+# ---- trim code ---------------------------------------------------------------------------------
+
+def test_code_known_answer():
+    law = lambda c: 20e-6 * math.exp(0.012 * (c - 18) - 2e-4 * (c - 18) ** 2)
+    k1, k2 = fit.fit_code([(c, law(c)) for c in (0, 18, 31)])
+    assert k1 == pytest.approx(0.012, rel=1e-9)
+    assert k2 == pytest.approx(-2e-4, rel=1e-9)
+
+
+def test_code_refuses_a_missing_default():
+    with pytest.raises(FitError, match="code 18 between two others"):
+        fit.fit_code([(0, 15e-6), (17, 20e-6), (31, 26e-6)])
+
+
+def test_code_refuses_a_garbled_current():
+    with pytest.raises(FitError):
+        fit.fit_code([(0, 15e-6), (18, math.nan), (31, 26e-6)])
+    with pytest.raises(FitError, match="not positive"):
+        fit.fit_code([(0, 15e-6), (18, 0.0), (31, 26e-6)])

@@ -13,12 +13,13 @@ from poibias.spice import Deck, run
 T_DELAY, TAU = 0.2e-6, 0.5e-6
 T_FALL, T_RISE = 5e-6, 12e-6
 T_EN_OFF, T_EN_ON = 9e-6, 10e-6
+K1, K2 = 0.01, -2e-4      # code 31 (every TRIM pin high) is 13 codes above the default
 DECK = f"""poibias model known answers
-.model card poibias t_delay={T_DELAY} tau={TAU} tc1=5e-3 line=0.1
+.model card poibias t_delay={T_DELAY} tau={TAU} tc1=5e-3 line=0.1 code_k1={K1} code_k2={K2}
 VSUP    VDD    0     1.2
 VPD     PD     0     pwl(0 1.2 {T_FALL} 1.2 {T_FALL + 1e-9} 0 {T_RISE} 0 {T_RISE + 1e-9} 1.2)
 VEN3    EN3    0     pwl(0 1.2 {T_EN_OFF} 1.2 {T_EN_OFF + 1e-9} 0 {T_EN_ON} 0 {T_EN_ON + 1e-9} 1.2)
-NDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   VDD   VDD   VDD   EN3   card
+NDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   VDD   VDD   VDD   EN3   VDD   VDD   VDD   VDD   VDD   card
 RL0     IO0    0     10k
 RL1     IO1    0     10k
 RL2     IO2    0     10k
@@ -52,7 +53,7 @@ def at(w, name, t):
 
 
 def test_settled_current_follows_supply_and_temperature(wave):
-    expected = 20e-6 * (1 + 5e-3 * 20)
+    expected = 20e-6 * (1 + 5e-3 * 20) * math.exp(K1 * 13 + K2 * 13 ** 2)
     assert at(wave, "io0", T_RISE - 0.1e-6) == pytest.approx(expected, rel=1e-3)
     assert at(wave, "io3", T_RISE - 0.1e-6) == pytest.approx(expected, rel=1e-3)
 

@@ -34,33 +34,50 @@ current that is set by device ratios.
 
 ## 2. Pins
 
-The macro `poibias` has eight pins.
+The macro `poibias` has 17 pins.
 
 | pin | direction | type | range |
 |---|---|---|---|
 | VDD | supply | power | 1.08 to 1.32 V |
 | VSS | supply | ground | 0 V |
 | PD | input | CMOS logic on VDD, active high | 0 to VDD |
+| EN0 to EN3 | input | CMOS logic on VDD, high turns output k on | 0 to VDD, static |
+| TRIM0 to TRIM4 | input | CMOS logic on VDD, binary trim code, TRIM4 the MSB | 0 to VDD, static, default code 18 |
 | IOUT0 to IOUT3 | output | PMOS current source | 20 uA typical, into a diode-connected NMOS load (section 3) |
-| RDY | output | CMOS logic on VDD, high when the outputs can be used | 0 to VDD, 20 fF load |
+| RDY | output | CMOS logic on VDD, high when the enabled outputs can be used | 0 to VDD, 20 fF load |
 
-The macro is 164.32 x 70.50 um. Its pins lie on the boundary as below, in um from the lower left
+The default code 18 (TRIM4 and TRIM1 high, the others low) gives the untrimmed macro, at which
+every row of section 4 is judged, with EN0 to EN3 high. Each TRIM pin drives the gates of three
+switches directly (about 120 fF), and a high one carries their gate leakage, a few nA. The code
+must be changed while PD is high (section 7.3).
+
+The macro is 183.66 x 80.50 um. Its pins lie on the boundary as below, in um from the lower left
 corner, as the LEF abstract `build/lef/poibias.lef` gives them (written by Magic's `lef write`
 from the drawn GDS in `make layout`). VDD and VSS are Metal5 straps along the top and bottom
 edges, which the chip's grid can tap anywhere along their length. Everything else is covered by
 obstructions on every layer up to Metal5, and on TopMetal1 over the core and the PD buffer, where
-their cap_cmim plates lie. TopMetal2 is free above the whole macro.
+their cap_cmim plates lie. TopMetal2 is free above the whole macro. The pins on the lower edge
+are Metal3 tracks 0.5 um wide that reach up from the edge into the macro.
 
 | pin | layer | edge | x | y |
 |---|---|---|---|---|
-| VSS | Metal5 | bottom | 0 to 164.32 | 0 to 2.00 |
-| VDD | Metal5 | top | 0 to 164.32 | 68.50 to 70.50 |
+| VSS | Metal5 | bottom | 0 to 183.66 | 0 to 2.00 |
+| VDD | Metal5 | top | 0 to 183.66 | 78.50 to 80.50 |
 | PD | Metal3 | left | 0 to 1.00 | 52.91 to 53.41 |
-| IOUT0 | Metal3 | bottom | 93.22 to 93.72 | from 0 |
-| IOUT1 | Metal3 | bottom | 94.22 to 94.72 | from 0 |
-| IOUT2 | Metal3 | bottom | 95.22 to 95.72 | from 0 |
-| IOUT3 | Metal3 | bottom | 96.22 to 96.72 | from 0 |
-| RDY | Metal3 | right | 163.32 to 164.32 | 28.48 to 28.98 |
+| IOUT0 | Metal3 | bottom | 108.56 to 109.06 | from 0 |
+| IOUT1 | Metal3 | bottom | 109.56 to 110.06 | from 0 |
+| IOUT2 | Metal3 | bottom | 110.56 to 111.06 | from 0 |
+| IOUT3 | Metal3 | bottom | 111.56 to 112.06 | from 0 |
+| EN0 | Metal3 | bottom | 112.56 to 113.06 | from 0 |
+| EN1 | Metal3 | bottom | 113.56 to 114.06 | from 0 |
+| EN2 | Metal3 | bottom | 114.56 to 115.06 | from 0 |
+| EN3 | Metal3 | bottom | 115.56 to 116.06 | from 0 |
+| TRIM0 | Metal3 | bottom | 118.06 to 118.56 | from 0 |
+| TRIM1 | Metal3 | bottom | 119.06 to 119.56 | from 0 |
+| TRIM2 | Metal3 | bottom | 120.06 to 120.56 | from 0 |
+| TRIM3 | Metal3 | bottom | 121.06 to 121.56 | from 0 |
+| TRIM4 | Metal3 | bottom | 122.06 to 122.56 | from 0 |
+| RDY | Metal3 | right | 182.66 to 183.66 | 38.43 to 38.93 |
 
 ## 3. Operating conditions
 

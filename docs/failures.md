@@ -384,3 +384,71 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
 - **Then failed:** the power-down supply at fast rose from 45 to 86 nA (limit 100). The dump
   drivers' NMOS, off in PD, leaked 5.5 nA each at L 1 um. At L 0.13 um the halo keeps it at about
   0.6 nA, and its faster fall still left the other outputs within 1.34% (slow, schematic).
+
+## F31. Plain binary trim segments made one step 2.5% (design review R16)
+- **Failed:** with the trim segments built from one 197 ohm rppd unit (w 1 um, l 0.5 um) in
+  binary counts, the LSB two units in parallel, and 40 um switches, the step from code 15 to 16
+  was 2.53% of the current at tt, 27 C (schematic), over the 2.5% per step.
+- **Cause:** a closed switch leaves its 24 to 39 ohm in parallel with its segment, so each
+  segment takes out less than its value, the small ones most: the LSB counted 76 ohm of its 98,
+  and the carry into the MSB took 173 ohm against the LSB's 76.
+- **Fix:** each segment is sized so that it less its switch counts in binary (112, 206, 387,
+  748 and 1468 ohm, one strip each, the LSB two strips in parallel). The steps are then 1.0 to
+  2.3% at tt, 27 C, and 0.66 to 2.4% at slow and fast (schematic).
+
+## F32. The model's power-down current was 76% below the macro's
+- **Failed:** with the trim built, the model bench's `pd_err_pct` at tt went from 2.8 to 76%
+  (schematic): the macro drew 12.4 nA with PD high, the model 2.9 nA.
+- **Cause:** the benches drive the TRIM pins from the supply source through 10 kohm, and the high
+  ones feed the gate leakage of 100 um of switch gate each. The macro bench metered the supply
+  source, which includes it; the block run that fits the model meters each block's VDD, which
+  does not.
+- **Fix:** the model bench's wake deck meters the VDD pin alone. The TRIM pins' own leakage is a
+  current of the chip's logic and is given in the datasheet. `pd_err_pct` is then 2.1% at tt.
+  The specification's power-down row still meters the supply source, so it counts the pins too.
+
+## F33. Detector layout with the trim: a floating string end and two DRC rules
+- **Failed:** the first drawn detector with both trimmed strings failed LVS (the far end of
+  the LSB pair of 2R'' floated) and then DRC (Gat.b, 5 errors; pSD.j, 20 errors).
+- **Cause:** a 0.37 um Metal1 gap between the LSB heads and their VSS drop; the F switches'
+  gate poly 0.06 um from the matched row's gate end caps, and then 0.24 um from the band bar's
+  pSD (rule 0.30), with about 0.02 um between the two rules.
+- **Fix:** a Metal1 join from the heads to the drop; the switches lowered, and the bar and 2R''
+  lowered by 0.05 um, leaving 0.34 and 0.21 um.
+
+## F34. The trim search took 30 s a code
+- **Failed:** the first trim search reset and re-woke the macro for every code
+  (`alterparam`, `reset`, `tran`), about 30 s a code on the schematic with the machine loaded,
+  which over 33 cases would have added more than 1,000 CPU-s to CI.
+- **Cause:** each code paid for a supply ramp and a wake, the costly part of a run.
+- **Fix:** one run wakes once and steps through its codes, 8 us a code, the code driven by
+  sources that change between slots. The same seed and devices in every run keep a mismatch
+  sample the same (one sample's code 13 read equal to six digits in two runs).
+
+## F35. The enables moved the other outputs by 2.5 to 4.8% once drawn (design review R15)
+- **Failed:** `en_glitch` on the extracted macro was 2.53, 4.75 and 2.99% at tt, slow and fast,
+  against 1.34% (slow) on the schematic: spikes of 1 to 2 ns on the other outputs at each edge
+  of EN0.
+- **Cause:** the drawn D0 to D3 tracks run side by side in the mirror's channel, about 4.3 fF
+  between neighbours. The 20 to 70 mV steps of D0 in a switch-over reached D1 through it, and
+  D1 sits under the pass switch's source, so its current followed. Adding 4.3 fF between
+  neighbouring D nodes to the schematic reproduced it (6.4% at slow).
+- **Fix:** an NMOS capacitor (W 8 / L 4, about 230 fF) from each Dk to VSS. With the 4.3 fF in
+  the schematic the other outputs then moved by at most 0.48% at slow. NMOS, because a PMOS
+  capacitor to VDD would leak through its gate into Dk, and so into the pin, with PD high.
+- **Then failed:** with PD high the capacitor drained through the pass switch in weak inversion,
+  14.2 nA into the pin at fast a microsecond after PD rose (schematic, `off_iout` limit 10 nA).
+  An NMOS on PDI from each Dk to VSS at W 0.3 / L 0.13 um emptied it, but so fast that the
+  outputs fell below half before RDY did (six windows at fast). At L 4 um its gate leakage added
+  19 nA to the power-down supply.
+- **Fix:** W 0.15 / L 1 um: Dk empties in about 30 ns, after RDY has fallen; at fast the output
+  with PD high was 0.07 nA and the power-down supply 74 nA on the schematic.
+
+## F36. The trim switches' gate leakage broke the power-down supply row
+- **Failed:** with the trim built, `function.pd_ivdd_na` at fast was 137 nA (limit 100) on the
+  extracted macro, against 64 nA on the schematic before the trim.
+- **Cause:** each high TRIM pin drove 100 um of switch gate (W 40, 40 and 20 um, L 0.13 um)
+  directly, and thin-oxide gate leakage at ff, 85 C, 1.32 V is about 3 nA/um2 of gate: 39 nA a
+  high bit, 78 nA at the default code.
+- **Fix:** the PD buffer drives the switch gates, TGk = TRIMk and PDB, so they are low in PD
+  and the TRIM pins see one small gate each. Running, the gate leakage comes from VDD.
