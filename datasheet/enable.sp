@@ -18,9 +18,13 @@ RSUP    VSRC   VDD   1m
 RPD     PDSRC  PD    10k
 VSUP    VSRC   0     pwl(0 0 10u {vdd} 80u {vdd} 81u 0 91u 0 92u {vdd})
 VPD     PDSRC  0     pwl(0 {vdd} 20u {vdd} 20.002u 0 55u 0 55.002u {vdd} 60u {vdd} 60.002u 0)
-BEA     EASRC  0     v = v(vsrc) * (time < 35u || time > 45u ? 1 : 0)
-BE1     E1SRC  0     v = v(vsrc) * (time < 35u || (time > 45u && time < 60.5u) || time > 61.5u ? 1 : 0)
-BE2     E2SRC  0     v = v(vsrc) * (time < 35u || (time > 45u && time < 85u) || time > 95u ? 1 : 0)
+* Each enable is the supply source times a 0/1 level with 2 ns edges, as PD is driven
+VCA     CA     0     pwl(0 1 35u 1 35.002u 0 45u 0 45.002u 1)
+VC1     C1     0     pwl(0 1 35u 1 35.002u 0 45u 0 45.002u 1 60.5u 1 60.502u 0 61.5u 0 61.502u 1)
+VC2     C2     0     pwl(0 1 35u 1 35.002u 0 45u 0 45.002u 1 85u 1 85.002u 0 95u 0 95.002u 1)
+BEA     EASRC  0     v = v(vsrc) * v(ca)
+BE1     E1SRC  0     v = v(vsrc) * v(c1)
+BE2     E2SRC  0     v = v(vsrc) * v(c2)
 REN0    EASRC  EN0   10k
 REN1    E1SRC  EN1   10k
 REN2    E2SRC  EN2   10k

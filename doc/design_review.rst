@@ -163,29 +163,30 @@ runs named in the README's results table unless a run is named here.
        40 mV. The gate drivers are skewed (fast fall, slow rise) and the dump's gate has its own
        high-threshold inverter, so a switch always turns on before the other turns off (Design
        failures, F30). A disabled output still draws its 20 uA from VDD.
-     - Own rows ``en_off``, ``en_glitch`` and ``en_rdy`` at every corner (``benches/en.sp``);
-       the datasheet's enable runs (``datasheet/enable.sp``).
+     - Own rows ``en_off``, ``en_glitch`` and ``en_rdy`` at every corner (``benches/en.sp``;
+       0.90% at slow at worst in the CI run of d2ad0cc); the datasheet's enable run
+       (``datasheet/enable.sp``).
    * - R16
      - Seven binary codes could not span +28% in 3.5% steps, steps were uneven, and code 0 gave
        45.6 uA at fast, 85 C.
      - high
      - Five bits, a higher code giving more current. Code 18 is today's R; the segments are
        sized so that each one less its switch's on-resistance counts in binary (plain binary
-       segments made the step at code 16 2.5%, F31). Code 0 gives 0.75 and code 31 1.29 times
-       the default's current at tt, 27 C, in steps of 1.0 to 2.3%; code 0 at slow, -20 C gives
-       10.2 uA and code 31 at fast, 85 C 42.9 uA (schematic). The search
-       (``poibias/trim.py``) predicts the code from one run and measures it and its
-       neighbours.
+       segments made the step at code 16 2.5%, F31). Extracted, code 0 gives 0.753 and code 31
+       1.282 to 1.289 times the default's current at every corner, in steps of 0.45 to 2.39%;
+       code 0 at slow, -20 C gives 9.90 uA and code 31 at fast, 85 C 42.36 uA (the datasheet's
+       code sweep, section 7.3). The search (``poibias/trim.py``) predicts the code from one run
+       and measures it and its neighbours in one run that steps the code (F34).
      - Own rows ``trim_iout`` (every corner) and ``trim_iout_mc`` (30 seeds at tt) on the
        ``trim`` command bench, ``trim_ends`` at both end codes at slow and fast and both
-       temperature ends; ``tests/test_trim.py``.
+       temperature ends, all met in the CI run of d2ad0cc; ``tests/test_trim.py``.
    * - R17
      - The kick releases at a fixed current, so its release share goes as 1 / I(code) and
        leaves its window at the lowest-current code (0.60 to 0.67 at ff, -20 C).
      - medium
      - The kick is unchanged, and the release-share row is shown met at both end codes at both
-       temperature ends: 0.589 at fast, -20 C, code 0 and 0.148 at slow, 85 C, code 31
-       (schematic), with 0.011 of margin at the top of the band.
+       temperature ends: 0.569 at fast, -20 C, code 0 and 0.134 at slow, 85 C, code 31
+       (extracted, the CI run of d2ad0cc), with 0.031 of margin at the top of the band.
      - Own row ``trim_ends`` (its ``release_share`` held within 0.10 to 0.60).
    * - R18
      - The top's schematic held the ideal wire capacitors of ``poibias_open``, which LVS of a
@@ -208,7 +209,10 @@ runs named in the README's results table unless a run is named here.
        events (Design failures, F21). That bench alone then runs at ``reltol`` 1e-4 with steps of
        at most 0.1 us, which all 63 of its runs complete. Fault 2 is aimed at a single bias run.
        Looser step control stopped seeds and was not taken (F29). The same sources took 9,378
-       to 9,764 CPU-s on an earlier machine, over the 9,000, and 6,165 CPU-s on this one.
-     - The clean-clone CI run of commit 1f22041: 6,165 CPU-s, 15.2 minutes on 8 cores, every
-       configuration SIGNOFF PASS; the runs of 30cf5b9 and 2b5283b on the earlier machine:
-       9,764 and 9,378 CPU-s (README, section 9).
+       to 9,764 CPU-s on an earlier machine, over the 9,000, and 6,165 CPU-s on this one. The
+       trim search steps the code within one run and the end codes run on a short deck (F34).
+       Not met with the modes: the extracted devices of the trim and the enables took CI to
+       17,378 CPU-s and 39.5 minutes (F37), which stands in ``signoff/pending``.
+     - The clean-clone CI runs of commit 1f22041 (6,165 CPU-s, 15.2 minutes on 8 cores) and of
+       d2ad0cc (17,378 CPU-s, 39.5 minutes), every configuration SIGNOFF PASS; the runs of
+       30cf5b9 and 2b5283b on the earlier machine: 9,764 and 9,378 CPU-s (README, section 9).

@@ -5,11 +5,13 @@ VDD 1.08 to 1.32 V, -20 to 85 C). A local K = 4 beta-multiplier replaces a long 
 chip's main reference and feeds four 20 uA PMOS outputs (IOUT0 to IOUT3) to the current-source
 arrays and amplifiers of a data-converter chip. RDY says when the outputs can be used. While PD is
 high every output carries under 10 nA and RDY is low. The selling figure is wake-up time, from PD
-falling to every output within 2% of its final value: 1.44 us at typical and 1.82 us at the slow
-corner (1.43 and 1.81 us on the drawn macro's own extraction).
+falling to every output within 2% of its final value: 1.44 us at typical and 1.83 us at the slow
+corner (1.44 and 1.81 us on the drawn macro's own extraction). Two modes are pins of the macro: a
+five-bit code, TRIM0 to TRIM4, trims the resistor so that a search at 27 C brings every output to
+20 uA within 2% at every corner, and EN0 to EN3 turn each output on or off while the others run.
 
 All five blocks are drawn and simulated from their extracted netlists, and the macro is one hard
-macro, `poibias`, 164.32 x 70.50 um, with a LEF abstract for placement on the chip. A Verilog-A
+macro, `poibias`, 193.32 x 80.50 um, with a LEF abstract for placement on the chip. A Verilog-A
 model fitted from block runs at each corner is the view for chip simulation. The datasheet is
 `docs/datasheet.md`.
 
@@ -32,54 +34,61 @@ model fitted from block runs at each corner is the view for chip simulation. The
 ## 2. Results
 
 The table below gives every row of the specification and the project's own rows three ways, side
-by side: the first-cut schematic, the build with the core and the mirror drawn, and the build with
-all five blocks drawn. "Worst" is the worst over the corners tt (1.2 V, 27 C), slow (ss, wcs,
+by side: the first-cut schematic, the build with all five blocks drawn, and the build with the trim
+code and the enables. "Worst" is the worst over the corners tt (1.2 V, 27 C), slow (ss, wcs,
 1.08 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C), and over both temperature ends where the row
 asks. The mismatch rows take 30 fixed seeds at each named corner.
 
-- **Five blocks extracted:** `.ci/run` on a clean clone of commit 1f22041 (a scratch folder beside
+- **With trim and enables:** `.ci/run` on a clean clone of commit d2ad0cc (a scratch folder beside
   `../shared`, empty HOME, 2026-12-26, this machine), which ran `make test` and with it `signoff
   run` whole on each configuration in `signoff/`. Every block is simulated from its extracted
   netlist (capacitance), with the estimated wires between the blocks of `benches/wires.inc`
-  (30 fF each on NBG and PB). All seven configurations ended SIGNOFF PASS. The function bench runs
-  at `reltol` 1e-4 with steps of at most 0.1 us since this build (section 9). The earlier
-  clean-clone runs of commits 30cf5b9 and 2b5283b, on the same sources, gave every figure to the
-  last digit.
-- **Two blocks extracted:** the clean-clone CI run of commit 32f9b62 (2026-12-25), with the core
-  and the mirror extracted and the kick, the PD buffer and the detector from their schematics with
-  estimated wire loads. The function bench then ran its longer sequence, with a 1 ms supply ramp
-  and a 500 us floor ramp.
-- **Schematic:** `signoff sim ... --schematic --samples 0` on the sources of that build, one run
-  per bench and corner (no mismatch rows).
+  (30 fF each on NBG and PB), EN0 to EN3 high and the default code 18. All seven configurations
+  ended SIGNOFF PASS.
+- **Five blocks extracted:** the clean-clone CI run of commit 1f22041, before the modes (the same
+  figures as the runs of 30cf5b9 and 2b5283b). The function bench runs at `reltol` 1e-4 with steps
+  of at most 0.1 us since that build (section 9).
+- **Schematic:** `signoff sim ... --schematic --samples 0` on the sources of commit 32f9b62, one
+  run per bench and corner (no mismatch rows).
 
-| row | figure | limit | schematic: tt / worst (where) | two blocks extracted: tt / worst | five blocks extracted: tt / worst | status |
-|---|---|---|---|---|---|---|
-| iout_typ | `bias.iout_ua` | 18 to 22 uA at tt | 20.92 uA | 20.53 uA | 20.53 uA | met |
-| iout_range | `bias.iout_ua` | 9 to 45 uA | 16.20 to 27.98 / 13.58 (slow, -20 C) to 33.24 (fast, 85 C) | 15.84 to 27.57 / 13.19 (slow, -20 C) to 32.83 (fast, 85 C) | 15.84 to 27.57 / 13.19 (slow, -20 C) to 32.83 (fast, 85 C) | met |
-| line | `line.change_pct` | at most 5 % | 1.83 / 2.14 (slow) | 1.91 / 2.38 (slow) | 1.91 / 2.38 (slow) | met |
-| wakeup | `function.wake_us` | at most 5 us | 1.42 / 1.74 (slow) | 1.46 / 1.84 (slow) | 1.44 / 1.82 (slow) | met |
-| wakeup_2us (stretch) | `function.wake_us` | at most 2 us | 1.42 / 1.74 (slow) | 1.46 / 1.84 (slow) | 1.44 / 1.82 (slow) | met |
-| pd_supply | `function.pd_ivdd_na` | at most 100 nA at fast | 45.0 nA | 44.2 nA | 45.1 nA | met |
-| mismatch | `bias.pair_pct`, sigma of 30 seeds | at most 2 % at tt | not run | 0.246 % | 0.246 % | met |
-| overhead | `bias.ovh_ua` | at most 75 uA at tt | 57.9 uA | 56.9 uA | 56.8 uA | met |
-| gm_temp (stretch) | `gm.dev_pct` | at most 15 % | 0.80 / 1.36 (slow) | 1.08 / 1.78 (slow) | 1.07 / 1.79 (slow) | met |
-| off_iout | `function.off_na` | at most 10 nA | 0.73 / 2.30 (fast) | 0.98 / 2.44 (fast) | 1.00 / 2.45 (fast) | met |
-| off_rdy | `function.off_rdy_pct` | at most 10 % of VDD | 4.7e-6 / 2.3e-5 (fast) | 4.7e-6 / 2.3e-5 (fast) | 4.0e-6 / 2.3e-5 (fast) | met |
-| rdy_early | `function.rdy_frac` | at least 0.5 | 0.847 / 0.652 (fast) | 0.849 / 0.660 (fast) | 0.848 / 0.633 (fast) | met |
-| rdy_time | `function.rdy_us` | at most 5 us | 1.18 / 1.49 (slow) | 1.25 / 1.64 (slow) | 1.29 / 1.64 (slow) | met |
-| startup | `startup.iout_min_ua` | at least 9 uA | 16.20 (-20 C) / 13.58 (slow, -20 C) | 15.84 (-20 C) / 13.19 (slow, -20 C) | 15.84 (-20 C) / 13.19 (slow, -20 C) | met |
-| rdy_early_mc | `function.rdy_frac`, 30 seeds | at least 0.5 at tt and slow | not run | 0.813 (tt seed 10); slow 0.860 | 0.816 (tt seed 19); slow 0.869 | met |
-| rdy_time_mc | `function.rdy_us`, 30 seeds | at most 5 us at tt and slow | not run | tt 1.44; 2.01 (slow seed 9) | tt 1.68; 2.81 (slow seed 14) | met |
+| row | figure | limit | schematic: tt / worst (where) | five blocks extracted: tt / worst | with trim and enables, extracted: tt / worst | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| iout_typ | `bias.iout_ua` | 18 to 22 uA at tt | 20.92 uA | 20.53 uA | 20.52 uA | met |
+| iout_range | `bias.iout_ua` | 9 to 45 uA | 16.20 to 27.98 / 13.58 (slow, -20 C) to 33.24 (fast, 85 C) | 15.84 to 27.57 / 13.19 (slow, -20 C) to 32.83 (fast, 85 C) | 15.80 to 27.62 / 13.16 (slow, -20 C) to 32.81 (fast, 85 C) | met |
+| line | `line.change_pct` | at most 5 % | 1.83 / 2.14 (slow) | 1.91 / 2.38 (slow) | 2.22 / 2.78 (slow) | met |
+| wakeup | `function.wake_us` | at most 5 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.44 / 1.83 (slow) | met |
+| wakeup_2us (stretch) | `function.wake_us` | at most 2 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.44 / 1.83 (slow) | met |
+| pd_supply | `function.pd_ivdd_na` | at most 100 nA at fast | 45.0 nA | 45.1 nA | 73.9 nA | met |
+| mismatch | `bias.pair_pct`, sigma of 30 seeds | at most 2 % at tt | not run | 0.246 % | 0.198 % | met |
+| overhead | `bias.ovh_ua` | at most 75 uA at tt | 57.9 uA | 56.8 uA | 57.0 uA | met |
+| gm_temp (stretch) | `gm.dev_pct` | at most 15 % | 0.80 / 1.36 (slow) | 1.07 / 1.79 (slow) | 1.21 / 1.93 (slow) | met |
+| off_iout | `function.off_na` | at most 10 nA | 0.73 / 2.30 (fast) | 1.00 / 2.45 (fast) | 0.18 / 0.18 (tt) | met |
+| off_rdy | `function.off_rdy_pct` | at most 10 % of VDD | 4.7e-6 / 2.3e-5 (fast) | 4.0e-6 / 2.3e-5 (fast) | 4.0e-6 / 2.2e-5 (fast) | met |
+| rdy_early | `function.rdy_frac` | at least 0.5 | 0.847 / 0.652 (fast) | 0.848 / 0.633 (fast) | 0.722 / 0.576 (fast) | met |
+| rdy_time | `function.rdy_us` | at most 5 us | 1.18 / 1.49 (slow) | 1.29 / 1.64 (slow) | 1.29 / 1.63 (slow) | met |
+| startup | `startup.iout_min_ua` | at least 9 uA | 16.20 (-20 C) / 13.58 (slow, -20 C) | 15.84 (-20 C) / 13.19 (slow, -20 C) | 15.80 (-20 C) / 13.16 (slow, -20 C) | met |
+| rdy_early_mc | `function.rdy_frac`, 30 seeds | at least 0.5 at tt and slow | not run | 0.816 (tt seed 19); slow 0.869 | 0.682 (tt seed 14); slow 0.654 (seed 14) | met |
+| rdy_time_mc | `function.rdy_us`, 30 seeds | at most 5 us at tt and slow | not run | tt 1.68; 2.81 (slow seed 14) | tt 1.69; 2.73 (slow seed 14) | met |
 | loop_gain | `loopgain.peak` | below 1 | 0.596 / 0.605 (slow) | 0.600 / 0.610 (slow) | 0.600 / 0.610 (slow) | met |
-| kick_leak | `kick.leak_na` | at most 10 nA | 0.015 (-20 C) / 0.087 (fast, 85 C) | 0.015 (-20 C) / 0.087 (fast, 85 C) | 0.015 (-20 C) / 0.086 (fast, 85 C) | met |
+| kick_leak | `kick.leak_na` | at most 10 nA | 0.015 (-20 C) / 0.087 (fast, 85 C) | 0.015 (-20 C) / 0.086 (fast, 85 C) | 0.015 (-20 C) / 0.086 (fast, 85 C) | met |
 | function_tt | `function.errors` | 0 at tt | 0 | 0 | 0 | met |
 | function | `function.errors` | 0 | 0 at every corner | 0 at every corner and seed | 0 at every corner and seed | met |
-| model | `model.err_pct` | at most 3 % | not run | 0.062 / 0.169 (fast) | 0.056 / 0.170 (fast) | met |
-| model_supply (own) | `model.ivdd_err_pct` | at most 5 % | not run | not built | 0.248 / 0.354 (slow) | met |
-| kick_release (own) | `kick.release_share` | 0.10 to 0.60 | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | 0.43 (-20 C), 0.20 (85 C) / 0.17 (slow, 85 C) to 0.46 (fast, -20 C) | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | met |
-| rdy_trip_f (own) | `trip.f_share` | 0.80 to 0.92 | 0.858 / 0.854 to 0.860 | 0.867 / 0.860 to 0.876 | 0.866 / 0.860 to 0.871 | met |
-| rdy_trip_l (own) | `trip.l_share` | 0.85 to 0.95 | 0.911 / 0.907 to 0.914 | 0.918 / 0.918 to 0.919 | 0.915 / 0.912 to 0.917 | met |
-| startup_rdy (own) | `startup.rdy_frac` | at least 0.5 | not run | not built | 0.900 (-20 C), 0.770 (85 C) / 0.671 (fast, 85 C) | met |
+| model | `model.err_pct` | at most 3 % | not run | 0.056 / 0.170 (fast) | 0.078 / 0.168 (fast) | met |
+| model_supply (own) | `model.ivdd_err_pct` | at most 5 % | not run | 0.248 / 0.354 (slow) | 0.311 / 0.522 (slow) | met |
+| kick_release (own) | `kick.release_share` | 0.10 to 0.60 | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | 0.41 (-20 C), 0.19 (85 C) / 0.16 (slow, 85 C) to 0.44 (fast, -20 C) | met |
+| rdy_trip_f (own) | `trip.f_share` | 0.80 to 0.92 | 0.858 / 0.854 to 0.860 | 0.866 / 0.860 to 0.871 | 0.866 / 0.860 to 0.870 | met |
+| rdy_trip_l (own) | `trip.l_share` | 0.85 to 0.95 | 0.911 / 0.907 to 0.914 | 0.915 / 0.912 to 0.917 | 0.915 / 0.912 to 0.917 | met |
+| startup_rdy (own) | `startup.rdy_frac` | at least 0.5 | not run | 0.900 (-20 C), 0.770 (85 C) / 0.671 (fast, 85 C) | 0.870 (-20 C), 0.675 (85 C) / 0.578 (fast, 85 C) | met |
+| en_off (own) | `en.off_na` | at most 10 nA | not built | not built | 0.011 / 0.054 (fast) | met |
+| en_glitch (own) | `en.glitch_pct` | at most 2 % | not built | not built | 0.66 / 0.90 (slow) | met |
+| en_rdy (own) | `en.rdy_min_pct` | at least 90 % of VDD | not built | not built | 100.0 / 99.999 (fast) | met |
+| trim_iout (own) | `trim.iout_ua` | 19.6 to 20.4 uA | not built | not built | 20.17 (code 17) / 19.89 (fast, code 5) to 20.17 (tt) | met |
+| trim_iout_mc (own) | `trim.iout_ua`, 30 seeds | 19.6 to 20.4 uA at tt | not built | not built | 19.80 (seed 1) to 20.23 (seed 6), codes 14 to 19 | met |
+| trim_ends (own) | `trim_ends.errors` | 0 at codes 0 and 31, slow and fast, -20 and 85 C | not built | not built | 0 in all 8 runs | met |
+
+With the trim and the enables every row stays met, but two margins shrank: the line figure grew
+from 2.38 to 2.78% at slow and the least output share with RDY high at tt fell from 0.848 to
+0.722 (the fast corner's, 0.576, is the row's worst). The causes were not isolated.
 
 A first run of the five-block build missed `rdy_early_mc` in slow seeds 13 and 15: RDY passed
 VDD/2 for a few ns at VDD 0.57 V over zero outputs on the 1 us climb after the 200 ns supply
@@ -90,17 +99,18 @@ within its 5 us.
 
 The drawn blocks and the macro have one row each, judged on the block alone with its next stage as
 load, or on the whole drawn macro, by the analog configuration of each (`signoff/poibias_core.toml`
-to `signoff/poibias_macro.toml`). Each ended SIGNOFF PASS in the five-block CI run, with DRC, LVS
-and the row passing, and the macro's LEF check too.
+to `signoff/poibias_macro.toml`). Each ended SIGNOFF PASS in the CI run of d2ad0cc, with DRC,
+LVS and the row passing, and the macro's LEF check too. The schematic column is from the
+five-block build's sources (1f22041).
 
-| row | figure | limit | schematic | extracted | status |
-|---|---|---|---|---|---|
-| core_branch | `core.branch_ua` | 9 to 11 uA at tt | 10.47 uA | 10.28 uA | met |
-| mirror_gain | `mirror.gain_err_pct` | at most 5 %, every corner, -20 and 85 C | 0.930 % (fast, -20 C) | 0.930 % (fast, -20 C) | met |
-| kick_leak_drawn | `kick.leak_na` | at most 10 nA, every corner, -20 and 85 C | 0.0873 nA (fast, 85 C) | 0.0863 nA (fast, 85 C) | met |
-| pd_off_drawn | `pd.off_na` | at most 10 nA, every corner, -20 and 85 C | 1.75 nA (fast, 85 C) | 1.75 nA (fast, 85 C) | met |
-| rdy_share_drawn | `rdy.share_min` | at least 0.5, every corner | 0.949 (slow) | 0.949 (slow) | met |
-| macro_wakeup | `wake.wake_us` | at most 5 us, every corner | 1.71 us (slow) | 1.81 us (slow) | met |
+| row | figure | limit | schematic | extracted, 1f22041 | extracted, d2ad0cc | status |
+|---|---|---|---|---|---|---|
+| core_branch | `core.branch_ua` | 9 to 11 uA at tt | 10.47 uA | 10.28 uA | 10.32 uA | met |
+| mirror_gain | `mirror.gain_err_pct` | at most 5 %, every corner, -20 and 85 C | 0.930 % (fast, -20 C) | 0.930 % (fast, -20 C) | 0.920 % (slow, -20 C) | met |
+| kick_leak_drawn | `kick.leak_na` | at most 10 nA, every corner, -20 and 85 C | 0.0873 nA (fast, 85 C) | 0.0863 nA (fast, 85 C) | 0.0863 nA (fast, 85 C) | met |
+| pd_off_drawn | `pd.off_na` | at most 10 nA, every corner, -20 and 85 C | 1.75 nA (fast, 85 C) | 1.75 nA (fast, 85 C) | 1.75 nA (fast, 85 C) | met |
+| rdy_share_drawn | `rdy.share_min` | at least 0.5, every corner | 0.949 (slow) | 0.949 (slow) | 0.948 (slow) | met |
+| macro_wakeup | `wake.wake_us` | at most 5 us, every corner | 1.71 us (slow) | 1.81 us (slow) | 1.81 us (slow) | met |
 
 The RDY floor (`function.rdy_floor_v`) was 0.05 V, the end of the closing ramp, at tt, slow and
 fast and in every seed of the mismatch runs, in all three builds. RDY stayed below VDD/2 all the
@@ -127,15 +137,22 @@ Faults planted by a patch on a copy, each caught in the five-block CI run:
 
 ## 3. Ports
 
-The macro `poibias` has eight ports.
+The macro `poibias` has 17 ports.
 
 | port | direction | function |
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
 | PD | input | power-down, active high, CMOS levels on VDD |
+| EN0 to EN3 | input | output k on when high, static CMOS levels on VDD; tie high if unused |
+| TRIM0 to TRIM4 | input | resistor code, binary, TRIM4 the MSB, static CMOS levels on VDD; default code 18 (TRIM4 and TRIM1 high) |
 | IOUT0 to IOUT3 | output | 20 uA PMOS current sources, into a diode-connected NMOS load |
-| RDY | output | high when every output is within use, a logic level on VDD |
+| RDY | output | high when every enabled output is within use, a logic level on VDD |
+
+With EN0 to EN3 high and the default code the macro is the untrimmed macro of the specification,
+and every row of section 2 that the specification gives is judged there. A higher code gives more
+current: code 0 gives 0.75 and code 31 1.29 times the default's current, in steps of at most
+2.4% (datasheet, section 7.3). The code is set while PD is high.
 
 ## 4. Blocks
 
@@ -143,13 +160,16 @@ Each block is one hand-written SPICE subcircuit.
 
 | cell | ports | file | view |
 |---|---|---|---|
-| `poibias` | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY | `ip/poibias.sp` | drawn top cell, extracted, LEF |
-| `poibias_open` | as `poibias`, plus NBD NBG KO for the loop and kick benches | `ip/poibias_open.sp` | level of the top, no element of its own |
-| `poibias_core` | VDD VSS NBD NBG PB PDB | `ip/poibias_core.sp` | drawn, extracted |
-| `poibias_mirror` | VDD PB IOUT0 IOUT1 IOUT2 IOUT3 | `ip/poibias_mirror.sp` | drawn, extracted |
+| `poibias` | VDD VSS PD IOUT0 IOUT1 IOUT2 IOUT3 RDY EN0 EN1 EN2 EN3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | `ip/poibias.sp` | drawn top cell, extracted, LEF |
+| `poibias_open` | as `poibias`, with NBD NBG KO for the loop and kick benches before the EN pins | `ip/poibias_open.sp` | level of the top, no element of its own |
+| `poibias_core` | VDD VSS NBD NBG PB PDB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | `ip/poibias_core.sp` | drawn, extracted |
+| `poibias_mirror` | VDD PB IOUT0 IOUT1 IOUT2 IOUT3 VSS EN0 EN1 EN2 EN3 PDI | `ip/poibias_mirror.sp` | drawn, extracted |
 | `poibias_kick` | VDD VSS PB PDB KO | `ip/poibias_kick.sp` | drawn, extracted |
-| `poibias_pd` | VDD VSS PD PDI PDB NBG PB | `ip/poibias_pd.sp` | drawn, extracted |
-| `poibias_rdy` | VDD VSS NBG PB PDI PDB RDY | `ip/poibias_rdy.sp` | drawn, extracted |
+| `poibias_pd` | VDD VSS PD PDI PDB NBG PB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TG0 TG1 TG2 TG3 TG4 | `ip/poibias_pd.sp` | drawn, extracted |
+| `poibias_rdy` | VDD VSS NBG PB PDI PDB RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 | `ip/poibias_rdy.sp` | drawn, extracted |
+
+The core's and the detector's TRIM ports take TG0 to TG4 from the PD buffer, which passes the
+code with PD low and holds the switches open with PD high (F36).
 
 The levels above the leaves hold no ideal element, so that the drawn top passes LVS. The decks of
 the leaf-level configuration add the estimated wires between blocks (`benches/wires.inc`), and the
@@ -170,6 +190,10 @@ or the design review table (R, S):
 - The detector's comparator nodes FN and LN each have a cap_cmim to VSS, against the coupling of
   their drawn wiring to nodes that follow VDD (F28).
 - The detector stays at full scale, 30.2 uA at tt against its 25 uA budget (F20).
+- The trim segments are sized against their switches' on-resistance rather than in plain binary
+  (F31), and the kick is unchanged by the code: its release band holds at both end codes (R17).
+- Each output's steering node carries a 230 fF NMOS capacitor, emptied in PD by a weak NMOS on
+  PDI, against the coupling of the drawn D tracks (F35).
 
 ## 5. Operation
 
@@ -181,6 +205,12 @@ replica with the N2 replica and is set to trip at 0.80 to 0.92 of final. L compa
 output-type PMOS with a half-scale N2 replica and holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks
 the outputs' headroom, and in a supply collapse it drops RDY before the outputs halve.
 
+The code sets R in the core, R' in F and 2R'' in L together, with the same segments and switches,
+so the detector's trip shares hold at every code. An enable steers its output's current to the
+pin or to VSS inside the macro; the units stay saturated either way, so the other outputs move by
+well under 2%, and a disabled output still draws its 20 uA from VDD. RDY looks at the core's
+replicas, not at the pins, so it counts only the enabled outputs.
+
 RDY is a logic signal on VDD, so the rows judge it against VDD(t)/2 wherever VDD is at or above the
 corner's RDY floor. The floor is the lowest supply at which the detector still holds RDY below
 VDD/2. Each function run measures it on its closing ramp, VDD falling to 0.05 V over 125 us with
@@ -191,11 +221,13 @@ so the floor is 0.05 V (section 2).
 
 `model/poibias.va` is a continuous-time Verilog-A model for OpenVAF (`ddt` and smooth functions
 only) with the macro's pins. It gives each output's settled current against VDD and temperature, a
-first-order wake after a delay from PD falling, the PD-high off state and RDY as a smooth function
-of the output share. `make model` compiles it. The `model` bench fits its card at each corner from
+first-order wake after a delay from PD falling, the PD-high off state, RDY as a smooth function
+of the output share, the trim code (the current as exp(k1 d + k2 d^2), d the code less 18) and the
+enables (a disabled output's current goes to VSS). `make model` compiles it. The `model` bench fits its card at each corner from
 block runs: the drawn core and mirror on a grid of supply and temperature, and one wake of all
 five blocks from PD high, each block on its own supply meter, which gives the wake, the RDY share,
-the PD-high current and the supply overhead. It then compares the model with the whole macro in
+the PD-high current and the supply overhead, and the core and mirror at codes 0, 18 and 31, which
+give the code's two terms. It then compares the model with the whole macro in
 transistors at three points off the fit grid, on output and on supply current (datasheet,
 section 11). `make example` fits the card at typical and runs `model/example.sp`:
 
@@ -204,13 +236,16 @@ section 11). `make example` fits the card at typical and runs `model/example.sp`
 .include build/model/poibias_tt.mod
 RPD     PDSRC  PD    10k
 VPD     PDSRC  0     pwl(0 0 1u 1.2 20u 1.2 20.002u 0 30u 0 30.002u 1.2 30.2u 1.2 30.202u 0)
-NBIAS   VDD    0     PD    IO0   IO1   IO2   IO3   RDY   poibias_fit
+NBIAS   VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 poibias_fit
+.include benches/enables.inc
+.include benches/trim.inc
 .include benches/load.inc
 ```
 
 with `osdi build/model/poibias.osdi` added to the kit's `.spiceinit`. Its first wake lies over the
-transistors' wake at typical below: both wake in 1.43 us, and the model raises RDY at 1.29 us
-against the transistors' 1.28 us.
+transistors' wake at typical below (`make example` and the datasheet's wake run on the sources of
+commit d2ad0cc): both wake in 1.43 us, and the model raises RDY at 1.29 us against the
+transistors' 1.28 us.
 
 ![Model against transistors at typical](docs/plots/model_wake.png)
 
@@ -222,16 +257,16 @@ Each block is drawn by its own gdstk file in `layout/` (`core.py`, `mirror.py`, 
 time, and the files draw every wire, ring and label themselves. `make layout` writes the six GDS
 files to `build/layout/` and the macro's LEF abstract, which Magic's `lef write` makes from the
 top's GDS (`layout/lef.tcl`), to `build/lef/poibias.lef`. `make plots` renders the pictures below.
-The sizes and areas are signoff's, from each block's own configuration in the five-block CI run.
+The sizes and areas are signoff's, from each block's own configuration in the CI run of d2ad0cc.
 
 | cell | size (um) | area (um2) | devices in LVS | DRC (kit deck) | LVS |
 |---|---|---|---|---|---|
-| `poibias_core` | 42.56 x 31.38 | 1335.5 | 25 | 0 errors | match, 6 ports |
-| `poibias_mirror` | 59.06 x 28.26 | 1669.0 | 20 | 0 errors | match, 6 ports |
+| `poibias_core` | 68.74 x 31.38 | 2157.1 | 36 | 0 errors | match, 11 ports |
+| `poibias_mirror` | 78.70 x 27.90 | 2234.2 | 60 | 0 errors | match, 12 ports |
 | `poibias_kick` | 25.16 x 24.36 | 612.9 | 13 | 0 errors | match, 5 ports |
-| `poibias_pd` | 24.16 x 16.66 | 402.5 | 15 | 0 errors | match, 7 ports |
-| `poibias_rdy` | 60.60 x 62.50 | 3787.5 | 104 | 0 errors | match, 7 ports |
-| `poibias` | 164.32 x 70.50 | 11585 | 177 | 0 errors | match, 8 ports |
+| `poibias_pd` | 23.80 x 25.30 | 619.9 | 45 | 0 errors | match, 17 ports |
+| `poibias_rdy` | 60.60 x 72.50 | 4393.5 | 132 | 0 errors | match, 12 ports |
+| `poibias` | 193.32 x 80.50 | 15562 | 286 | 0 errors | match, 17 ports |
 
 ![poibias layout](docs/layout_top.png)
 
@@ -240,9 +275,10 @@ kick below it, the core over the mirror in the middle, and the ready detector to
 core, so that a gradient moves replica and core together. Straight Metal3 tracks run in the two
 channels between the columns and Metal4 wires across, dropping onto each block's ports by via
 stacks. VDD and VSS are 2 um Metal5 straps along the top and bottom edges, joined to every
-block's own supply rings. Every pin of the macro lies on its boundary, labelled on metal (PD on
-the left, IOUT0 to IOUT3 on the bottom, RDY on the right; the datasheet, section 2, gives their
-positions).
+block's own supply rings. Every pin of the macro lies on its boundary, labelled on metal (PD and
+TRIM0 to TRIM4 on the left, IOUT0 to IOUT3 and EN0 to EN3 on the bottom, RDY on the right; the
+datasheet, section 2, gives their positions). The trim gates' outputs run down channel A beside
+the PD lines, with the VDD track between them and PB and NBG.
 
 The core places N1 amid the four N2 units in a common centroid, with the matched P1 and P2 units,
 the cascode, the footer, the rppd strips in one orientation with a dummy strip at each side, and
@@ -255,6 +291,11 @@ half-scale replica interleaved about their centres, dummies at every array end, 
 and inverters in a corner of their own. A cap_cmim on each comparator node, FN and LN, lies over
 the resistor strips (F28). The kick and the PD buffer are one PMOS row over one NMOS
 row each, with the kick's rhigh strip and the buffer's cap_cmim as the kit's PCells draw them.
+The trim segments lie in R's own strip row, in R's width and orientation, with their switches at
+its VSS end; R' carries the same segments in the mirror image of R's order, and 2R'' each segment
+twice, in a band of its own at the detector's foot. The mirror's steering switches, their drivers
+and the D-node capacitors sit in a strip at its right end, one identical lane an output, and the
+trim gates in three rows under the PD buffer.
 
 ![poibias_core layout](docs/layout_core.png)
 
@@ -281,7 +322,7 @@ every one is 0. They were all 0 in the run named in section 2.
 
 Sweeps too long for CI are make targets whose results are recorded in `docs/records.md` with
 their runs and failures, all on transistors with the core and the mirror extracted. They were not
-rerun with all five blocks drawn.
+rerun with all five blocks drawn, nor with the trim and the enables.
 
 | target | what | result |
 |---|---|---|
@@ -308,41 +349,46 @@ rerun with all five blocks drawn.
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-CI on a clean clone of commit 1f22041 took 913 s (15.2 minutes) on this 8-core machine and
-6,165 CPU-s (user 6,115 s, system 50 s, as `time` reports them for `.ci/run`), with every
-configuration SIGNOFF PASS: within the 9,000 CPU-s that leave room on a 2-core CI machine and the
-30 minutes on 8 cores. `make test` took 897 s: 802 s for `signoff/poibias.toml` (spec check and
-faults 1 and 2), 28 s for `signoff/poibias_macro.toml` (DRC, LVS, LEF and the wake row on the
-drawn macro), and 4 to 9 s for each of the five block configurations. The same sources took
-9,378 and 9,764 CPU-s (23.0 and 24.0 minutes) in the clean-clone runs of commits 2b5283b and
-30cf5b9 on an earlier machine of this kind, whose ngspice ran the same function deck about 1.5
-times slower; there they were over the budget (Design failures, F29). The table below gives each
-bench's runs and their time in the run of 1f22041, summed over its runs from each run folder's
-file times, with signoff running eight at a time. The function bench takes about 78 s a run and
-four fifths of the total.
+CI on a clean clone of commit d2ad0cc took 2,369 s (39.5 minutes) on this 8-core machine and
+17,378 CPU-s (user 17,280 s, system 98 s, as `time` reports them for `.ci/run`), with every
+configuration SIGNOFF PASS. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it
+stands in `signoff/pending` (Design failures, F37). `make test` took 2,354 s: 2,219 s for
+`signoff/poibias.toml` (spec check and faults 1 and 2), 65 s for `signoff/poibias_macro.toml`
+(DRC, LVS, LEF and the wake row on the drawn macro), and 4 to 10 s for each of the five block
+configurations. Before the trim and the enables, the clean-clone run of commit 1f22041 took
+6,165 CPU-s and 15.2 minutes, within the budget; the same sources took 9,378 and 9,764 CPU-s in
+the runs of 2b5283b and 30cf5b9 on an earlier machine of this kind, whose ngspice ran the
+function deck about 1.5 times slower. The table below gives each bench's runs and their time in
+the run of d2ad0cc, summed over its runs from each run folder's file times, with signoff running
+eight at a time. The function bench takes about 193 s a run (78 s before the modes) and seven
+tenths of the total.
 
 | configuration | bench | runs | summed time (s) | longest run (s) |
 |---|---|---|---|---|
-| poibias | function | 63 | 4919 | 87 |
-| poibias | bias | 37 | 251 | 10 |
-| poibias | startup | 6 | 176 | 32 |
-| poibias | trip | 3 | 138 | 63 |
-| poibias | model | 3 | 128 | 45 |
-| poibias | kick | 6 | 82 | 15 |
-| poibias | gm | 3 | 54 | 19 |
-| poibias | line | 3 | 24 | 9 |
-| poibias | loopgain | 3 | 3 | 1 |
-| poibias_macro | wake | 3 | 77 | 26 |
-| poibias_rdy | rdy | 3 | 18 | 6 |
-| poibias_kick | kick | 6 | 7 | 2 |
-| poibias_mirror | mirror | 6 | 5 | 1 |
-| poibias_pd | pd | 6 | 3 | 1 |
+| poibias | function | 63 | 12174 | 227 |
+| poibias | trim | 33 | 1719 | 81 |
+| poibias | bias | 37 | 619 | 21 |
+| poibias | trim_ends | 8 | 512 | 67 |
+| poibias | startup | 6 | 428 | 79 |
+| poibias | model | 3 | 413 | 139 |
+| poibias | trip | 3 | 349 | 125 |
+| poibias | kick | 6 | 184 | 35 |
+| poibias | gm | 3 | 145 | 53 |
+| poibias | en | 3 | 110 | 38 |
+| poibias | line | 3 | 52 | 21 |
+| poibias | loopgain | 3 | 6 | 2 |
+| poibias_macro | wake | 3 | 183 | 62 |
+| poibias_rdy | rdy | 3 | 26 | 9 |
+| poibias_kick | kick | 6 | 10 | 3 |
+| poibias_mirror | mirror | 6 | 8 | 2 |
+| poibias_pd | pd | 6 | 6 | 2 |
 | poibias_core | core | 1 | 1 | 1 |
 
-Looser step control for the function bench was tried again on all 63 of its runs and not taken:
+Looser step control for the function bench was tried on all 63 of its runs and not taken:
 `chgtol` 1e-13 halved a run but stopped 7 runs, and `trtol` 14 cut a run by a quarter but stopped
-slow seed 17 (F29). Signoff limited to six runs at a time gave every figure again but took more
-CPU time (10,426 CPU-s on the earlier machine), so that setting was dropped too.
+slow seed 17 (F29). ngspice's `bypass` left a run's time unchanged (F37). Signoff limited to six
+runs at a time gave every figure again but took more CPU time (10,426 CPU-s on the earlier
+machine), so that setting was dropped too.
 
 `signoff` is a tool this project needs (installed on the project's machines, `signoff help`). It
 is the project's sign-off, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
@@ -353,9 +399,11 @@ means that everything that failed is on the pending list, `signoff/pending`.
 - `ip/`: one hand-written SPICE subcircuit a file, with the reasons for sizes beside the devices.
 - `model/`: the Verilog-A model and its example deck.
 - `benches/`: plain ngspice decks (`bias`, `line`, `function`, `startup`, `loopgain`, `kick`, `gm`,
-  `trip`; `core`, `mirror`, `kick_drawn`, `pd` and `rdy` for the drawn blocks alone and `wake` for
-  the drawn macro; `model_blocks`, `model_wake`, `model_pdwake` and `model_va` for the model
-  bench), sharing the output loads in `load.inc` and the wires between blocks in `wires.inc`.
+  `trip`, `en`, `trim_ends`; `core`, `mirror`, `kick_drawn`, `pd` and `rdy` for the drawn blocks
+  alone and `wake` for the drawn macro; `model_blocks`, `model_wake`, `model_pdwake` and
+  `model_va` for the model bench; `trim_point` for the trim search), sharing the output loads in
+  `load.inc`, the wires between blocks in `wires.inc`, and the enables held high and the default
+  code in `enables.inc` and `trim.inc`.
   `python3 -m poibias.post BENCH` computes the figures.
 - `records/` and `datasheet/`: the decks and scratch configurations of the long records and of the
   datasheet's own runs, kept out of `signoff/` because `make test` runs every configuration there.
@@ -364,7 +412,8 @@ means that everything that failed is on the pending list, `signoff/pending`.
   helper, the LEF script `lef.tcl` for Magic and the picture renderer.
 - `poibias/`: product Python code. `measure.py` holds the figure definitions, `post.py` is the
   bench post-processor, `wave.py` reads waveforms, `rules.py` counts the rule violations of a GDS,
-  `fit.py` and `modelbench.py` fit and check the model, `records.py` collects the long records,
+  `fit.py` and `modelbench.py` fit and check the model, `trim.py` is the trim search (and the
+  datasheet's code sweep), `records.py` collects the long records,
   `datasheet.py` and `plots.py` write the datasheet's tables and plots, and `sizing.py` with
   `spice.py` makes the sizing tables.
 - `tests/`: pytest cases (known-answer waveforms and fits, swapped edges, garbled input, small

@@ -4,7 +4,8 @@ poibias is a power-down-capable constant-gm bias macro for IHP SG13G2, built fro
 only. A local K = 4 beta-multiplier sets 10 uA per branch, and a PMOS mirror bank with a gain of 2
 delivers four 20 uA currents (IOUT0 to IOUT3) to the current-source arrays and amplifiers of a
 data-converter chip. RDY tells the user when the outputs can be used. The selling figure is the
-wake-up time, from PD falling to every output within 2% of its final value.
+wake-up time, from PD falling to every output within 2% of its final value. A five-bit trim code
+sets the resistor for 20 uA within 2% at every corner, and an enable turns each output on or off.
 
 Every figure in this datasheet names the run that made it and its view. All five blocks are drawn
 and simulated from their extracted netlists (capacitance only), and the macro is one hard macro,
@@ -47,37 +48,38 @@ The macro `poibias` has 17 pins.
 | RDY | output | CMOS logic on VDD, high when the enabled outputs can be used | 0 to VDD, 20 fF load |
 
 The default code 18 (TRIM4 and TRIM1 high, the others low) gives the untrimmed macro, at which
-every row of section 4 is judged, with EN0 to EN3 high. Each TRIM pin drives the gates of three
-switches directly (about 120 fF), and a high one carries their gate leakage, a few nA. The code
-must be changed while PD is high (section 7.3).
+every row of section 4 is judged, with EN0 to EN3 high. Each TRIM pin drives one small gate in
+the PD buffer, which drives the trim switches with PD low and holds them open with PD high. The
+code must be changed while PD is high (section 7.3).
 
-The macro is 183.66 x 80.50 um. Its pins lie on the boundary as below, in um from the lower left
+The macro is 193.32 x 80.50 um. Its pins lie on the boundary as below, in um from the lower left
 corner, as the LEF abstract `build/lef/poibias.lef` gives them (written by Magic's `lef write`
 from the drawn GDS in `make layout`). VDD and VSS are Metal5 straps along the top and bottom
 edges, which the chip's grid can tap anywhere along their length. Everything else is covered by
 obstructions on every layer up to Metal5, and on TopMetal1 over the core and the PD buffer, where
-their cap_cmim plates lie. TopMetal2 is free above the whole macro. The pins on the lower edge
-are Metal3 tracks 0.5 um wide that reach up from the edge into the macro.
+their cap_cmim plates lie. TopMetal2 is free above the whole macro. The pins on the lower edge are
+Metal3 tracks 0.5 um wide that reach up from the edge into the macro, and the TRIM pins Metal3
+runs 0.5 um high that reach in from the left edge; the LEF gives each as its whole run.
 
 | pin | layer | edge | x | y |
 |---|---|---|---|---|
-| VSS | Metal5 | bottom | 0 to 183.66 | 0 to 2.00 |
-| VDD | Metal5 | top | 0 to 183.66 | 78.50 to 80.50 |
+| VSS | Metal5 | bottom | 0 to 193.32 | 0 to 2.00 |
+| VDD | Metal5 | top | 0 to 193.32 | 78.50 to 80.50 |
 | PD | Metal3 | left | 0 to 1.00 | 52.91 to 53.41 |
-| IOUT0 | Metal3 | bottom | 108.56 to 109.06 | from 0 |
-| IOUT1 | Metal3 | bottom | 109.56 to 110.06 | from 0 |
-| IOUT2 | Metal3 | bottom | 110.56 to 111.06 | from 0 |
-| IOUT3 | Metal3 | bottom | 111.56 to 112.06 | from 0 |
-| EN0 | Metal3 | bottom | 112.56 to 113.06 | from 0 |
-| EN1 | Metal3 | bottom | 113.56 to 114.06 | from 0 |
-| EN2 | Metal3 | bottom | 114.56 to 115.06 | from 0 |
-| EN3 | Metal3 | bottom | 115.56 to 116.06 | from 0 |
-| TRIM0 | Metal3 | bottom | 118.06 to 118.56 | from 0 |
-| TRIM1 | Metal3 | bottom | 119.06 to 119.56 | from 0 |
-| TRIM2 | Metal3 | bottom | 120.06 to 120.56 | from 0 |
-| TRIM3 | Metal3 | bottom | 121.06 to 121.56 | from 0 |
-| TRIM4 | Metal3 | bottom | 122.06 to 122.56 | from 0 |
-| RDY | Metal3 | right | 182.66 to 183.66 | 38.43 to 38.93 |
+| TRIM0 | Metal3 | left | from 0 | 36.98 to 37.48 |
+| TRIM1 | Metal3 | left | from 0 | 35.98 to 36.48 |
+| TRIM2 | Metal3 | left | from 0 | 34.98 to 35.48 |
+| TRIM3 | Metal3 | left | from 0 | 33.98 to 34.48 |
+| TRIM4 | Metal3 | left | from 0 | 32.98 to 33.48 |
+| IOUT0 | Metal3 | bottom | 118.22 to 118.72 | from 0 |
+| IOUT1 | Metal3 | bottom | 119.22 to 119.72 | from 0 |
+| IOUT2 | Metal3 | bottom | 120.22 to 120.72 | from 0 |
+| IOUT3 | Metal3 | bottom | 121.22 to 121.72 | from 0 |
+| EN0 | Metal3 | bottom | 122.22 to 122.72 | from 0 |
+| EN1 | Metal3 | bottom | 123.22 to 123.72 | from 0 |
+| EN2 | Metal3 | bottom | 124.22 to 124.72 | from 0 |
+| EN3 | Metal3 | bottom | 125.22 to 125.72 | from 0 |
+| RDY | Metal3 | right | 192.32 to 193.32 | 38.43 to 38.93 |
 
 ## 3. Operating conditions
 
@@ -116,8 +118,9 @@ the value nearest to its limit over every corner, temperature end and mismatch s
 row asks for, and the run where it was found. A parenthesis at the end of a parameter names the
 view that the specification requires, while the last column names the view that was simulated.
 The mismatch rows take 30 fixed seeds at each named corner. Stretch rows gate nothing. The values
-below, and those of sections 5, 6, 7.1 and 11, come from `.ci/run` on a clean clone of commit
-1f22041, in which every configuration ended SIGNOFF PASS (README, section 9).
+below, and those of sections 5, 6, 7.1, 7.2, 7.3 and 11, come from `.ci/run` on a clean clone of
+commit d2ad0cc, in which every configuration ended SIGNOFF PASS (README, section 9), unless a
+datasheet run is named.
 
 <!-- results table: generated, begin -->
 The table below was generated by `python3 -m poibias.datasheet` from signoff's values in
@@ -134,38 +137,44 @@ The table below was generated by `python3 -m poibias.datasheet` from signoff's v
 
 | parameter | limit | worst (where) | unit | view |
 |---|---|---|---|---|
-| each output at typical, 1.2 V, 27 C: 20 uA within 10% (extracted) | 18 to 22 | 20.53 (tt) | uA | extracted |
-| each output at every corner and both temperature ends, untrimmed (extracted) | 9 to 45 | 13.19 (slow, -20 C) | uA | extracted |
-| output change from VDD 1.08 V to 1.32 V, as a share of the output at 1.2 V (extracted) | at most 5 | 2.381 (slow) | % | extracted |
-| PD falling at the pin to all outputs within 2% of final (extracted) | at most 5 | 1.82 (slow) | us | extracted |
-| supply current while PD is high (schematic) | at most 100 | 45.14 (fast) | nA | extracted |
-| sigma of (IOUT0 - IOUT3) over their mean (schematic) | at most 2 | 0.2461 (tt, sigma of 30 samples) | % | extracted |
-| supply current less the four delivered outputs (schematic) | at most 75 | 56.77 (tt) | uA | extracted |
-| stretch: wake-up of at most 2 us | at most 2 | 1.82 (slow) | us | extracted |
-| stretch: gm of a replica NMOS within 15% of its 27 C value from -20 C to 85 C | at most 15 | 1.787 (slow) | % | extracted |
-| while PD is high, every output carries under 10 nA | at most 10 | 2.448 (fast) | nA | extracted |
+| each output at typical, 1.2 V, 27 C: 20 uA within 10% (extracted) | 18 to 22 | 20.52 (tt) | uA | extracted |
+| each output at every corner and both temperature ends, untrimmed (extracted) | 9 to 45 | 13.16 (slow, -20 C) | uA | extracted |
+| output change from VDD 1.08 V to 1.32 V, as a share of the output at 1.2 V (extracted) | at most 5 | 2.778 (slow) | % | extracted |
+| PD falling at the pin to all outputs within 2% of final (extracted) | at most 5 | 1.827 (slow) | us | extracted |
+| supply current while PD is high (schematic) | at most 100 | 73.9 (fast) | nA | extracted |
+| sigma of (IOUT0 - IOUT3) over their mean (schematic) | at most 2 | 0.1982 (tt, sigma of 30 samples) | % | extracted |
+| supply current less the four delivered outputs (schematic) | at most 75 | 57.03 (tt) | uA | extracted |
+| stretch: wake-up of at most 2 us | at most 2 | 1.827 (slow) | us | extracted |
+| stretch: gm of a replica NMOS within 15% of its 27 C value from -20 C to 85 C | at most 15 | 1.929 (slow) | % | extracted |
+| while PD is high, every output carries under 10 nA | at most 10 | 0.1832 (tt) | nA | extracted |
 | while PD is high, RDY is low | at most 10 | 2.249e-05 (fast) | % of VDD | extracted |
-| RDY never rises while any output is below half its final value | at least 0.5 | 0.6328 (fast) | of final | extracted |
-| RDY rises within the wake-up limit after PD falls | at most 5 | 1.64 (slow) | us | extracted |
-| after a supply ramp or PD falling, the loop leaves the zero-current state | at least 9 | 13.19 (slow, -20 C) | uA | extracted |
-| RDY never rises while any output is below half its final value, under mismatch | at least 0.5 | 0.8164 (tt, sample 19) | of final | extracted |
-| RDY rises within the wake-up limit, under mismatch | at most 5 | 2.807 (slow, sample 14) | us | extracted |
-| beta-multiplier loop opened at the gate node: peak loop-gain magnitude below unity | at most 1 | 0.6104 (slow) | linear | extracted |
-| start-up kick leakage into the gate node once running | at most 10 | 0.08644 (fast, 85 C) | nA | extracted |
+| RDY never rises while any output is below half its final value | at least 0.5 | 0.5759 (fast) | of final | extracted |
+| RDY rises within the wake-up limit after PD falls | at most 5 | 1.632 (slow) | us | extracted |
+| after a supply ramp or PD falling, the loop leaves the zero-current state | at least 9 | 13.16 (slow, -20 C) | uA | extracted |
+| RDY never rises while any output is below half its final value, under mismatch | at least 0.5 | 0.6535 (slow, sample 14) | of final | extracted |
+| RDY rises within the wake-up limit, under mismatch | at most 5 | 2.727 (slow, sample 14) | us | extracted |
+| beta-multiplier loop opened at the gate node: peak loop-gain magnitude below unity | at most 1 | 0.6105 (slow) | linear | extracted |
+| start-up kick leakage into the gate node once running | at most 10 | 0.08642 (fast, 85 C) | nA | extracted |
 | the power-down, wake, ready and power-up sequence at typical: broken invariants | at most 0 | 0 (tt) | count | extracted |
 | the power-down, wake, ready and power-up sequence at every corner: broken invariants | at most 0 | 0 (tt; slow; fast) | count | extracted |
-| Verilog-A model against the transistors: settled output current at held-out points | at most 3 | 0.1704 (fast) | % | model against transistors |
-| model against the transistors: settled supply current at the model's held-out points | at most 5 | 0.3538 (slow) | % | model against transistors |
-| output share when the kick releases on a wake (MK's gate KG rising through VDD/2) | 0.1 to 0.6 | 0.1775 (slow, 85 C) | of final | extracted |
-| output share when comparator F trips, NBG swept with PB following (DC) | 0.8 to 0.92 | 0.8712 (slow) | of final | extracted |
+| Verilog-A model against the transistors: settled output current at held-out points | at most 3 | 0.1681 (fast) | % | model against transistors |
+| model against the transistors: settled supply current at the model's held-out points | at most 5 | 0.5216 (slow) | % | model against transistors |
+| output share when the kick releases on a wake (MK's gate KG rising through VDD/2) | 0.1 to 0.6 | 0.1646 (slow, 85 C) | of final | extracted |
+| output share when comparator F trips, NBG swept with PB following (DC) | 0.8 to 0.92 | 0.8704 (slow) | of final | extracted |
 | output share when comparator L trips, NBG at final and PB swept down (PB lagging, DC) | 0.85 to 0.95 | 0.9169 (fast) | of final | extracted |
-| RDY never rises while any output is below half its final value, on the start-up bench's 1 us and 1 ms ramps | at least 0.5 | 0.671 (fast, 85 C) | of final | extracted |
-| N2 branch current of the drawn core alone at typical, 1.2 V, 27 C (extracted) | 9 to 11 | 10.28 (tt) | uA | extracted |
-| worst output of the drawn mirror against 2 x its 10 uA reference, each corner and both temperature ends (extracted) | at most 5 | 0.9303 (fast, -20 C) | % | extracted |
-| current from the drawn kick into NBG once the core runs, each corner and both temperature ends (extracted) | at most 10 | 0.08634 (fast, 85 C) | nA | extracted |
+| RDY never rises while any output is below half its final value, on the start-up bench's 1 us and 1 ms ramps | at least 0.5 | 0.5784 (fast, 85 C) | of final | extracted |
+| a disabled output at its pin, the others running | at most 10 | 0.05413 (fast) | nA | extracted |
+| the other outputs' largest deviation while one output is switched off and on again | at most 2 | 0.899 (slow) | % | extracted |
+| RDY stays high while one output is switched off and on again | at least 90 | 100 (fast) | % of VDD | extracted |
+| each output at the code that the trim search chooses, at 27 C | 19.6 to 20.4 | 20.17 (tt) | uA | extracted |
+| each output at the code that the trim search chooses, at 27 C, under mismatch | 19.6 to 20.4 | 20.23 (tt, sample 6) | uA | extracted |
+| start-up, wake and a PD pulse at both end codes: invariants, wake, output range and kick release | at most 0 | 0 (all 8 runs) | count | extracted |
+| N2 branch current of the drawn core alone at typical, 1.2 V, 27 C (extracted) | 9 to 11 | 10.32 (tt) | uA | extracted |
+| worst output of the drawn mirror against 2 x its 10 uA reference, each corner and both temperature ends (extracted) | at most 5 | 0.9196 (slow, -20 C) | % | extracted |
+| current from the drawn kick into NBG once the core runs, each corner and both temperature ends (extracted) | at most 10 | 0.08632 (fast, 85 C) | nA | extracted |
 | current of one output's PMOS units on PB clamped by the drawn PD buffer, PD high, each corner and both temperature ends (extracted) | at most 10 | 1.75 (fast, 85 C) | nA | extracted |
-| least output share of final at which the drawn detector raises RDY, each corner (extracted) | at least 0.5 | 0.9485 (slow) | of final | extracted |
-| PD falling at the pin to every output within 2% of final, the whole drawn macro, each corner (extracted) | at most 5 | 1.806 (slow) | us | extracted |
+| least output share of final at which the drawn detector raises RDY, each corner (extracted) | at least 0.5 | 0.9483 (slow) | of final | extracted |
+| PD falling at the pin to every output within 2% of final, the whole drawn macro, each corner (extracted) | at most 5 | 1.815 (slow) | us | extracted |
 <!-- results table: generated, end -->
 
 ## 5. Wake-up and RDY timing
@@ -191,9 +200,9 @@ The table below was generated by `python3 -m poibias.datasheet` from
 
 | corner | wake-up (us) | PD to RDY (us) | least output share while RDY is high |
 |---|---|---|---|
-| tt | 1.44 | 1.29 | 0.848 |
-| slow | 1.82 | 1.64 | 0.879 |
-| fast | 1.28 | 1.07 | 0.633 |
+| tt | 1.44 | 1.29 | 0.722 |
+| slow | 1.83 | 1.63 | 0.762 |
+| fast | 1.28 | 1.07 | 0.576 |
 <!-- timing table: generated, end -->
 
 Section 10 shows a wake at tt and at slow.
@@ -217,7 +226,7 @@ in `build/signoff/poibias/spec/function/`.
 | fast | 0.05 | 0 | none run |
 <!-- floor table: generated, end -->
 
-## 7. Power-down
+## 7. Power-down and modes
 
 PD high clamps the core's gate node NBG to VSS and the mirror gate PB to VDD, opens the N2 footer,
 holds the kick off and resets both comparators, so every output carries leakage only and RDY is
@@ -240,34 +249,34 @@ blocks has its own supply meter.
 <!-- supply table: generated, begin -->
 The tables below were generated by `python3 -m poibias.datasheet` from the `bias` runs' `post.log`
 and the `model` bench's `command.log` in `build/signoff/poibias/spec/`. The worst supply current
-less the outputs is 91.3 uA (222.6 uA in all) at fast, 85 C.
+less the outputs is 91.6 uA (222.9 uA in all) at fast, 85 C.
 
 | corner | temperature (C) | supply less outputs (uA) | supply in all (uA) |
 |---|---|---|---|
-| tt | 27 | 56.8 | 138.9 |
-| tt | -20 | 44.4 | 107.8 |
-| tt | 85 | 75.6 | 185.9 |
-| slow | -20 | 36.5 | 89.3 |
-| slow | 85 | 63.4 | 156.5 |
-| fast | -20 | 54.1 | 130.2 |
-| fast | 85 | 91.3 | 222.6 |
+| tt | 27 | 57.0 | 139.1 |
+| tt | -20 | 44.5 | 107.7 |
+| tt | 85 | 76.1 | 186.6 |
+| slow | -20 | 36.7 | 89.3 |
+| slow | 85 | 63.9 | 157.2 |
+| fast | -20 | 54.1 | 129.8 |
+| fast | 85 | 91.6 | 222.9 |
 
 Each block's own supply current, settled with PD low at the corner's own point (the model bench's
 block run):
 
 | corner | core (uA) | detector (uA) | kick (uA) | PD buffer (uA) | sum (uA) |
 |---|---|---|---|---|---|
-| tt | 25.60 | 30.19 | 0.97 | 0.00 | 56.77 |
-| slow | 16.48 | 19.22 | 0.81 | 0.00 | 36.51 |
-| fast | 40.92 | 49.26 | 1.04 | 0.07 | 91.29 |
+| tt | 25.72 | 30.32 | 0.97 | 0.01 | 57.03 |
+| slow | 16.57 | 19.33 | 0.81 | 0.00 | 36.71 |
+| fast | 41.02 | 49.38 | 1.04 | 0.14 | 91.58 |
 
 The model's supply card, fitted from the same block run, and its agreement with the macro:
 
 | corner | i_overhead (uA) | i_pd (nA) | i_off (nA) | rdy_share | supply, model against macro (%) | PD current, model against macro (%) | RDY delay, model less macro (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 56.77 | 2.32 | 0.052 | 0.9670 | 0.248 | 2.80 | 14.9 |
-| slow | 48.22 | 1.16 | 0.003 | 0.9667 | 0.354 | 4.84 | 17.9 |
-| fast | 67.58 | 38.97 | 1.649 | 0.9558 | 0.154 | 0.16 | 10.6 |
+| tt | 57.03 | 3.66 | 0.000 | 0.9668 | 0.311 | 1.68 | 14.8 |
+| slow | 48.69 | 1.57 | 0.000 | 0.9654 | 0.522 | 3.51 | 17.5 |
+| fast | 67.56 | 59.20 | 0.031 | 0.9555 | 0.217 | 0.11 | 10.7 |
 <!-- supply table: generated, end -->
 
 The detector takes about half of the overhead, 30.2 uA at tt, most of it in comparator F's
@@ -280,6 +289,108 @@ The kick's leakage into the core's gate node is the specification's kick row (se
 current while the core runs is a separate figure, about 1 uA (the kick column above): the sense
 PMOS on PB works against the five-device pull-down on S for as long as the core runs. Both are
 measured, and only the leakage has a limit.
+
+### 7.2 Per-output enables
+
+EN0 to EN3 each steer one output's current, to its pin when high and to VSS inside the macro when
+low. The output's four units drain into a node Dk that two PMOS of one size switch between the
+two, so the units stay saturated in either state and Dk moves by only 20 to 40 mV. The gate
+drivers turn a switch on in 0.5 to 2 ns and off in tens of ns, so one switch is always on. A
+230 fF capacitor on each Dk keeps a switch-over from reaching the other outputs through the
+drawn tracks. A disabled output therefore still draws its 20 uA from VDD, and the macro's supply
+current does not change with the enables. PD turns every output off whatever the enables. RDY
+looks at the core's replicas, not at the pins, so it counts only the enabled outputs.
+
+The table below gives the project's own enable rows from `benches/en.sp` (output 0 switched off
+at 35 us and on at 55 us, the others running), in the CI run named in section 4.
+
+| corner | `en_off`: disabled output (nA) | `en_glitch`: other outputs' largest move (%) | `en_rdy`: RDY's lowest (% of VDD) | turn-off (ns) | turn-on (ns) |
+|---|---|---|---|---|---|
+| tt | 0.011 | 0.66 | 100.0 | 3.0 | 20.7 |
+| slow | 0.008 | 0.90 | 100.0 | 3.9 | 24.8 |
+| fast | 0.054 | 0.56 | 100.0 | 2.4 | 16.1 |
+
+The limits are 10 nA, 2% and 90% of VDD, and all three rows are met at every corner. Turn-off and
+turn-on run from EN0 crossing VDD/2 to the last instant the output is outside 2% of zero or of
+its value before the switch-over.
+
+The datasheet run `datasheet/enable.sp` (`signoff sim datasheet/datasheet.toml enable` at tt on the
+sources of commit d2ad0cc, extracted) shows the remaining cases.
+
+- All four outputs disabled at 35 us and enabled at 45 us: each fell to 2% of its value 3 ns
+  after EN crossed VDD/2 and carried under 0.2 nA from 36 us on, the supply current stayed at
+  139.1 uA, RDY stayed high, and each output was back within 2% 21 ns after the enables rose.
+- EN1 low from 60.5 to 61.5 us, during a wake from PD at 60 us: the other outputs woke as usual,
+  RDY rose 1.26 us after PD fell with IOUT1 at zero, and IOUT1 came on within 2% when EN1 rose.
+- EN2 low from 85 to 95 us, during a supply collapse (VDD to 0 V from 80 to 81 us, back from 91
+  to 92 us): RDY rose 0.90 us after the supply returned with IOUT2 at zero, the other outputs
+  were within 2% 1.05 us after it, and IOUT2 came on when EN2 rose, moving IOUT1 by 1.71% for a
+  few ns.
+
+### 7.3 Trim code
+
+TRIM4 to TRIM0 set a binary code that shorts segments of R in the core and, with the same
+segments and switches, of R' in comparator F and 2R'' in comparator L, so the detector's trip
+shares do not move with the code. A higher code gives more current. The default code 18 gives
+today's R (8.46 kohm), and every row of section 4 is judged there. The switches sit at R's VSS
+end with VDD on their gates: 24 to 39 ohm each (ss, 85 C the highest), +0.3 %/K, and each
+segment is sized so that it less its switch counts in binary. The PD buffer passes the code to
+the switches only while PD is low, so the TRIM pins carry one small gate each and the switches'
+gate leakage (about 39 nA a high bit at ff, 85 C) never reaches the power-down supply.
+
+The table below gives the mean output current at a few codes at 27 C and each corner's supply,
+from `signoff sim datasheet/datasheet.toml codes` on the sources of commit d2ad0cc (extracted, one
+run a corner and temperature that steps through all 32 codes), and the plot gives all 32 codes
+at -20, 27 and 85 C.
+
+| corner | code 0 | 4 | 8 | 12 | 16 | 18 (default) | 20 | 24 | 28 | 31 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (1.2 V) | 15.46 | 16.40 | 17.41 | 18.58 | 19.79 | 20.52 | 21.25 | 22.85 | 24.73 | 26.38 |
+| slow (ss, 1.08 V) | 12.99 | 13.77 | 14.63 | 15.60 | 16.65 | 17.24 | 17.86 | 19.21 | 20.77 | 22.11 |
+| fast (ff, 1.32 V) | 18.43 | 19.56 | 20.76 | 22.17 | 23.58 | 24.47 | 25.34 | 27.23 | 29.51 | 31.56 |
+
+Currents in uA.
+
+![Output current against trim code](plots/trim_codes.png)
+
+Code 0 gives 0.753 times and code 31 1.282 to 1.289 times the default's current at every corner,
+within the 0.72 and 1.30 that keep the ends inside 9 to 45 uA: 9.90 uA at slow, -20 C, code 0
+and 42.36 uA at fast, 85 C, code 31. Every step of one code is 0.45 to 2.39% of the current over
+all nine corner and temperature points, the largest from code 30 to 31. The code hardly touches
+the temperature slope: from -20 to 85 C the current rises by 0.529, 0.534 and 0.534 %/K at
+codes 0, 18 and 31 at tt (0.518 to 0.547 %/K over the corners). gm over temperature was run at
+the default code only (section 4, `gm_temp`), and not at the end codes.
+
+The code must be changed while PD is high. A change while running is safe, as the run below
+shows: `datasheet/codestep.sp` at tt (extracted, on the sources of commit d2ad0cc) steps the code
+from 18 to 31 at 35 us and to 0 at 50 us with PD low. The outputs went from 20.52 to 26.38 uA and then to 15.46 uA, each within 2% of its new
+value 0.60 and 0.90 us after the step, and RDY stayed high throughout: the detector's replicas
+follow the code, so it does not drop and re-qualify.
+
+The trim search (`python3 -m poibias.trim`, the `trim` bench) runs at the corner's process and
+supply and 27 C. It settles the macro at the default code, predicts the code for 20 uA from the
+resistor law, and settles that code and its neighbours in one run that steps the code from slot
+to slot, walking on until the best code measured is flanked by worse ones. It picks the code
+whose worst output is nearest 20 uA.
+
+The table below gives the trim search's result at each corner in the CI run named in section 4
+(`trim_iout`), and over 30 fixed seeds at tt (`trim_iout_mc`), against 19.6 to 20.4 uA.
+
+| case | chosen code | trimmed outputs (uA) | worst error (%) | codes settled |
+|---|---|---|---|---|
+| tt | 17 | 20.17 | 0.83 | 4 |
+| slow (ss, 1.08 V) | 26 | 19.97 | 0.15 | 6 |
+| fast (ff, 1.32 V) | 5 | 19.89 | 0.53 | 4 |
+| tt, 30 seeds | 14 to 19 | 19.80 to 20.23 | 1.13 at most | 3 to 6 |
+
+The end codes hold the macro's rows at the outer corners too: `trim_ends` counted no broken
+invariant, wake, output range or kick release at codes 0 and 31 at slow and fast, each at -20
+and 85 C (8 runs, the CI run of section 4). The outputs there ran from 9.90 uA (slow, -20 C,
+code 0) to 42.36 uA (fast, 85 C, code 31), within 9 to 45 uA, and the kick released at 0.134
+(slow, 85 C, code 31) to 0.569 (fast, -20 C, code 0) of final, within 0.10 to 0.60 (design review
+R17). The cascode NC2 keeps 43 mV of VDS at slow, 85 C, code 31, the highest current at the lowest
+headroom, against 169 mV at code 0 (the design review gives 66 mV at the default code). It is close
+to the edge of saturation at that one point, and every row still holds there.
 
 ## 8. Charge delivered when PD rises
 
@@ -299,9 +410,9 @@ datasheet/datasheet.toml pdcharge --corner tt,slow,fast`.
 
 | corner | final (uA) | charge (fC) | peak (x final) | spike width (ns) | duration (ns) |
 |---|---|---|---|---|---|
-| tt | 20.53 | 134 | 2.69 | 2.29 | 12.5 |
-| slow | 13.19 | 105 | 2.67 | 2.58 | 15.5 |
-| fast | 32.83 | 182 | 2.52 | 2.08 | 10.5 |
+| tt | 20.52 | 99 | 1.22 | 1.26 | 7.7 |
+| slow | 13.16 | 74 | 1.09 | 0.00 | 9.0 |
+| fast | 32.81 | 155 | 1.37 | 1.62 | 7.8 |
 <!-- charge table: generated, end -->
 
 PB rises monotonically throughout the spike (a one-off run of the same deck at tt with PB probed),
@@ -325,12 +436,12 @@ the area figure of each block's own signoff run (`build/signoff/CONFIGURATION/re
 
 | block | devices | footprint (um2) | area (um2) | source |
 |---|---|---|---|---|
-| `poibias_core` | 25 | 1508 | 1336 | drawn (0.89 x footprint) |
-| `poibias_mirror` | 20 | 860 | 1669 | drawn (1.94 x footprint) |
+| `poibias_core` | 36 | 1763 | 2157 | drawn (1.22 x footprint) |
+| `poibias_mirror` | 60 | 1126 | 2234 | drawn (1.98 x footprint) |
 | `poibias_kick` | 13 | 127 | 613 | drawn (4.84 x footprint) |
-| `poibias_pd` | 15 | 167 | 403 | drawn (2.41 x footprint) |
-| `poibias_rdy` | 104 | 1563 | 3788 | drawn (2.42 x footprint) |
-| `poibias` |  |  | 11585 | drawn, five blocks and wires |
+| `poibias_pd` | 45 | 209 | 620 | drawn (2.97 x footprint) |
+| `poibias_rdy` | 132 | 1983 | 4394 | drawn (2.22 x footprint) |
+| `poibias` |  |  | 15562 | drawn, five blocks and wires |
 <!-- area table: generated, end -->
 
 ## 10. Plots
@@ -395,12 +506,16 @@ bottom.*
 
 The behavioural view is `model/poibias.va`, a continuous-time Verilog-A model for OpenVAF that uses
 `ddt` and smooth functions only. `make model` compiles it to `build/model/poibias.osdi`, which
-ngspice loads with `osdi` in its `.spiceinit`. The module `poibias` has the macro's eight pins in
+ngspice loads with `osdi` in its `.spiceinit`. The module `poibias` has the macro's 17 pins in
 the macro's order. Each output's settled current is
 
 ```
-I(VDD, T) = iout_nom (1 + tc1 dT + tc2 dT^2 + line dV + line_tc dV dT),  dV = VDD - 1.2 V, dT = T - 27 C
+I(VDD, T, c) = iout_nom (1 + tc1 dT + tc2 dT^2 + line dV + line_tc dV dT) exp(code_k1 dc + code_k2 dc^2)
+dV = VDD - 1.2 V, dT = T - 27 C, dc = c - 18
 ```
+
+with c the code that the TRIM pins give. A disabled output (ENk low) carries only `i_off`, and its
+current goes to VSS inside the model, so the supply current does not change.
 
 multiplied by the output share, a state that follows a first-order rise with time constant `tau`
 after a delay `t_delay` from PD falling, and falls within `t_off` (2 ns) when PD rises. Each output
@@ -422,8 +537,13 @@ of PD high, and `i_overhead` the settled supply current less the outputs and `i_
 fitted model (`benches/model_va.sp`) at 1.08 V and -20 C, 1.2 V and 27 C, and 1.32 V and 85 C,
 off the fit grid, and reports the largest difference of any output as `model.err_pct` and of the
 supply current as `model.ivdd_err_pct`. Both also wake once from PD high at the corner's point
-(`benches/model_pdwake.sp`), for the PD-high current (`model.pd_err_pct`) and the RDY delay
-(`model.rdy_err_ns`). The fitted supply card and these figures are in section 7.1.
+(`benches/model_pdwake.sp`), for the PD-high current at the VDD pin (`model.pd_err_pct`) and the
+RDY delay (`model.rdy_err_ns`). The fitted supply card and these figures are in section 7.1.
+`code_k1` and `code_k2` come from the core and mirror settled at codes 0, 18 and 31 at the
+corner's supply and 27 C, and the bench settles the macro (`benches/trim_point.sp`) and the model
+at codes 0 and 31 there. The largest difference of any output, `model.code_err_pct`, was 0.065,
+0.025 and 0.089% at tt, slow and fast in the CI run named in section 4, with `code_k1` 0.0178,
+0.0177 and 0.0180 and `code_k2` 1.16e-4, 1.09e-4 and 1.22e-4.
 
 <!-- model table: generated, begin -->
 The table below was generated by `python3 -m poibias.datasheet` from the `model` bench's figures in
@@ -431,9 +551,9 @@ The table below was generated by `python3 -m poibias.datasheet` from the `model`
 
 | corner | iout_nom (uA) | tc1 (ppm/K) | tc2 (ppm/K2) | line (%/V) | line_tc (ppm/(V K)) | t_delay (ns) | tau (ns) | fit residual (%) | model against macro (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.521 | 5335 | 9.97 | 8.12 | 364 | 277 | 295 | 0.026 | 0.056 |
-| slow | 17.439 | 5453 | 10.04 | 9.03 | 363 | 463 | 342 | 0.025 | 0.075 |
-| fast | 24.355 | 5262 | 10.00 | 7.43 | 358 | 251 | 262 | 0.028 | 0.170 |
+| tt | 20.508 | 5381 | 10.15 | 9.44 | 444 | 283 | 294 | 0.031 | 0.078 |
+| slow | 17.470 | 5498 | 10.20 | 10.69 | 469 | 473 | 340 | 0.033 | 0.103 |
+| fast | 24.250 | 5308 | 10.18 | 8.46 | 421 | 255 | 261 | 0.032 | 0.168 |
 <!-- model table: generated, end -->
 
 The parameters that no block run can fit keep the defaults below.
@@ -445,8 +565,9 @@ The parameters that no block run can fit keep the defaults below.
 | `v_knee` | 50 mV | output compliance knee below VDD |
 | `r_rdy` | 1 kohm | RDY driver |
 
-In the plot below, on the card fitted at tt, the model wakes in 1.43 us and raises RDY at
-1.29 us, as the transistors do (1.43 and 1.28 us), since the block run that sets both now holds
+In the plot below, on the card fitted at tt (`make example` and `signoff sim
+datasheet/datasheet.toml wake` on the sources of commit d2ad0cc), the model wakes in 1.43 us and
+raises RDY at 1.29 us, as the transistors do (1.43 and 1.28 us), since the block run that sets both now holds
 the ready detector and its load on PB and NBG. The model leaves out the charge spike of section 8
 and the brief reverse current of the outputs after PD falls (Long records, section 5). Its output
 has no output resistance beyond its knee. It holds for loads like the benches' diode-connected

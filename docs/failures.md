@@ -452,3 +452,18 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   high bit, 78 nA at the default code.
 - **Fix:** the PD buffer drives the switch gates, TGk = TRIMk and PDB, so they are low in PD
   and the TRIM pins see one small gate each. Running, the gate leakage comes from VDD.
+
+## F37. The modes more than doubled CI's CPU time (design review R19)
+- **Failed:** the clean-clone CI run of commit d2ad0cc, every configuration SIGNOFF PASS, took
+  17,378 CPU-s and 39.5 minutes on 8 cores, against 6,165 CPU-s and 15.2 minutes before the
+  trim and the enables (1f22041) and a budget of 9,000 CPU-s and 30 minutes. The function
+  bench's 63 runs took 12,174 s of it (about 193 s a run against 78), the trim search's 33 cases
+  1,719 s and the end-code deck 512 s.
+- **Cause:** the function bench's cost is device evaluation (ngspice's `rusage` at tt: 149 of
+  170 s load time), and its iterations hardly changed (130,178 against 125,885). The extracted
+  netlist went from 168 to 302 MOS and from 17 to 47 resistors: the 15 trim switches are drawn
+  with 4 fingers each and extracted as 60 devices, the steering 44, the trim gates 30.
+- **Tried:** `bypass` 1 (no change: 172.6 against 170.1 s at tt, the same iterations).
+- **Open:** fewer extracted devices (the trim switches as one or two fingers, leaner trim gates
+  and enable drivers) and the step controls of F21 and F29 are the levers left. It stands in
+  `signoff/pending`.
