@@ -212,7 +212,8 @@ runs named in the README's results table unless a run is named here.
        to 9,764 CPU-s on an earlier machine, over the 9,000, and 6,165 CPU-s on this one. The
        trim search steps the code within one run and the end codes run on a short deck (F34).
        Not met with the modes: the extracted devices of the trim and the enables took CI to
-       17,378 CPU-s and 39.5 minutes (F37), which stands in ``signoff/pending``.
+       17,378 CPU-s and 39.5 minutes (15,520 CPU-s and 35.2 minutes in a second run), which
+       stands in ``signoff/pending`` (F37).
      - The clean-clone CI runs of commit 1f22041 (6,165 CPU-s, 15.2 minutes on 8 cores) and of
        d2ad0cc (17,378 CPU-s, 39.5 minutes), every configuration SIGNOFF PASS; the runs of
        30cf5b9 and 2b5283b on the earlier machine: 9,764 and 9,378 CPU-s (README, section 9).

@@ -20,15 +20,16 @@ model fitted from block runs at each corner is the view for chip simulation. The
 ```
             VDD ───────────────────────────────────────────────────────────┐
  PD ──►[ poibias_pd ]──PDI/PDB──┬─────────────┬───────────────┬──────────┐   │
-        buffer + ~25 ns release  │             │ PDB (footer)  │          │   │
-        delay; clamps NBG->VSS,  ▼             ▼               ▼          │   │
-        PB->VDD           [ poibias_kick ] [ poibias_core ] [ poibias_rdy ]──► RDY
-                           MK + rhigh ─KO─► N1 | 4 x N2 + NC2   F: N1' vs g N2'+R'
-                           S -> 2 inverters  rppd 8.5 k, cmim   L: P' vs g_L N2''+2R''
+ TRIM0..4 ─► buffer + ~25 ns     │             │ PDB (footer)  │          │   │
+        release delay; clamps    ▼             ▼ TG0..4        ▼ TG0..4   │   │
+        NBG->VSS, PB->VDD; [ poibias_kick ] [ poibias_core ] [ poibias_rdy ]──► RDY
+        TG = TRIM.!PD      MK + rhigh ─KO─► N1 | 4 x N2 + NC2   F: N1' vs g N2'+R'
+                           S -> 2 inverters  R trimmed, cmim    L: P' vs g_L N2''+2R''
                            sense MS on PB    P1:P2 1:1 (L 4 um) H: VDD - NBG vs |VTP|
                                                │ PB             RDY = F.L.H.!PD
                                                ▼
-                                        [ poibias_mirror ] ──► IOUT0..IOUT3 (20 uA, gain 2)
+                               EN0..3 ─► [ poibias_mirror ] ──► IOUT0..IOUT3 (20 uA, gain 2)
+                                         steered to pin or VSS
 ```
 
 ## 2. Results
@@ -352,7 +353,9 @@ rerun with all five blocks drawn, nor with the trim and the enables.
 CI on a clean clone of commit d2ad0cc took 2,369 s (39.5 minutes) on this 8-core machine and
 17,378 CPU-s (user 17,280 s, system 98 s, as `time` reports them for `.ci/run`), with every
 configuration SIGNOFF PASS. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it
-stands in `signoff/pending` (Design failures, F37). `make test` took 2,354 s: 2,219 s for
+stands in `signoff/pending` (Design failures, F37). The clean-clone run of commit 4cae8b3, which
+adds only documents and the pending row to d2ad0cc, gave every figure again and took 15,520 CPU-s
+(user 15,438 s, system 83 s) and 35.2 minutes. `make test` took 2,354 s: 2,219 s for
 `signoff/poibias.toml` (spec check and faults 1 and 2), 65 s for `signoff/poibias_macro.toml`
 (DRC, LVS, LEF and the wake row on the drawn macro), and 4 to 10 s for each of the five block
 configurations. Before the trim and the enables, the clean-clone run of commit 1f22041 took

@@ -456,7 +456,8 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
 ## F37. The modes more than doubled CI's CPU time (design review R19)
 - **Failed:** the clean-clone CI run of commit d2ad0cc, every configuration SIGNOFF PASS, took
   17,378 CPU-s and 39.5 minutes on 8 cores, against 6,165 CPU-s and 15.2 minutes before the
-  trim and the enables (1f22041) and a budget of 9,000 CPU-s and 30 minutes. The function
+  trim and the enables (1f22041) and a budget of 9,000 CPU-s and 30 minutes (the run of 4cae8b3,
+  documents only on top: 15,520 CPU-s and 35.2 minutes, the same figures). The function
   bench's 63 runs took 12,174 s of it (about 193 s a run against 78), the trim search's 33 cases
   1,719 s and the end-code deck 512 s.
 - **Cause:** the function bench's cost is device evaluation (ngspice's `rusage` at tt: 149 of
