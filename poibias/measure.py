@@ -434,6 +434,41 @@ def startup_figures(w, vnom) -> tuple[dict, list[Issue]]:
 KICK_NEVER = 99.0    # kick bench: release_share printed when the kick fires and never releases
 
 
+def kick_edges(t, kg, after, level) -> tuple[float | None, float | None]:
+    """The kick's first firing (MK's gate KG falling through `level`) after `after`, and its
+    release (KG rising again) after that; None for either that does not happen."""
+    fired = crossings(t, kg, level, "fall")
+    fired = fired[fired > after]
+    if not fired.size:
+        return None, None
+    released = crossings(t, kg, level, "rise")
+    released = released[released > fired[0]]
+    return float(fired[0]), (float(released[0]) if released.size else None)
+
+
+def share_at(t, outs, instant, finals) -> float:
+    """The outputs' mean at `instant` over the mean of their finals."""
+    return float(np.mean([np.interp(instant, t, y) for y in outs]) / np.mean(finals))
+
+
+def off_stretches(t, outs, rdy, offs, level) -> tuple[float, float, list[Issue]]:
+    """Largest |output| and |RDY| from OFF_DELAY after the start of each PD-high window in `offs`
+    to its settled end, with an issue for an output above OFF_MAX or RDY above `level`."""
+    off_a = off_v = 0.0
+    issues: list[Issue] = []
+    for x in offs:
+        a = x.start + OFF_DELAY
+        # up to END_GUARD before the PD fall: the buffer switches before the pin crosses vnom/2
+        worst = max(float(np.abs(stretch(t, y, a, x.settled_end)[1]).max()) for y in outs)
+        v = stretch(t, rdy, a, x.settled_end)[1]
+        off_a, off_v = max(off_a, worst), max(off_v, float(np.abs(v).max()))
+        if worst > OFF_MAX:
+            issues.append(Issue(x.start, f"output at {worst * 1e9:.3f} nA while PD is high"))
+        if v.max() > level:
+            issues.append(Issue(x.start, f"RDY at {v.max():.3f} V while PD is high"))
+    return off_a, off_v, issues
+
+
 def kick_figures(w, vnom) -> tuple[dict, list[Issue]]:
     """kick: one wake (PD falls once, VDD steady) and the run settled after it.
     leak_na = |mean of ik over the last 5 us| in nA.
@@ -448,22 +483,18 @@ def kick_figures(w, vnom) -> tuple[dict, list[Issue]]:
     t_pd = float(falls[0])
     end = float(t[-1])
     leak = abs(mean_over(t, w["ik"], end - SPAN, end)) * 1e9
-    fired = crossings(t, w["kg"], level, "fall")
-    fired = fired[fired > t_pd]
-    if not fired.size:
+    fired, released = kick_edges(t, w["kg"], t_pd, level)
+    if fired is None:
         raise MeasureError(f"kick: KG never falls through {level:.3g} V after PD falls: the kick does not fire")
-    released = crossings(t, w["kg"], level, "rise")
-    released = released[released > fired[0]]
     finals, issues = run_finals(w)
     for name, value in zip(OUTPUTS, finals):
         if value <= 0:
             raise MeasureError(f"kick: {name} has no positive final value ({value:.4g} A)")
-    if not released.size:
-        issues.append(Issue(float(fired[0]), "the kick fired and never released"))
+    if released is None:
+        issues.append(Issue(fired, "the kick fired and never released"))
         return {"leak_na": leak, "release_share": KICK_NEVER}, issues
-    t_rel = float(released[0])
-    now = np.mean([np.interp(t_rel, t, w[name]) for name in OUTPUTS])
-    return {"leak_na": leak, "release_share": float(now / np.mean(finals))}, issues
+    outs = [w[name] for name in OUTPUTS]
+    return {"leak_na": leak, "release_share": share_at(t, outs, released, finals)}, issues
 
 
 def gm_figures(w) -> tuple[dict, list[Issue]]:
@@ -587,17 +618,8 @@ def function_figures(w, vnom, floor) -> tuple[dict, list[Issue]]:
     if not offs:
         raise MeasureError("no PD-high window of at least 5 us: off_na and off_rdy_pct have "
                            "no measuring window")
-    off_a = off_v = 0.0
-    for x in offs:
-        a = x.start + OFF_DELAY
-        # up to END_GUARD before the PD fall: the buffer switches before the pin crosses vnom/2
-        worst = max(float(np.abs(stretch(t, y, a, x.settled_end)[1]).max()) for y in outs)
-        v = stretch(t, rdy, a, x.settled_end)[1]
-        off_a, off_v = max(off_a, worst), max(off_v, float(np.abs(v).max()))
-        if worst > OFF_MAX:
-            issues.append(Issue(x.start, f"output at {worst * 1e9:.3f} nA while PD is high"))
-        if v.max() > level:
-            issues.append(Issue(x.start, f"RDY at {v.max():.3f} V while PD is high"))
+    off_a, off_v, found = off_stretches(t, outs, rdy, offs, level)
+    issues += found
     if not highs or highs[0].length < PD_IVDD_WINDOW:
         raise MeasureError("the first PD-high window is shorter than 30 us: no pd_ivdd_na")
     first = highs[0]
@@ -840,30 +862,19 @@ def trim_ends_figures(w, vnom) -> tuple[dict, list[Issue]]:
     if wake > WAKE_MAX:
         issues.append(Issue(x.start, f"wake of {wake * 1e6:.3f} us"))
 
-    fired = crossings(t, w["kg"], level, "fall")
-    fired = fired[(fired > x.start) & (fired < x.end)]
-    released = crossings(t, w["kg"], level, "rise")
-    released = released[released > (fired[0] if fired.size else x.end)]
-    if not fired.size or not released.size or released[0] > x.end:
+    fired, released = kick_edges(t, w["kg"], x.start, level)
+    if fired is None or released is None or fired >= x.end or released > x.end:
         share = KICK_NEVER
         issues.append(Issue(x.start, "the kick did not fire and release in the wake"))
     else:
-        now = np.mean([np.interp(released[0], t, y) for y in outs])
-        share = float(now / np.mean(finals))
+        share = share_at(t, outs, released, finals)
         if not RELEASE_BAND[0] <= share <= RELEASE_BAND[1]:
             issues.append(Issue(x.start, f"kick released at {share:.3f} of final"))
 
     rdy_frac, found = rdy_judged(t, vdd, rdy, outs, settled, wins, STARTUP_FLOOR)
     issues += found
-    off = 0.0
-    for h in highs:
-        a = h.start + OFF_DELAY
-        worst = max(float(np.abs(stretch(t, y, a, h.settled_end)[1]).max()) for y in outs)
-        off = max(off, worst)
-        if worst > OFF_MAX:
-            issues.append(Issue(h.start, f"output at {worst * 1e9:.3f} nA while PD is high"))
-        if stretch(t, rdy, a, h.settled_end)[1].max() > level:
-            issues.append(Issue(h.start, "RDY high while PD is high"))
+    off, _, found = off_stretches(t, outs, rdy, highs, level)
+    issues += found
     end = float(t[-1])
     finals_all = [f for _, fs in settled for f in fs]
     issues.sort(key=lambda i: i.t)

@@ -15,8 +15,7 @@ that of the supply current, each in % of the macro's. Both also wake once from P
 corner's point (benches/model_pdwake.sp), for the PD-high current and the RDY delay, and settle
 at both end codes at 27 C (the macro on benches/trim_point.sp): code_err_pct is the largest
 difference of any output there. The fitted parameters and each block's supply current print as
-figures too. A simulation that fails, or a
-fit that is refused, exits with status 1.
+figures too. A simulation that fails, or a fit that is refused, exits with status 1.
 """
 
 from __future__ import annotations
@@ -31,7 +30,7 @@ from poibias import fit, measure
 from poibias.measure import MeasureError
 from poibias.post import env, line
 from poibias.spice import Deck, SpiceError, run
-from poibias.trim import TrimError, bits, session_deck, slot_finals
+from poibias.trim import TrimError, bits, settle
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "poibias.osdi"
@@ -170,9 +169,7 @@ def bench() -> list[str]:
     runs += [(f"model_code_{c}", deck("model_va.sp", vdd, CODE_TEMP, "bias.dat", fitted, code=c))
              for c in END_CODES]
     waves = simulate(runs, folder)
-    macro_codes = run(session_deck(list(END_CODES), vdd, CODE_TEMP), folder / "macro_codes",
-                      (f"setcs sourcepath = ( $sourcepath '{ROOT}' )",))
-    macro_codes = slot_finals(macro_codes["trim.dat"], list(END_CODES))
+    macro_codes = settle(list(END_CODES), vdd, CODE_TEMP, folder / "macro_codes")
 
     err = ivdd_err = 0.0
     for v, t in CHECKS:

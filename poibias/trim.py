@@ -6,9 +6,9 @@ bench at one corner or sample.
 
 At the corner's process and supply and at 27 C, the macro (benches/trim_point.sp) settles at the
 default code. The code that the resistor law predicts for 20 uA is then measured with its two
-neighbours in one ngspice session, and the search walks on, two codes a session, while the best
-code measured is not flanked by worse ones. Every session holds the same netlist, so a mismatch sample stays the same
-sample. The chosen code is the one whose worst output is nearest 20 uA. It prints the code, each
+neighbours in one run that steps the code from slot to slot, and the search walks on, two codes
+a run, while the best code measured is not flanked by worse ones. Every run holds the same devices
+and seed, so a mismatch sample stays the same sample. The chosen code is the one whose worst output is nearest 20 uA. It prints the code, each
 trimmed output, the worst output's error and the number of codes measured. A run that fails or
 cannot be read exits with status 1. With --sweep it settles every code in one run instead, at the
 corner's own temperature, for the datasheet's code table.
@@ -22,6 +22,7 @@ from pathlib import Path
 from typing import Callable
 
 from poibias import measure
+from poibias.fit import CODE_NOM
 from poibias.measure import MeasureError
 from poibias.post import env, line
 from poibias.spice import Deck, SpiceError, run
@@ -29,7 +30,7 @@ from poibias.spice import Deck, SpiceError, run
 ROOT = Path(__file__).resolve().parent.parent
 
 TARGET   = 20e-6
-DEFAULT  = 18
+DEFAULT  = CODE_NOM
 CODES    = range(32)
 TEMP     = 27.0
 SESSIONS = 4        # after the default code's own run
@@ -155,13 +156,18 @@ def slot_finals(wave: dict, codes: list[int]) -> dict[int, list[float]]:
     return result
 
 
+def settle(codes: list[int], vdd: float, temp: float, folder: Path) -> dict[int, list[float]]:
+    """One run through `codes` in `folder`: code -> its four settled outputs."""
+    waves = run(session_deck(codes, vdd, temp), folder,
+                (f"setcs sourcepath = ( $sourcepath '{ROOT}' )",))
+    return slot_finals(waves["trim.dat"], codes)
+
+
 def simulator(folder: Path, vdd: float) -> Measure:
     sessions = iter(range(1, 100))
-    init = (f"setcs sourcepath = ( $sourcepath '{ROOT}' )",)
 
     def measure_codes(codes: list[int]) -> dict[int, list[float]]:
-        waves = run(session_deck(codes, vdd), folder / f"session_{next(sessions)}", init)
-        return slot_finals(waves["trim.dat"], codes)
+        return settle(codes, vdd, TEMP, folder / f"session_{next(sessions)}")
     return measure_codes
 
 
@@ -180,9 +186,7 @@ def sweep() -> list[str]:
     codes.csv (code, the four outputs in uA) in the run folder and prints each code's mean."""
     folder = Path(env("SIGNOFF_DIR"))
     codes = list(CODES)
-    deck = session_deck(codes, float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")))
-    waves = run(deck, folder / "sweep", (f"setcs sourcepath = ( $sourcepath '{ROOT}' )",))
-    finals = slot_finals(waves["trim.dat"], codes)
+    finals = settle(codes, float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")), folder / "sweep")
     rows = ["code,iout0_ua,iout1_ua,iout2_ua,iout3_ua"]
     rows += [",".join([str(c)] + [f"{1e6 * i:.6g}" for i in finals[c]]) for c in codes]
     (folder / "codes.csv").write_text("\n".join(rows) + "\n")
