@@ -355,7 +355,10 @@ CI on a clean clone of commit d2ad0cc took 2,369 s (39.5 minutes) on this 8-core
 configuration SIGNOFF PASS. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it
 stands in `signoff/pending` (Design failures, F37). The clean-clone run of commit 4cae8b3, which
 adds only documents and the pending row to d2ad0cc, gave every figure again and took 15,520 CPU-s
-(user 15,438 s, system 83 s) and 35.2 minutes. `make test` took 2,354 s: 2,219 s for
+(user 15,438 s, system 83 s) and 35.2 minutes. The clean-clone run of commit 123c31d, which
+shares the trim runs and the kick and PD-high checks among their callers with no change of
+figure, gave every figure again and took 16,975 CPU-s (user 16,887 s, system 88 s) and 38.4
+minutes. `make test` took 2,354 s: 2,219 s for
 `signoff/poibias.toml` (spec check and faults 1 and 2), 65 s for `signoff/poibias_macro.toml`
 (DRC, LVS, LEF and the wake row on the drawn macro), and 4 to 10 s for each of the five block
 configurations. Before the trim and the enables, the clean-clone run of commit 1f22041 took
