@@ -49,15 +49,20 @@ XMD1R   VDD    VDD   VDD   VDD   sg13_lv_pmos  w=8u    l=4u
 * neighbours through the drawn tracks' 4 fF (F35). A weak NMOS on PDI empties it when PD rises:
 * through the pass switch alone it drained into the pin for microseconds (14 nA at fast a
 * microsecond on), and a strong one cut the outputs before RDY fell.
+* With ENk low, EBk and EXk stand at VDD in power-down too, so each of their pull-downs is two
+* NMOS in series, whose upper one holds off with a negative VGS. EX's lower one has L 0.13, where
+* the lv NMOS has its highest threshold; EB's both have L 0.45, which keeps its low threshold.
 
 * ---- enable 0 ----------------------------------------------------------------------------------
 XC0     VSS    D0    VSS   VSS   sg13_lv_nmos  w=8u    l=4u    $ 230 fF, against 4 fF to the next D
 XK0     D0     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u   $ empties Dk in about 30 ns, after RDY
 XS0     IOUT0  EB0   D0    VDD   sg13_lv_pmos  w=4u    l=0.13u $ to the pin: D0 0.59 to 0.66 V
 XD0     VSS    ES0   D0    VDD   sg13_lv_pmos  w=4u    l=0.13u $ to VSS, the same VSG
-XE0BN   EB0    EN0   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u    $ EB: low threshold, falls in 2 ns
+XE0BN   EB0    EN0   EB0M  VSS   sg13_lv_nmos  w=0.15u l=0.45u $ EB: low threshold, falls in 2 ns
+XE0BM   EB0M   EN0   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.45u $ the stack: 2.0 nA off at ff, 85 C
 XE0BP   EB0    EN0   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u    $ rises in about 20 ns
-XE0XN   EX0    EN0   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u    $ EX: high threshold
+XE0XN   EX0    EN0   EX0M  VSS   sg13_lv_nmos  w=0.15u l=1.65u $ EX: high threshold
+XE0XM   EX0M   EN0   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u $ the stack: 0.22 nA off at ff, 85 C
 XE0XP   EX0    EN0   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
 XE0SN   ES0    EX0   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u $ ES = not EX: off in PD, so L 0.13
 XE0SP   ES0    EX0   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u    $ rises in about 20 ns
@@ -67,9 +72,11 @@ XC1     VSS    D1    VSS   VSS   sg13_lv_nmos  w=8u    l=4u
 XK1     D1     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
 XS1     IOUT1  EB1   D1    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XD1     VSS    ES1   D1    VDD   sg13_lv_pmos  w=4u    l=0.13u
-XE1BN   EB1    EN1   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
+XE1BN   EB1    EN1   EB1M  VSS   sg13_lv_nmos  w=0.15u l=0.45u
+XE1BM   EB1M   EN1   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.45u
 XE1BP   EB1    EN1   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
-XE1XN   EX1    EN1   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u
+XE1XN   EX1    EN1   EX1M  VSS   sg13_lv_nmos  w=0.15u l=1.65u
+XE1XM   EX1M   EN1   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE1XP   EX1    EN1   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
 XE1SN   ES1    EX1   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE1SP   ES1    EX1   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
@@ -79,9 +86,11 @@ XC2     VSS    D2    VSS   VSS   sg13_lv_nmos  w=8u    l=4u
 XK2     D2     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
 XS2     IOUT2  EB2   D2    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XD2     VSS    ES2   D2    VDD   sg13_lv_pmos  w=4u    l=0.13u
-XE2BN   EB2    EN2   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
+XE2BN   EB2    EN2   EB2M  VSS   sg13_lv_nmos  w=0.15u l=0.45u
+XE2BM   EB2M   EN2   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.45u
 XE2BP   EB2    EN2   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
-XE2XN   EX2    EN2   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u
+XE2XN   EX2    EN2   EX2M  VSS   sg13_lv_nmos  w=0.15u l=1.65u
+XE2XM   EX2M   EN2   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE2XP   EX2    EN2   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
 XE2SN   ES2    EX2   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE2SP   ES2    EX2   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
@@ -91,9 +100,11 @@ XC3     VSS    D3    VSS   VSS   sg13_lv_nmos  w=8u    l=4u
 XK3     D3     PDI   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
 XS3     IOUT3  EB3   D3    VDD   sg13_lv_pmos  w=4u    l=0.13u
 XD3     VSS    ES3   D3    VDD   sg13_lv_pmos  w=4u    l=0.13u
-XE3BN   EB3    EN3   VSS   VSS   sg13_lv_nmos  w=0.15u l=1u
+XE3BN   EB3    EN3   EB3M  VSS   sg13_lv_nmos  w=0.15u l=0.45u
+XE3BM   EB3M   EN3   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.45u
 XE3BP   EB3    EN3   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u
-XE3XN   EX3    EN3   VSS   VSS   sg13_lv_nmos  w=0.15u l=2u
+XE3XN   EX3    EN3   EX3M  VSS   sg13_lv_nmos  w=0.15u l=1.65u
+XE3XM   EX3M   EN3   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE3XP   EX3    EN3   VDD   VDD   sg13_lv_pmos  w=1u    l=0.5u
 XE3SN   ES3    EX3   VSS   VSS   sg13_lv_nmos  w=0.15u l=0.13u
 XE3SP   ES3    EX3   VDD   VDD   sg13_lv_pmos  w=0.15u l=2u

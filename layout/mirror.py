@@ -5,7 +5,8 @@ import gdstk
 
 from primitives import (
     ACTIV, GATPOLY, METAL, NW_E, NW_F, NWELL, PAD, PSD, PSD_C, Placed, activ_size, contacts,
-    dogbone, gate_pad, gate_tap, gate_via, largest_box, nwell_tie_ring, pcell, port, rect, snap,
+    dogbone, gate_pad, gate_tap, gate_via, largest_box, nmos_stack, nwell_tie_ring, pcell, port,
+    rect, snap,
     strap, strip_via, substrate_tie_ring, via_stack,
 )
 
@@ -51,16 +52,19 @@ VSS_BAND  = (0.80, 1.30)
 EN_BAND   = (3.20, 3.50)
 
 # Kit devices (kind, w, l): the switches, then the gate drivers by row, bottom up, with the Activ
-# top of each row in its lane
+# top of each row in its lane. A stack (w, lengths) is NMOS in series, the first length at the
+# driver's output.
 SWITCH    = ("pmos", "4u", "0.13u")
 DRIVERS   = (("S", 0.3, ("pmos", "0.15u", "2u"), ("nmos", "0.15u", "0.13u")),
-             ("X", 2.5, ("pmos", "1u", "0.5u"), ("nmos", "0.15u", "2u")),
-             ("B", 4.0, ("pmos", "0.15u", "2u"), ("nmos", "0.15u", "1u")))
+             ("X", 2.5, ("pmos", "1u", "0.5u"), ("stack", 0.15, (1.65, 0.13))),
+             ("B", 4.0, ("pmos", "0.15u", "2u"), ("stack", 0.15, (0.45, 0.45))))
 CAPACITOR = ("nmos", "8u", "4u", 2)     # Dk to VSS, two fingers of 4 um to fit the lane
 DISCHARGE = ("nmos", "0.15u", "1u")     # Dk to VSS on PDI, left of the capacitor's D contact
 
 
 def kit(lib, device):
+    if device[0] == "stack":
+        return nmos_stack(lib, *device[1:])
     kind, w, l, *fingers = device
     return pcell(lib, kind, w=w, l=l, ng=fingers[0] if fingers else 1)
 

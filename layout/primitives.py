@@ -19,6 +19,7 @@ PSD       = (14, 0)
 NWELL     = (31, 0)
 METAL     = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA       = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+HEATTRANS = (51, 0)
 TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 PIN       = 2
@@ -154,6 +155,38 @@ def pcell(lib, device, **params):
         os.replace(partial, path)
     cell = next(c for c in gdstk.read_gds(path).cells if c.name == name)
     lib.add(cell)
+    return cell
+
+
+# Series stack of narrow NMOS, drawn as the kit's PCell draws one finger
+HEAD     = 0.30     # contact head, square
+HEAD_GAP = 0.07     # head to gate
+END_CAP  = 0.18     # gate past the channel, both ends
+GATE_GAP = 0.22     # gate to gate over the shared, uncontacted diffusion (Gat.b 0.18)
+
+
+def nmos_stack(lib, w, lengths):
+    """NMOS in series on one Activ strip of width w (at most a head), the first gate from the
+    left head; one contact head at each end and none between the gates. The cell has the shape
+    that Placed, dogbone and gate_pad expect of a one-finger PCell."""
+    name = "nmos_stack_w{}_l{}".format(w, "_".join(f"{l:g}" for l in lengths)).replace(".", "p")
+    for cell in lib.cells:
+        if cell.name == name:
+            return cell
+    assert w <= HEAD, "a stack wider than its contact heads is not drawn here"
+    cell = lib.new_cell(name)
+    band = ((HEAD - w) / 2, (HEAD + w) / 2)
+    x = HEAD + HEAD_GAP
+    for k, length in enumerate(lengths):
+        x0 = x + k * GATE_GAP + sum(lengths[:k])
+        for layer in (GATPOLY, HEATTRANS):
+            rect(cell, layer, x0, band[0] - END_CAP, x0 + length, band[1] + END_CAP)
+    right = x + (len(lengths) - 1) * GATE_GAP + sum(lengths) + HEAD_GAP
+    rect(cell, ACTIV, 0, band[0], right + HEAD, band[1])
+    for x0 in (0, right):
+        rect(cell, ACTIV, x0, 0, x0 + HEAD, HEAD)
+        rect(cell, METAL[1], x0 + 0.07, 0.02, x0 + 0.23, 0.28)
+        rect(cell, CONT, x0 + 0.07, 0.07, x0 + 0.23, 0.23)
     return cell
 
 
