@@ -10,8 +10,8 @@ poibias design review
 
 The table below answers the findings of the design review of the plan (R1 to R9), of the
 second review of the plan (S1, S2), of the review of the built first cut (R10, R11), of the review
-of the built macro (R12 to R14) and of the review of the plans for the drawn macro and the modes
-(R15 to R19). Each row
+of the built macro (R12 to R14), of the review of the plans for the drawn macro and the modes
+(R15 to R19) and of the built modes (R20, R21). Each row
 gives the failing case, its severity, the fix and the test or run that covers it. Severity is
 *high* where a row of the specification would be judged wrong or fail in use, *medium* where a
 margin or a figure's meaning was at stake, and *low* for measurement hygiene. Figures come from the
@@ -212,8 +212,19 @@ runs named in the README's results table unless a run is named here.
        to 9,764 CPU-s on an earlier machine, over the 9,000, and 6,165 CPU-s on this one. The
        trim search steps the code within one run and the end codes run on a short deck (F34).
        Not met with the modes: the extracted devices of the trim and the enables took CI to
-       17,378 CPU-s and 39.5 minutes (15,520 CPU-s and 35.2 minutes in a second run), which
-       stands in ``signoff/pending`` (F37).
+       17,378 CPU-s and 39.5 minutes (15,520 CPU-s and 35.2 minutes in a second run, 27,269
+       CPU-s and 62.0 minutes in the run of 5b0d45f with every bench slower), which stands in
+       ``signoff/pending`` (F37).
      - The clean-clone CI runs of commit 1f22041 (6,165 CPU-s, 15.2 minutes on 8 cores) and of
        d2ad0cc (17,378 CPU-s, 39.5 minutes), every configuration SIGNOFF PASS; the runs of
        30cf5b9 and 2b5283b on the earlier machine: 9,764 and 9,378 CPU-s (README, section 9).
+   * - R20
+     - PD high, fast, 85 C, enables low: 100.7 nA at code 31 (schematic; limit 100 nA).
+     - medium
+     - Enable drivers' pull-downs as series stacks (F38).
+     - Own rows ``pd_pins``, ``pd_pins_sch`` (codes 0, 18, 31; enables low and high).
+   * - R21
+     - Datasheet claimed the enable rows on the drawn macro too.
+     - low
+     - Section 7.2 and README narrowed to the five-block build; EN drive stated.
+     - Documents only; no run.

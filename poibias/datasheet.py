@@ -186,6 +186,9 @@ def format_limit(spec: Spec) -> str:
 def format_where(where: str) -> str:
     text = re.sub(r" temp=(-?[\d.]+)", r", \1 C", where)
     text = re.sub(r" vdd=([\d.]+)", r", \1 V", text)
+    text = re.sub(r" code=(\d+)(\.0)?", r", code \1", text)
+    text = re.sub(r" en=([01])(\.0)?", lambda m: ", enables " + ("high" if m[1] == "1" else "low"),
+                  text)
     return re.sub(r" sample (\d+)", r", sample \1", text)
 
 
@@ -222,6 +225,8 @@ def results_rows(config: Config, values: list[Value], macro: bool, source: str) 
         mine = [v for v in values if v.row == spec.name]
         if spec.figure.split(".")[0] == "model":
             view = "model against transistors"
+        elif "_sch_" in spec.figure:        # a command bench's own run on the schematics (pd_state)
+            view = "schematic"
         elif macro:
             view = macro_view(config)
         else:

@@ -292,3 +292,17 @@ def test_supply_table_missing_run_or_figure_fails(tmp_path):
     root = supply_runs(tmp_path / "c", {}, SUPPLY_MODEL.replace("30.34", "garbled"))
     with pytest.raises(DatasheetError, match="not a figure"):
         datasheet.supply_table(root, root / "build")
+
+
+def test_where_reads_as_words():
+    assert datasheet.format_where("fast code=31 en=1") == "fast, code 31, enables high"
+    assert datasheet.format_where("fast code=0.0 en=0.0") == "fast, code 0, enables low"
+    assert datasheet.format_where("slow temp=-20") == "slow, -20 C"
+
+
+def test_a_schematic_figure_of_a_command_bench_reads_schematic():
+    config = datasheet.load_config(CASES / "datasheet_config.toml", ROOT)
+    config.specs.append(Spec("pd_sch", "pd_state.ivdd_sch_na", "PD current", "nA", None, 100))
+    values = [Value("pd_sch", "fast code=31 en=0", 67.0, "nA", "configured")]
+    assert datasheet.results_rows(config, values, True, "x")[-1] == [
+        "PD current", "at most 100", "67 (fast, code 31, enables low)", "nA", "schematic"]

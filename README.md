@@ -40,12 +40,15 @@ code and the enables. "Worst" is the worst over the corners tt (1.2 V, 27 C), sl
 1.08 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C), and over both temperature ends where the row
 asks. The mismatch rows take 30 fixed seeds at each named corner.
 
-- **With trim and enables:** `.ci/run` on a clean clone of commit d2ad0cc (a scratch folder beside
+- **With trim and enables:** `.ci/run` on a clean clone of commit 5b0d45f (a scratch folder beside
   `../shared`, empty HOME, 2026-12-26, this machine), which ran `make test` and with it `signoff
   run` whole on each configuration in `signoff/`. Every block is simulated from its extracted
   netlist (capacitance), with the estimated wires between the blocks of `benches/wires.inc`
-  (30 fF each on NBG and PB), EN0 to EN3 high and the default code 18. All seven configurations
-  ended SIGNOFF PASS.
+  (30 fF each on NBG and PB), EN0 to EN3 high and the default code 18 (the power-down rows
+  `pd_pins` and `pd_pins_sch` take both enable states and codes 0, 18 and 31). All seven
+  configurations ended SIGNOFF PASS. The mirror's enable drivers gained eight devices in that
+  commit (F38), which moves the fixed seeds' mismatch draws, so the mismatch rows' samples differ
+  from those of the runs before it.
 - **Five blocks extracted:** the clean-clone CI run of commit 1f22041, before the modes (the same
   figures as the runs of 30cf5b9 and 2b5283b). The function bench runs at `reltol` 1e-4 with steps
   of at most 0.1 us since that build (section 9).
@@ -59,8 +62,8 @@ asks. The mismatch rows take 30 fixed seeds at each named corner.
 | line | `line.change_pct` | at most 5 % | 1.83 / 2.14 (slow) | 1.91 / 2.38 (slow) | 2.22 / 2.78 (slow) | met |
 | wakeup | `function.wake_us` | at most 5 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.44 / 1.83 (slow) | met |
 | wakeup_2us (stretch) | `function.wake_us` | at most 2 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.44 / 1.83 (slow) | met |
-| pd_supply | `function.pd_ivdd_na` | at most 100 nA at fast | 45.0 nA | 45.1 nA | 73.9 nA | met |
-| mismatch | `bias.pair_pct`, sigma of 30 seeds | at most 2 % at tt | not run | 0.246 % | 0.198 % | met |
+| pd_supply | `function.pd_ivdd_na` | at most 100 nA at fast | 45.0 nA | 45.1 nA | 71.2 nA | met |
+| mismatch | `bias.pair_pct`, sigma of 30 seeds | at most 2 % at tt | not run | 0.246 % | 0.217 % | met |
 | overhead | `bias.ovh_ua` | at most 75 uA at tt | 57.9 uA | 56.8 uA | 57.0 uA | met |
 | gm_temp (stretch) | `gm.dev_pct` | at most 15 % | 0.80 / 1.36 (slow) | 1.07 / 1.79 (slow) | 1.21 / 1.93 (slow) | met |
 | off_iout | `function.off_na` | at most 10 nA | 0.73 / 2.30 (fast) | 1.00 / 2.45 (fast) | 0.18 / 0.18 (tt) | met |
@@ -68,8 +71,8 @@ asks. The mismatch rows take 30 fixed seeds at each named corner.
 | rdy_early | `function.rdy_frac` | at least 0.5 | 0.847 / 0.652 (fast) | 0.848 / 0.633 (fast) | 0.722 / 0.576 (fast) | met |
 | rdy_time | `function.rdy_us` | at most 5 us | 1.18 / 1.49 (slow) | 1.29 / 1.64 (slow) | 1.29 / 1.63 (slow) | met |
 | startup | `startup.iout_min_ua` | at least 9 uA | 16.20 (-20 C) / 13.58 (slow, -20 C) | 15.84 (-20 C) / 13.19 (slow, -20 C) | 15.80 (-20 C) / 13.16 (slow, -20 C) | met |
-| rdy_early_mc | `function.rdy_frac`, 30 seeds | at least 0.5 at tt and slow | not run | 0.816 (tt seed 19); slow 0.869 | 0.682 (tt seed 14); slow 0.654 (seed 14) | met |
-| rdy_time_mc | `function.rdy_us`, 30 seeds | at most 5 us at tt and slow | not run | tt 1.68; 2.81 (slow seed 14) | tt 1.69; 2.73 (slow seed 14) | met |
+| rdy_early_mc | `function.rdy_frac`, 30 seeds | at least 0.5 at tt and slow | not run | 0.816 (tt seed 19); slow 0.869 | 0.680 (tt seed 6); slow 0.645 (seed 17) | met |
+| rdy_time_mc | `function.rdy_us`, 30 seeds | at most 5 us at tt and slow | not run | tt 1.68; 2.81 (slow seed 14) | tt 1.42; 1.92 (slow seed 28) | met |
 | loop_gain | `loopgain.peak` | below 1 | 0.596 / 0.605 (slow) | 0.600 / 0.610 (slow) | 0.600 / 0.610 (slow) | met |
 | kick_leak | `kick.leak_na` | at most 10 nA | 0.015 (-20 C) / 0.087 (fast, 85 C) | 0.015 (-20 C) / 0.086 (fast, 85 C) | 0.015 (-20 C) / 0.086 (fast, 85 C) | met |
 | function_tt | `function.errors` | 0 at tt | 0 | 0 | 0 | met |
@@ -81,11 +84,13 @@ asks. The mismatch rows take 30 fixed seeds at each named corner.
 | rdy_trip_l (own) | `trip.l_share` | 0.85 to 0.95 | 0.911 / 0.907 to 0.914 | 0.915 / 0.912 to 0.917 | 0.915 / 0.912 to 0.917 | met |
 | startup_rdy (own) | `startup.rdy_frac` | at least 0.5 | not run | 0.900 (-20 C), 0.770 (85 C) / 0.671 (fast, 85 C) | 0.870 (-20 C), 0.675 (85 C) / 0.578 (fast, 85 C) | met |
 | en_off (own) | `en.off_na` | at most 10 nA | not built | not built | 0.011 / 0.054 (fast) | met |
-| en_glitch (own) | `en.glitch_pct` | at most 2 % | not built | not built | 0.66 / 0.90 (slow) | met |
+| en_glitch (own) | `en.glitch_pct` | at most 2 % | not built | not built | 0.65 / 0.91 (slow) | met on the five extracted blocks with estimated wires; on the drawn macro a 2 ns EN edge couples through the adjacent pin tracks into the neighbouring output's pin beyond 2% at the edge (not run by the project's benches) |
 | en_rdy (own) | `en.rdy_min_pct` | at least 90 % of VDD | not built | not built | 100.0 / 99.999 (fast) | met |
 | trim_iout (own) | `trim.iout_ua` | 19.6 to 20.4 uA | not built | not built | 20.17 (code 17) / 19.89 (fast, code 5) to 20.17 (tt) | met |
-| trim_iout_mc (own) | `trim.iout_ua`, 30 seeds | 19.6 to 20.4 uA at tt | not built | not built | 19.80 (seed 1) to 20.23 (seed 6), codes 14 to 19 | met |
+| trim_iout_mc (own) | `trim.iout_ua`, 30 seeds | 19.6 to 20.4 uA at tt | not built | not built | 19.79 (seed 7) to 20.22 (seed 6), codes 14 to 19 | met |
 | trim_ends (own) | `trim_ends.errors` | 0 at codes 0 and 31, slow and fast, -20 and 85 C | not built | not built | 0 in all 8 runs | met |
+| pd_pins_sch (own) | `pd_state.ivdd_sch_na` | at most 100 nA at fast, EN0 to EN3 all low or all high, codes 0, 18, 31 | not built | not built | 72.46 nA (enables high, code 31); enables low 65.37 to 67.04 nA (schematic) | met |
+| pd_pins (own) | `pd_state.ivdd_na` | as `pd_pins_sch` | not built | not built | 72.38 nA (enables high, code 31); enables low 65.22 to 66.92 nA | met |
 
 With the trim and the enables every row stays met, but two margins shrank: the line figure grew
 from 2.38 to 2.78% at slow and the least output share with RDY high at tt fell from 0.848 to
@@ -100,11 +105,11 @@ within its 5 us.
 
 The drawn blocks and the macro have one row each, judged on the block alone with its next stage as
 load, or on the whole drawn macro, by the analog configuration of each (`signoff/poibias_core.toml`
-to `signoff/poibias_macro.toml`). Each ended SIGNOFF PASS in the CI run of d2ad0cc, with DRC,
+to `signoff/poibias_macro.toml`). Each ended SIGNOFF PASS in the CI run of 5b0d45f, with DRC,
 LVS and the row passing, and the macro's LEF check too. The schematic column is from the
 five-block build's sources (1f22041).
 
-| row | figure | limit | schematic | extracted, 1f22041 | extracted, d2ad0cc | status |
+| row | figure | limit | schematic | extracted, 1f22041 | extracted, 5b0d45f | status |
 |---|---|---|---|---|---|---|
 | core_branch | `core.branch_ua` | 9 to 11 uA at tt | 10.47 uA | 10.28 uA | 10.32 uA | met |
 | mirror_gain | `mirror.gain_err_pct` | at most 5 %, every corner, -20 and 85 C | 0.930 % (fast, -20 C) | 0.930 % (fast, -20 C) | 0.920 % (slow, -20 C) | met |
@@ -118,8 +123,9 @@ fast and in every seed of the mismatch runs, in all three builds. RDY stayed bel
 way down. The bias bench prints `bias.ovh_ua`, the supply current less the outputs, at every
 corner and both temperature ends. Only tt, 27 C is held by the overhead row, and the worst case
 and each block's share are in the datasheet (section 7.1). Signoff's `wiring_fF` gives the
-extracted wiring of each cell: 82.7 fF in the core, 143.9 fF in the mirror, 30.7 fF in the kick,
-29.6 fF in the PD buffer, 308.4 fF in the detector and 706.3 fF in the whole macro.
+extracted wiring of each cell in the CI run of 5b0d45f: 151.8 fF in the core, 236.7 fF in the
+mirror, 30.7 fF in the kick, 74.9 fF in the PD buffer, 459.5 fF in the detector and 1241 fF in the
+whole macro.
 
 The crossings of process, passives, supply and temperature (slow and cold, fast and hot at low
 supply, slow and hot at low supply, fast and cold at high supply, and ss MOS with bcs passives and
@@ -128,7 +134,7 @@ are in `docs/crossings.md`. They were not rerun with all five blocks drawn. No r
 points missed. The cascode NC2 is in triode by 77 to 84 mV at 85 C and 1.08 V, and the line row
 still holds there (at most 2.38 %).
 
-Faults planted by a patch on a copy, each caught in the five-block CI run:
+Faults planted by a patch on a copy, each caught in the CI run of 5b0d45f:
 
 | fault | patch | caught by |
 |---|---|---|
@@ -195,6 +201,8 @@ or the design review table (R, S):
   (F31), and the kick is unchanged by the code: its release band holds at both end codes (R17).
 - Each output's steering node carries a 230 fF NMOS capacitor, emptied in PD by a weak NMOS on
   PDI, against the coupling of the drawn D tracks (F35).
+- Each enable driver's pull-down is two NMOS in series, which hold the supply off with the enable
+  low while PD is high (F38).
 
 ## 5. Operation
 
@@ -208,8 +216,9 @@ the outputs' headroom, and in a supply collapse it drops RDY before the outputs 
 
 The code sets R in the core, R' in F and 2R'' in L together, with the same segments and switches,
 so the detector's trip shares hold at every code. An enable steers its output's current to the
-pin or to VSS inside the macro; the units stay saturated either way, so the other outputs move by
-well under 2%, and a disabled output still draws its 20 uA from VDD. RDY looks at the core's
+pin or to VSS inside the macro; the units stay saturated either way, so on the five extracted
+blocks the other outputs move by under 1% (on the drawn macro, see `en_glitch` in section 2), and
+a disabled output still draws its 20 uA from VDD. RDY looks at the core's
 replicas, not at the pins, so it counts only the enabled outputs.
 
 RDY is a logic signal on VDD, so the rows judge it against VDD(t)/2 wherever VDD is at or above the
@@ -224,7 +233,8 @@ so the floor is 0.05 V (section 2).
 only) with the macro's pins. It gives each output's settled current against VDD and temperature, a
 first-order wake after a delay from PD falling, the PD-high off state, RDY as a smooth function
 of the output share, the trim code (the current as exp(k1 d + k2 d^2), d the code less 18) and the
-enables (a disabled output's current goes to VSS). `make model` compiles it. The `model` bench fits its card at each corner from
+enables (a disabled output's current goes to VSS; the PD-high current is that with the enables
+high). `make model` compiles it. The `model` bench fits its card at each corner from
 block runs: the drawn core and mirror on a grid of supply and temperature, and one wake of all
 five blocks from PD high, each block on its own supply meter, which gives the wake, the RDY share,
 the PD-high current and the supply overhead, and the core and mirror at codes 0, 18 and 31, which
@@ -258,16 +268,16 @@ Each block is drawn by its own gdstk file in `layout/` (`core.py`, `mirror.py`, 
 time, and the files draw every wire, ring and label themselves. `make layout` writes the six GDS
 files to `build/layout/` and the macro's LEF abstract, which Magic's `lef write` makes from the
 top's GDS (`layout/lef.tcl`), to `build/lef/poibias.lef`. `make plots` renders the pictures below.
-The sizes and areas are signoff's, from each block's own configuration in the CI run of d2ad0cc.
+The sizes and areas are signoff's, from each block's own configuration in the CI run of 5b0d45f.
 
 | cell | size (um) | area (um2) | devices in LVS | DRC (kit deck) | LVS |
 |---|---|---|---|---|---|
 | `poibias_core` | 68.74 x 31.38 | 2157.1 | 36 | 0 errors | match, 11 ports |
-| `poibias_mirror` | 78.70 x 27.90 | 2234.2 | 60 | 0 errors | match, 12 ports |
+| `poibias_mirror` | 78.70 x 27.90 | 2234.2 | 68 | 0 errors | match, 12 ports |
 | `poibias_kick` | 25.16 x 24.36 | 612.9 | 13 | 0 errors | match, 5 ports |
 | `poibias_pd` | 23.80 x 25.30 | 619.9 | 45 | 0 errors | match, 17 ports |
 | `poibias_rdy` | 60.60 x 72.50 | 4393.5 | 132 | 0 errors | match, 12 ports |
-| `poibias` | 193.32 x 80.50 | 15562 | 286 | 0 errors | match, 17 ports |
+| `poibias` | 193.32 x 80.50 | 15562 | 294 | 0 errors | match, 17 ports |
 
 ![poibias layout](docs/layout_top.png)
 
@@ -350,45 +360,45 @@ rerun with all five blocks drawn, nor with the trim and the enables.
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-CI on a clean clone of commit d2ad0cc took 2,369 s (39.5 minutes) on this 8-core machine and
-17,378 CPU-s (user 17,280 s, system 98 s, as `time` reports them for `.ci/run`), with every
-configuration SIGNOFF PASS. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it
-stands in `signoff/pending` (Design failures, F37). The clean-clone run of commit 4cae8b3, which
-adds only documents and the pending row to d2ad0cc, gave every figure again and took 15,520 CPU-s
-(user 15,438 s, system 83 s) and 35.2 minutes. The clean-clone run of commit 123c31d, which
-shares the trim runs and the kick and PD-high checks among their callers with no change of
-figure, gave every figure again and took 16,975 CPU-s (user 16,887 s, system 88 s) and 38.4
-minutes. `make test` took 2,354 s: 2,219 s for
-`signoff/poibias.toml` (spec check and faults 1 and 2), 65 s for `signoff/poibias_macro.toml`
-(DRC, LVS, LEF and the wake row on the drawn macro), and 4 to 10 s for each of the five block
-configurations. Before the trim and the enables, the clean-clone run of commit 1f22041 took
-6,165 CPU-s and 15.2 minutes, within the budget; the same sources took 9,378 and 9,764 CPU-s in
-the runs of 2b5283b and 30cf5b9 on an earlier machine of this kind, whose ngspice ran the
-function deck about 1.5 times slower. The table below gives each bench's runs and their time in
-the run of d2ad0cc, summed over its runs from each run folder's file times, with signoff running
-eight at a time. The function bench takes about 193 s a run (78 s before the modes) and seven
-tenths of the total.
+CI on a clean clone of commit 5b0d45f took 3,718 s (62.0 minutes) on this 8-core machine and 27,269
+CPU-s (user 27,114 s, system 156 s, as `time` reports them for `.ci/run`), with every configuration
+SIGNOFF PASS. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it stands in
+`signoff/pending` (Design failures, F37). `make test` took 3,699 s: 3,486 s for
+`signoff/poibias.toml` (spec check and faults 1 and 2), 96 s for `signoff/poibias_macro.toml` (DRC,
+LVS, LEF and the wake row on the drawn macro), and 9 to 16 s for each of the five block
+configurations. Every bench took about 1.5 times as long as in the clean-clone run of d2ad0cc
+earlier that day (17,378 CPU-s, 39.5 minutes), on a machine of the same kind: the bias bench 911 s
+against 619, the function bench 18,900 s against 12,174. The function deck at tt, run here one
+after the other, took 278 CPU-s on the sources of 49c3cf5 and 250 CPU-s on those of 5b0d45f, so the
+eight devices that 5b0d45f adds do not account for it, and its new `pd_state` bench took 50 s. The
+earlier clean-clone runs took 15,520 CPU-s (4cae8b3) and 16,975 CPU-s (123c31d); before the trim
+and the enables, the run of 1f22041 took 6,165 CPU-s and 15.2 minutes, within the budget, and the
+same sources took 9,378 and 9,764 CPU-s in the runs of 2b5283b and 30cf5b9 on an earlier machine of
+this kind. The table below gives each bench's runs and their time in the run of 5b0d45f, summed
+over its runs from each run folder's file times, with signoff running eight at a time. The function
+bench takes about 300 s a run and seven tenths of the total.
 
 | configuration | bench | runs | summed time (s) | longest run (s) |
 |---|---|---|---|---|
-| poibias | function | 63 | 12174 | 227 |
-| poibias | trim | 33 | 1719 | 81 |
-| poibias | bias | 37 | 619 | 21 |
-| poibias | trim_ends | 8 | 512 | 67 |
-| poibias | startup | 6 | 428 | 79 |
-| poibias | model | 3 | 413 | 139 |
-| poibias | trip | 3 | 349 | 125 |
-| poibias | kick | 6 | 184 | 35 |
-| poibias | gm | 3 | 145 | 53 |
-| poibias | en | 3 | 110 | 38 |
-| poibias | line | 3 | 52 | 21 |
-| poibias | loopgain | 3 | 6 | 2 |
-| poibias_macro | wake | 3 | 183 | 62 |
-| poibias_rdy | rdy | 3 | 26 | 9 |
-| poibias_kick | kick | 6 | 10 | 3 |
-| poibias_mirror | mirror | 6 | 8 | 2 |
-| poibias_pd | pd | 6 | 6 | 2 |
-| poibias_core | core | 1 | 1 | 1 |
+| poibias | function | 63 | 18900 | 354 |
+| poibias | trim | 33 | 2562 | 117 |
+| poibias | trim_ends | 8 | 947 | 128 |
+| poibias | bias | 37 | 911 | 30 |
+| poibias | model | 3 | 646 | 220 |
+| poibias | startup | 6 | 634 | 116 |
+| poibias | trip | 3 | 484 | 180 |
+| poibias | kick | 6 | 356 | 70 |
+| poibias | gm | 3 | 223 | 81 |
+| poibias | en | 3 | 139 | 56 |
+| poibias | line | 3 | 77 | 31 |
+| poibias | pd_state | 6 | 50 | 10 |
+| poibias | loopgain | 3 | 10 | 4 |
+| poibias_macro | wake | 3 | 270 | 92 |
+| poibias_rdy | rdy | 3 | 39 | 14 |
+| poibias_mirror | mirror | 6 | 17 | 4 |
+| poibias_kick | kick | 6 | 16 | 4 |
+| poibias_pd | pd | 6 | 9 | 2 |
+| poibias_core | core | 1 | 2 | 2 |
 
 Looser step control for the function bench was tried on all 63 of its runs and not taken:
 `chgtol` 1e-13 halved a run but stopped 7 runs, and `trtol` 14 cut a run by a quarter but stopped
@@ -407,7 +417,8 @@ means that everything that failed is on the pending list, `signoff/pending`.
 - `benches/`: plain ngspice decks (`bias`, `line`, `function`, `startup`, `loopgain`, `kick`, `gm`,
   `trip`, `en`, `trim_ends`; `core`, `mirror`, `kick_drawn`, `pd` and `rdy` for the drawn blocks
   alone and `wake` for the drawn macro; `model_blocks`, `model_wake`, `model_pdwake` and
-  `model_va` for the model bench; `trim_point` for the trim search), sharing the output loads in
+  `model_va` for the model bench; `trim_point` for the trim search; `pd_state` for the power-down
+  bench), sharing the output loads in
   `load.inc`, the wires between blocks in `wires.inc`, and the enables held high and the default
   code in `enables.inc` and `trim.inc`.
   `python3 -m poibias.post BENCH` computes the figures.
@@ -419,7 +430,8 @@ means that everything that failed is on the pending list, `signoff/pending`.
 - `poibias/`: product Python code. `measure.py` holds the figure definitions, `post.py` is the
   bench post-processor, `wave.py` reads waveforms, `rules.py` counts the rule violations of a GDS,
   `fit.py` and `modelbench.py` fit and check the model, `trim.py` is the trim search (and the
-  datasheet's code sweep), `records.py` collects the long records,
+  datasheet's code sweep), `pdstate.py` is the power-down bench over the static pin states,
+  `records.py` collects the long records,
   `datasheet.py` and `plots.py` write the datasheet's tables and plots, and `sizing.py` with
   `spice.py` makes the sizing tables.
 - `tests/`: pytest cases (known-answer waveforms and fits, swapped edges, garbled input, small

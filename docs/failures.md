@@ -468,3 +468,25 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
 - **Open:** fewer extracted devices (the trim switches as one or two fingers, leaner trim gates
   and enable drivers) and the step controls of F21 and F29 are the levers left. It stands in
   `signoff/pending`.
+- **Later run:** the clean-clone run of 5b0d45f (310 MOS, F38) took 27,269 CPU-s and 62.0
+  minutes, every bench about 1.5 times its time in the run of d2ad0cc, the bias bench as much as
+  the function bench; run one after the other on that machine, the function deck at tt took 278
+  CPU-s on the sources before F38 and 250 after it.
+
+## F38. Power-down supply current over 100 nA with the enables low (design review R20)
+- **Failed:** PD high at fast, 85 C, EN0 to EN3 low: 99.0, 99.7 and 100.7 nA at codes 0, 18 and
+  31 on the schematic, 98.9, 99.5 and 100.6 nA extracted (`signoff sim ... pd_state --corner
+  fast`, rows `pd_pins_sch` and `pd_pins`), against the specification's 100 nA. Every bench had
+  held the enables high, where the macro drew 73.5 to 75.2 nA.
+- **Cause:** with ENk low, EBk and EXk stand at VDD, and their pull-downs, single NMOS of W 0.15
+  at L 1 and L 2 um, stand off the whole supply. The lv NMOS has its lowest threshold at long L:
+  6.0 and 4.7 nA each at ff, 85 C, 1.32 V, against 0.53 nA at L 0.13 (a one-device deck). PD does
+  not gate the drivers.
+- **Fix:** each pull-down is two NMOS in series, the upper one held off with a negative VGS: EX's
+  L 1.65 over L 0.13 (0.22 nA off), EB's L 0.45 over L 0.45 (2.0 nA off), on one Activ strip each
+  in the old footprint. With the enables low the macro then drew 65.2 to 66.9 nA, with them high
+  70.7 to 72.4 nA (codes 0, 18, 31, extracted).
+- **Tried first:** EB's pull-down as L 0.8 over L 0.13 (0.22 nA off). The L 0.13 device set the
+  inverter's threshold, 0.52 V at slow against 0.42, which narrowed the make-before-break:
+  `en.glitch_pct` at slow went from 0.90 to 1.23% (extracted, limit 2) and from 0.072 to 0.110%
+  on the schematic. L 0.45 over L 0.45 trips at 0.455 V and gave 0.908% extracted.
