@@ -362,10 +362,12 @@ rerun with all five blocks drawn, nor with the trim and the enables.
 
 CI on a clean clone of commit 5b0d45f took 3,718 s (62.0 minutes) on this 8-core machine and 27,269
 CPU-s (user 27,114 s, system 156 s, as `time` reports them for `.ci/run`), with every configuration
-SIGNOFF PASS. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it stands in
-`signoff/pending` (Design failures, F37). `make test` took 3,699 s: 3,486 s for
-`signoff/poibias.toml` (spec check and faults 1 and 2), 96 s for `signoff/poibias_macro.toml` (DRC,
-LVS, LEF and the wake row on the drawn macro), and 9 to 16 s for each of the five block
+SIGNOFF PASS. The clean-clone run of dc98330, which adds documents, the datasheet generator's
+wording and its tests, gave every figure again and took 29,763 CPU-s (user 29,597 s, system 166 s)
+and 67.1 minutes. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it stands in
+`signoff/pending` (Design failures, F37). In the run of 5b0d45f, `make test` took 3,699 s: 3,486 s
+for `signoff/poibias.toml` (spec check and faults 1 and 2), 96 s for `signoff/poibias_macro.toml`
+(DRC, LVS, LEF and the wake row on the drawn macro), and 9 to 16 s for each of the five block
 configurations. Every bench took about 1.5 times as long as in the clean-clone run of d2ad0cc
 earlier that day (17,378 CPU-s, 39.5 minutes), on a machine of the same kind: the bias bench 911 s
 against 619, the function bench 18,900 s against 12,174. The function deck at tt, run here one
