@@ -135,12 +135,17 @@ def port(cell, metal, name, x0, y0, x1, y1):
                          layer=layer, texttype=TEXT))
 
 
+def drawn(lib, name):
+    """The device cell of that name already in the library, or None."""
+    return next((cell for cell in lib.cells if cell.name == name), None)
+
+
 def pcell(lib, device, **params):
     """One kit PCell, drawn by kit_pcell.py once per parameter set and cached as its own GDS."""
     name = "_".join([device] + [f"{key}{params[key]}" for key in sorted(params)]).replace(".", "p")
-    for cell in lib.cells:
-        if cell.name == name:
-            return cell
+    cell = drawn(lib, name)
+    if cell:
+        return cell
     path = os.path.join(PCELLS, name + ".gds")
     partial = os.path.join(PCELLS, name + ".part.gds")
     if not os.path.exists(path):
@@ -170,9 +175,9 @@ def nmos_stack(lib, w, lengths):
     left head; one contact head at each end and none between the gates. The cell has the shape
     that Placed, dogbone and gate_pad expect of a one-finger PCell."""
     name = "nmos_stack_w{}_l{}".format(w, "_".join(f"{l:g}" for l in lengths)).replace(".", "p")
-    for cell in lib.cells:
-        if cell.name == name:
-            return cell
+    cell = drawn(lib, name)
+    if cell:
+        return cell
     assert w <= HEAD, "a stack wider than its contact heads is not drawn here"
     cell = lib.new_cell(name)
     band = ((HEAD - w) / 2, (HEAD + w) / 2)
