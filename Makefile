@@ -8,7 +8,7 @@ CELLS := poibias_core poibias_mirror poibias_kick poibias_pd poibias_rdy poibias
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv layout model example plots rules pytest signoff test sizing clean
-.PHONY: records records-temp records-vdd records-ramp records-pd records-mc
+.PHONY: records records-temp records-vdd records-ramp records-pd records-mc records-rdy
 .PHONY: datasheet
 
 # ---- main job: every view, and the macro simulated at typical ----------------------------------
@@ -70,11 +70,13 @@ RECORD_VDDS    := 1.08,1.10,1.12,1.14,1.16,1.18,1.20,1.22,1.24,1.26,1.28,1.30,1.
 RECORD_RAMPS   := 1u,10u,100u,1m,10m
 RECORD_WIDTHS  := 1n,2n,5n,10n,20n,50n,100n,200n,500n,1u
 RECORD_SAMPLES := 200
+RECORD_TRIP    := 40
+RECORD_RDY_OP  := 400
 
 # signoff exits 1 whenever a row misses, and the locked rows miss by design away from their own
 # corners, so status 1 passes here. poibias.records then fails on any run that is missing,
 # unfinished or garbled.
-records: records-temp records-vdd records-ramp records-pd records-mc
+records: records-temp records-vdd records-ramp records-pd records-mc records-rdy
 
 # $(call sweep,RECORD,BENCH,PARAMETER,POINTS): one bench over one swept parameter at every corner
 define sweep
@@ -109,6 +111,17 @@ records-mc: layout venv
 	  --out build/records/mc-wake || [ $$? -eq 1 ]
 	$(PY) -m poibias.records mc build/records/mc.csv build/records/mc-bias build/records/mc-wake \
 	  --samples $(RECORD_SAMPLES)
+
+# F's margin under mismatch: its trip share at every corner (five extracted blocks), and RDY at the
+# operating point of the drawn macro at slow, -20 C
+records-rdy: layout venv
+	time $(RECORD) trip --corner $(RECORD_CORNERS) --samples $(RECORD_TRIP) -j 3 \
+	  --out build/records/rdy-trip || [ $$? -eq 1 ]
+	time signoff sim signoff/poibias_macro.toml rdy_op --corner slow --samples $(RECORD_RDY_OP) \
+	  -j 3 --out build/records/rdy-op || [ $$? -eq 1 ]
+	$(PY) -m poibias.records rdy build/records/rdy-trip.csv build/records/rdy-op.csv \
+	  build/records/rdy-trip build/records/rdy-op --samples $(RECORD_TRIP) \
+	  --op-samples $(RECORD_RDY_OP)
 
 # ---- datasheet ---------------------------------------------------------------------------------
 # Tables from the last `make signoff`, plots from `make records`: each must be there already.

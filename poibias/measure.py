@@ -741,6 +741,36 @@ def trip_share(w, vnom, comparator, rising, sweep="sweep") -> float:
     return float((io0[i] + f * (io0[i + 1] - io0[i])) / final)
 
 
+OP_HOLD = 1e-6       # rdy_op: the last 1 us of the run from the operating point ...
+OP_RUNNING = 1e-6    # ... where an output under 1 uA means the zero-current point
+
+
+def rdy_op_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """rdy_op: the macro held at its DC operating point (PD low, VDD steady), then run on from it.
+    Over the run's last 1 us: iout_ua, each output's final value, and rdy_pct, the least
+    100 V(RDY)/VDD. MeasureError when an output is not flat there (not an operating point), or is
+    under 1 uA (the loop's zero-current point, where RDY is not judged)."""
+    t = w["time"]
+    t_end = float(t[-1])
+    finals = []
+    for name in OUTPUTS:
+        final, flat = final_value(t, w[name], t_end, span=OP_HOLD)
+        if final < OP_RUNNING:
+            raise MeasureError(f"{name} is {final * 1e9:.3g} nA: the loop sits at its "
+                               f"zero-current point, where RDY is not judged")
+        if not flat:
+            raise MeasureError(f"{name} moves by over {100 * FLAT:g}% in the last "
+                               f"{OP_HOLD * 1e6:g} us: not an operating point")
+        finals.append(final)
+    _, rdy = stretch(t, w["rdy"], t_end - OP_HOLD, t_end)
+    _, vdd = stretch(t, w["vdd"], t_end - OP_HOLD, t_end)
+    if (vdd < STEADY * vnom).any():
+        raise MeasureError(f"VDD under {STEADY:g} of {vnom:g} V in the last "
+                           f"{OP_HOLD * 1e6:g} us")
+    return {"iout_ua": [f * 1e6 for f in finals],
+            "rdy_pct": float(100 * np.min(rdy / vdd))}, []
+
+
 def trip_figures(wf, wl, vnom) -> tuple[dict, list[Issue]]:
     """trip: the ready detector's trip shares in DC (benches/trip.sp), from its two sweeps of a
     forced copy of the macro at the reference's final NBG and PB.

@@ -35,6 +35,7 @@ BENCHES = {
     "wake": (("time", "vdd", "pd", *IO), measure.wake_figures, True),
     "en": (("time", "vdd", "pd", "rdy", "en0", *IO), measure.en_figures, True),
     "trim_ends": (("time", "vdd", "pd", "rdy", "kg", "vds", *IO), measure.trim_ends_figures, True),
+    "rdy_op": (("time", "vdd", "rdy", *IO), measure.rdy_op_figures, True),
     # the sequence, and its closing sweep that gives the RDY floor
     "function": ({"function": ("time", "vdd", "pd", "rdy", *IO, "ivdd"),
                   "floor": ("tsweep", "vsweep", "rdysweep")}, measure.function_run_figures, True),

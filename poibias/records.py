@@ -9,9 +9,11 @@
     python3 -m poibias.records ramp CSV RUNS... --corners C --points P
     python3 -m poibias.records pd   CSV RUNS... --corners C --points P
     python3 -m poibias.records mc   CSV BIAS_RUNS WAKE_RUNS --samples N
+    python3 -m poibias.records rdy  TRIP_CSV OP_CSV TRIP_RUNS OP_RUNS --samples N --op-samples M
 
 RUNS is one or more folders given to `signoff sim --out`. A run that is missing, did not finish,
-is not on the extracted core and mirror, or prints a garbled value stops the table with an error.
+is not on the extracted core and mirror (or the drawn macro), or prints a garbled value stops the
+table with an error.
 """
 
 from __future__ import annotations
@@ -41,6 +43,8 @@ STOP_TOL = 1e-9
 
 HEADER = ["corner", "process", "vdd_v", "temp_c", *(f"iout{k}_ua" for k in range(4))]
 MC_HEADER = ["sample", *(f"iout{k}_ua" for k in range(4)), "rdy_frac", "rdy_us"]
+TRIP_HEADER = ["corner", "sample", "f_share", "l_share"]
+OP_HEADER = ["corner", "sample", *(f"iout{k}_ua" for k in range(4)), "rdy_pct"]
 RAMP_HEADER = ["corner", "process", "vdd_v", "temp_c", "ramp_s", *HEADER[4:], "started",
                "settle_us", "rdy_rise_us", "rdy_vdd_v", "rdy_frac", "rdy_end", "errors", "run_s"]
 PD_HEADER = ["corner", "process", "vdd_v", "temp_c", "width_s", "width_ns", "share_during",
@@ -340,9 +344,10 @@ def read_run(folder: Path) -> Run:
 
     cells = folder / "cells.spice"
     text = cells.read_text(errors="replace") if cells.is_file() else ""
-    for cell in ("poibias_core", "poibias_mirror"):
-        if f"* {cell}, extracted" not in text:
-            raise RecordError(f"{folder}: {cell} is not the extracted netlist in cells.spice")
+    if "* poibias, extracted" not in text:
+        for cell in ("poibias_core", "poibias_mirror"):
+            if f"* {cell}, extracted" not in text:
+                raise RecordError(f"{folder}: {cell} is not the extracted netlist in cells.spice")
 
     log = folder / "post.log"
     if not log.is_file():
@@ -527,6 +532,72 @@ def mc_summary(rows, bias: list[Run], wake: list[Run]) -> list[str]:
     return lines
 
 
+def sample_rows(runs: list[Run], samples: int, row) -> tuple[list[list[str]], list[str]]:
+    """One row per corner and seed 1..samples, corners in the order met; `row(run)` gives the
+    figures. A run or figure that is missing is a row of blank cells and a line in the returned list
+    of gaps. Two runs of one seed, or seeds beyond `samples`, raise."""
+    found: dict[str, dict[int, Run]] = {}
+    for run in runs:
+        if run.mismatch:
+            seeds = found.setdefault(run.corner, {})
+            if run.seed in seeds or not 1 <= run.seed <= samples:
+                raise RecordError(f"{run.name}: seed {run.seed} at {run.corner}: not one run "
+                                  f"per seed 1 to {samples}")
+            seeds[run.seed] = run
+    rows, gaps = [], []
+    for corner, seeds in found.items():
+        for seed in range(1, samples + 1):
+            try:
+                if seed not in seeds:
+                    raise RecordError(f"no run of seed {seed} at {corner}")
+                rows.append([corner, str(seed), *row(seeds[seed])])
+            except RecordError as err:
+                rows.append([corner, str(seed)])
+                gaps.append(str(err))
+    return rows, gaps
+
+
+def rdy_summary(trip_rows, op_rows) -> list[str]:
+    """F's trip share at each corner (mean, sigma, least, greatest, and the greatest's distance to
+    1 in sigmas), and RDY at the operating point: samples, how many held RDY under half of VDD."""
+    lines = [f"{'F trip share':<12} {'count':>5} {'mean':>8} {'sigma':>8} {'least':>8} "
+             f"{'greatest':>8} {'(1-mean)/sigma':>15}"]
+    for corner in dict.fromkeys(r[0] for r in trip_rows):
+        v = np.array([float(r[2]) for r in trip_rows if r[0] == corner and len(r) > 2])
+        if v.size < 2:
+            lines.append(f"{corner:<12} {v.size:>5}")
+            continue
+        sd = v.std(ddof=1)
+        lines.append(f"{corner:<12} {v.size:>5} {v.mean():>8.4f} {sd:>8.4f} {v.min():>8.4f} "
+                     f"{v.max():>8.4f} {(1 - v.mean()) / sd:>15.2f}")
+    for corner in dict.fromkeys(r[0] for r in op_rows):
+        got = [r for r in op_rows if r[0] == corner and len(r) > 2]
+        low = [r[1] for r in got if float(r[-1]) < 50]
+        least = min(float(x) for r in got for x in r[2:6]) if got else math.nan
+        lines.append(f"RDY at the operating point, {corner}: {len(got)} samples, RDY under half "
+                     f"of VDD in {len(low)}{' (seeds ' + ', '.join(low) + ')' if low else ''}; "
+                     f"least output {least:.4g} uA")
+    return lines
+
+
+def rdy_record(args) -> int:
+    trip = read_runs(args.trip_runs, "trip")
+    op = read_runs(args.op_runs, "rdy_op")
+    trip_rows, trip_gaps = sample_rows(
+        trip, args.samples, lambda r: [number(r.value("f_share")), number(r.value("l_share"))])
+    op_rows, op_gaps = sample_rows(
+        op, args.op_samples,
+        lambda r: [number(v) for v in r.values("iout_ua", 4)] + [number(r.value("rdy_pct"))])
+    write_csv(args.trip_csv, TRIP_HEADER, trip_rows)
+    write_csv(args.op_csv, OP_HEADER, op_rows)
+    print("\n".join(rdy_summary(trip_rows, op_rows)))
+    print(f"{len(trip_rows)} trip samples: {args.trip_csv}; {len(op_rows)} operating points: "
+          f"{args.op_csv}")
+    for gap in trip_gaps + op_gaps:
+        print(f"poibias.records rdy: error: blank row: {gap}", file=sys.stderr)
+    return 1 if trip_gaps or op_gaps else 0
+
+
 # ---- command line ------------------------------------------------------------------------------
 
 def points(text: str) -> list[float]:
@@ -581,11 +652,20 @@ def main(argv=None) -> int:
     mc.add_argument("bias_runs")
     mc.add_argument("wake_runs")
     mc.add_argument("--samples", type=int, required=True)
+    rdy = sub.add_parser("rdy")
+    rdy.add_argument("trip_csv")
+    rdy.add_argument("op_csv")
+    rdy.add_argument("trip_runs")
+    rdy.add_argument("op_runs")
+    rdy.add_argument("--samples", type=int, required=True)
+    rdy.add_argument("--op-samples", type=int, required=True)
     args = parser.parse_args(argv)
 
     if args.record == "post":
         return post(args.bench)
     try:
+        if args.record == "rdy":
+            return rdy_record(args)
         return monte_carlo(args) if args.record == "mc" else table(args.record, args)
     except RecordError as err:
         print(f"poibias.records {args.record}: error: {err}", file=sys.stderr)

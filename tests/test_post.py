@@ -212,3 +212,36 @@ def test_trip_rdy_never_crossing_exits_non_zero(tmp_path, dat):
     res = run_post("trip", tmp_path)
     assert res.returncode == 1 and res.stdout == ""
     assert "L sweep: RDY never crosses 0.6 V" in res.stderr
+
+
+def _rdy_op(folder, dat, io=13e-6, rdy=1.08, slope=0.0):
+    t = np.linspace(0.0, 2e-6, 101)
+    cols = {"time": t, "vdd": np.full(t.size, 1.08), "rdy": np.full(t.size, rdy)}
+    for k in range(4):
+        cols[f"io{k}"] = io * (1 + slope * t / 2e-6) * (1 + 0.01 * k)
+    dat(folder / "rdy_op.dat", cols)
+
+
+def test_rdy_op_end_to_end(tmp_path, dat):
+    _rdy_op(tmp_path, dat)
+    res = run_post("rdy_op", tmp_path, vdd="1.08")
+    assert res.returncode == 0, res.stderr
+    got = parse(res.stdout)
+    assert [n for n, _ in got] == ["iout_ua"] * 4 + ["rdy_pct"]
+    assert [v for _, v in got[:4]] == pytest.approx([13.0, 13.13, 13.26, 13.39])
+    assert got[4][1] == pytest.approx(100.0)
+
+
+def test_rdy_op_low_rdy_is_a_figure(tmp_path, dat):
+    _rdy_op(tmp_path, dat, rdy=1e-9)
+    res = run_post("rdy_op", tmp_path, vdd="1.08")
+    assert res.returncode == 0, res.stderr
+    assert dict(parse(res.stdout))["rdy_pct"] == pytest.approx(1e-7 / 1.08)
+
+
+@pytest.mark.parametrize("io, slope, said", [(0.2e-9, 0.0, "zero-current point"),
+                                             (13e-6, 0.01, "not an operating point")])
+def test_rdy_op_state_not_judged_exits_non_zero(tmp_path, dat, io, slope, said):
+    _rdy_op(tmp_path, dat, io=io, slope=slope)
+    res = run_post("rdy_op", tmp_path, vdd="1.08")
+    assert res.returncode == 1 and res.stdout == "" and said in res.stderr

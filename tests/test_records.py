@@ -76,3 +76,53 @@ def test_schematic_core(runs, tmp_path, capsys):
                                          ("1meg", 1e6), ("-20", -20.0)])
 def test_spice_number(text, value):
     assert records.spice_number(text) == pytest.approx(value)
+
+
+# ---- F's margin record -------------------------------------------------------------------------
+
+def _run(folder, corner, seed, cells, figures):
+    process = {"tt": "tt", "slow": "ss"}[corner]
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(
+        f"* run\n.lib /kit/cornerMOSlv.lib mos_{process}_mismatch\n"
+        f".option seed={seed} method=gear\n.temp 27\n.param vdd=1.2\n.include cells.spice\n")
+    (folder / "cells.spice").write_text("".join(f"* {c}, extracted by Magic\n" for c in cells))
+    (folder / "post.log").write_text("".join(f"{n} = {v}\n" for n, v in figures))
+
+
+@pytest.fixture
+def rdy_runs(tmp_path):
+    five = ("poibias_core", "poibias_mirror")
+    for seed, share in ((1, 0.70), (2, 0.74), (3, 0.72)):
+        _run(tmp_path / "trip" / "spec" / "trip" / f"tt_sample_{seed}", "tt", seed, five,
+             [("f_share", share), ("l_share", 0.91)])
+    for seed, rdy in ((1, 100), (2, 1e-7)):
+        _run(tmp_path / "op" / "spec" / "rdy_op" / f"slow_sample_{seed}", "slow", seed,
+             ("poibias",), [("iout_ua", 13.0 - seed)] * 4 + [("rdy_pct", rdy)])
+    return tmp_path
+
+
+def rdy_main(root, ops=2):
+    return records.main(["rdy", str(root / "trip.csv"), str(root / "op.csv"), str(root / "trip"),
+                         str(root / "op"), "--samples", "3", "--op-samples", str(ops)])
+
+
+def test_rdy_known_answer(rdy_runs, capsys):
+    assert rdy_main(rdy_runs) == 0
+    out = capsys.readouterr().out
+    assert (rdy_runs / "trip.csv").read_text().splitlines()[1:] == [
+        "tt,1,0.7,0.91", "tt,2,0.74,0.91", "tt,3,0.72,0.91"]
+    assert "tt               3   0.7200   0.0200   0.7000   0.7400           14.00" in out
+    assert ("RDY at the operating point, slow: 2 samples, RDY under half of VDD in 1 (seeds 2); "
+            "least output 11 uA") in out
+
+
+def test_rdy_missing_seed(rdy_runs, capsys):
+    assert rdy_main(rdy_runs, ops=3) == 1
+    assert "blank row: no run of seed 3 at slow" in capsys.readouterr().err
+    assert (rdy_runs / "op.csv").read_text().splitlines()[-1] == "slow,3"
+
+
+def test_rdy_seed_beyond_samples(rdy_runs, capsys):
+    assert rdy_main(rdy_runs, ops=1) == 1
+    assert "seed 2 at slow: not one run per seed 1 to 1" in capsys.readouterr().err
