@@ -3,20 +3,22 @@
 * ================================================================================================
 .subckt poibias_rdy VDD VSS NBG PB PDI PDB RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-* F compares a replica of N1 (gain 1/g, g = 0.9) with a full replica of the N2 branch on R' = R.
+* F compares a replica of N1 (gain 1/g, g = 0.8) with a full replica of the N2 branch on R' = R.
 * Below the operating point the core has I2 > I1, at it I2 = I1, so F trips at a share of final set
-* by ratios alone: s(g) = (2 sqrt(g) - 1)^2 in strong inversion to 1 + ln(g)/ln(4) in weak, 0.80
-* to 0.92. L compares one output-type PMOS on PB with g_L = 0.9 of a half-scale N2 replica, so it
+* by ratios alone: s(g) = (2 sqrt(g) - 1)^2 in strong inversion to 1 + ln(g)/ln(4) in weak, 0.62
+* to 0.84. 1/g also sets F's current margin at the operating point: 23% at slow, -20 C, against a
+* sigma of 3.5%, which the core's own offsets (2.5%) and N1', a single unit (2.3%), make up.
+* L compares one output-type PMOS on PB with g_L = 0.9 of a half-scale N2 replica, so it
 * holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks the outputs' headroom.
 * Replica drains sit where the core holds its own, because the kit's lv NMOS has gds/ID of 0.3 to
 * 0.7 /V here and a loose drain moves the ratios by percents.
 
-* ---- comparator F: N1 replica and its 10/9 mirror ----------------------------------------------
+* ---- comparator F: N1 replica and its 10/8 mirror ----------------------------------------------
 XF1     FD1    NBG   VSS   VSS   sg13_lv_nmos  w=4u      l=2u     $ one core unit, 10.4 uA at tt
 XFC1    PF     VC1   FD1   VSS   sg13_lv_nmos  w=16u     l=0.5u   $ FD1 10 to 16.5 mV below NBG
 * The mirror's sources and wells sit on SF behind the PD header, so in PD no reverse-biased
 * junction feeds PF or FN.
-XFPD1   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u     $ 9 diode : 10 out = 1/g
+XFPD1   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u     $ 8 diode : 10 out = 1/g
 XFPD2   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u     $ W 4 halves FN's coupling to VDD
 XFPD3   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPD4   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
@@ -24,7 +26,7 @@ XFPD5   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPD6   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPD7   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPD8   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
-XFPD9   PF     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
+XFPX9   SF     SF    SF    SF    sg13_lv_pmos  w=4u      l=4u     $ centre unit, a dummy
 XFPO1   FN     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPO2   FN     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u
 XFPO3   FN     PF    SF    SF    sg13_lv_pmos  w=4u      l=4u

@@ -99,8 +99,9 @@ PMOS_ROW = (("XLPDL", "p8889x4", "VDD VDD", "=0"), ("XLP", "p8889x4", "VDD LN", 
             ("XLPDR", "p8889x4", "VDD VDD", "=0"), ("XBP1", "p2x4", "VDD VC1", "PB"),
             ("XBP2", "p2x4", "VDD VC2", "PB"), ("XKP2", "p015x10", "KB KP1", "PDI"),
             ("XKP1", "p015x10", "KP1 VDD", "PDI"))
-# F's 9:10 mirror, rows bottom to top: "d" diode unit, "o" output unit, "-" dummy on SF
-MIRROR = ("-odododo-", "--dodod--", "-odododo-")
+# F's 8:10 mirror, rows bottom to top: "d" diode unit, "o" output unit, "-" dummy on SF; the
+# centre unit is a dummy, so that both sets keep one centroid
+MIRROR = ("-odododo-", "--do-od--", "-odododo-")
 HEADER = (("XFH1", "p20x05", "SH SF SH SF SH", "PDI"),
           ("XFH2", "p20x05", "VDD SH VDD SH VDD", "PDI"))
 # Gates and inverters in two tiers of columns, NMOS below and PMOS above on one gate line;
