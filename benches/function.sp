@@ -46,8 +46,10 @@ XDUT    VDD    0     PD    IO0   IO1   IO2   IO3   RDY   EN0   EN1   EN2   EN3  
 
 * ---- run ---------------------------------------------------------------------------------------
 * This bench alone runs at reltol 1e-4, not the configuration's 3e-5: its wakes and supply events
-* took half of CI's time, and the looser setting keeps every figure (Design failures, F21).
-.options reltol=1e-4
+* took half of CI's time, and the looser setting keeps every figure (Design failures, F21). Its
+* abstol is 1e-13, not 1e-12: at 1e-12 two slow seeds stopped at a wake's clamp release, where NBG
+* sits a few nV from VSS and its currents are pA (F40).
+.options reltol=1e-4 abstol=1e-13
 .control
 set num_threads=1
 set wr_singlescale
