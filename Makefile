@@ -112,15 +112,15 @@ records-mc: layout venv
 	$(PY) -m poibias.records mc build/records/mc.csv build/records/mc-bias build/records/mc-wake \
 	  --samples $(RECORD_SAMPLES)
 
-# F's margin under mismatch: its trip share at every corner (five extracted blocks), and RDY at the
-# operating point of the drawn macro at slow, -20 C
+# F's margin under mismatch: its trip share of each sample's own operating point at every corner
+# (five extracted blocks), and RDY at the operating point of the drawn macro at slow, -20 C
 records-rdy: layout venv
-	time $(RECORD) trip --corner $(RECORD_CORNERS) --samples $(RECORD_TRIP) -j 3 \
-	  --out build/records/rdy-trip || [ $$? -eq 1 ]
+	time $(RECORD) fshare --corner $(RECORD_CORNERS) --samples $(RECORD_TRIP) -j 3 \
+	  --out build/records/rdy-share || [ $$? -eq 1 ]
 	time signoff sim signoff/poibias_macro.toml rdy_op --corner slow --samples $(RECORD_RDY_OP) \
 	  -j 3 --out build/records/rdy-op || [ $$? -eq 1 ]
-	$(PY) -m poibias.records rdy build/records/rdy-trip.csv build/records/rdy-op.csv \
-	  build/records/rdy-trip build/records/rdy-op --samples $(RECORD_TRIP) \
+	$(PY) -m poibias.records rdy build/records/rdy-share.csv build/records/rdy-op.csv \
+	  build/records/rdy-share build/records/rdy-op --samples $(RECORD_TRIP) \
 	  --op-samples $(RECORD_RDY_OP)
 
 # ---- datasheet ---------------------------------------------------------------------------------

@@ -9,7 +9,7 @@
     python3 -m poibias.records ramp CSV RUNS... --corners C --points P
     python3 -m poibias.records pd   CSV RUNS... --corners C --points P
     python3 -m poibias.records mc   CSV BIAS_RUNS WAKE_RUNS --samples N
-    python3 -m poibias.records rdy  TRIP_CSV OP_CSV TRIP_RUNS OP_RUNS --samples N --op-samples M
+    python3 -m poibias.records rdy  SHARE_CSV OP_CSV SHARE_RUNS OP_RUNS --samples N --op-samples M
 
 RUNS is one or more folders given to `signoff sim --out`. A run that is missing, did not finish,
 is not on the extracted core and mirror (or the drawn macro), or prints a garbled value stops the
@@ -43,7 +43,7 @@ STOP_TOL = 1e-9
 
 HEADER = ["corner", "process", "vdd_v", "temp_c", *(f"iout{k}_ua" for k in range(4))]
 MC_HEADER = ["sample", *(f"iout{k}_ua" for k in range(4)), "rdy_frac", "rdy_us"]
-TRIP_HEADER = ["corner", "sample", "f_share", "l_share"]
+TRIP_HEADER = ["corner", "sample", "f_share", "vop_v"]
 OP_HEADER = ["corner", "sample", *(f"iout{k}_ua" for k in range(4)), "rdy_pct"]
 RAMP_HEADER = ["corner", "process", "vdd_v", "temp_c", "ramp_s", *HEADER[4:], "started",
                "settle_us", "rdy_rise_us", "rdy_vdd_v", "rdy_frac", "rdy_end", "errors", "run_s"]
@@ -241,9 +241,40 @@ def wake_figures(w, vnom) -> tuple[dict, list[Issue]]:
 POST_COLUMNS = ("time", "vdd", "pd", "rdy", *OUTPUTS)
 POSTS = {"ramp": ("RAMP", POST_COLUMNS),
          "pulse": ("WIDTH", POST_COLUMNS),
-         "wake": (None, (*POST_COLUMNS, "ivdd"))}
+         "wake": (None, (*POST_COLUMNS, "ivdd")),
+         "fshare": (None, ("v-sweep", "rdy", "io0", "ig", "fo", "lo", "hb"))}
+VOP_MIN = 0.1            # fshare: an operating point below 0.1 V is the zero-current point
 INTEGER = {"errors", "started", "rdy_fell", "rdy_end"}
 DIGITS4 = {"rdy_frac", "share_during", "share_after", "share_peak"}
+
+
+def fshare_figures(w, vnom) -> tuple[dict, list[Issue]]:
+    """fshare: NBG swept up from 0 V in a forced copy, PB left to the core. The copy's own operating
+    point, vop_v, is where ig, the current that the forcing source carries, last leaves the sign
+    opposite to its sign at the sweep's end. f_share is measure.trip_share (comparator
+    F) over the sweep cut at vop_v, with IOUT0 there as the reference. MeasureError: no change of
+    sign, or one below 0.1 V (the zero-current point), and every error of trip_share, F not
+    tripping below the operating point among them."""
+    v, ig = w["v-sweep"], w["ig"]
+    end = np.sign(ig[-1])
+    if end == 0:
+        raise MeasureError("F sweep: ig is zero at the sweep's end")
+    other = np.nonzero(np.sign(ig) == -end)[0]
+    if not other.size or other[-1] + 1 >= len(v):
+        raise MeasureError("F sweep: ig never changes sign: no operating point in the sweep")
+    j = int(other[-1])
+    f = ig[j] / (ig[j] - ig[j + 1])
+    vop = float(v[j] + f * (v[j + 1] - v[j]))
+    if vop < VOP_MIN:
+        raise MeasureError(f"F sweep: the operating point is at {vop:.4g} V, the zero-current "
+                           f"point")
+    cut = {}
+    for name in ("v-sweep", "rdy", "io0", "fo", "lo", "hb"):
+        x = w[name]
+        cut[name] = np.append(x[:j + 1], x[j] + f * (x[j + 1] - x[j]))
+    cut["io0ref"] = np.full(j + 2, cut["io0"][-1])
+    return {"f_share": measure.trip_share(cut, vnom, "fo", rising=True, sweep="F sweep"),
+            "vop_v": vop}, []
 
 
 def post_lines(bench: str) -> tuple[list[str], list[Issue]]:
@@ -255,7 +286,9 @@ def post_lines(bench: str) -> tuple[list[str], list[Issue]]:
         value = spice_number(env(f"SIGNOFF_{parameter}")) if parameter else None
     except RecordError as err:
         raise MeasureError(str(err)) from None
-    if bench == "ramp":
+    if bench == "fshare":
+        found, issues = fshare_figures(w, vnom)
+    elif bench == "ramp":
         found, issues = ramp_figures(w, vnom, value)
     elif bench == "pulse":
         found, issues = pulse_figures(w, vnom, value)
@@ -581,17 +614,17 @@ def rdy_summary(trip_rows, op_rows) -> list[str]:
 
 
 def rdy_record(args) -> int:
-    trip = read_runs(args.trip_runs, "trip")
+    trip = read_runs(args.trip_runs, "fshare")
     op = read_runs(args.op_runs, "rdy_op")
     trip_rows, trip_gaps = sample_rows(
-        trip, args.samples, lambda r: [number(r.value("f_share")), number(r.value("l_share"))])
+        trip, args.samples, lambda r: [number(r.value("f_share")), number(r.value("vop_v"))])
     op_rows, op_gaps = sample_rows(
         op, args.op_samples,
         lambda r: [number(v) for v in r.values("iout_ua", 4)] + [number(r.value("rdy_pct"))])
     write_csv(args.trip_csv, TRIP_HEADER, trip_rows)
     write_csv(args.op_csv, OP_HEADER, op_rows)
     print("\n".join(rdy_summary(trip_rows, op_rows)))
-    print(f"{len(trip_rows)} trip samples: {args.trip_csv}; {len(op_rows)} operating points: "
+    print(f"{len(trip_rows)} trip shares: {args.trip_csv}; {len(op_rows)} operating points: "
           f"{args.op_csv}")
     for gap in trip_gaps + op_gaps:
         print(f"poibias.records rdy: error: blank row: {gap}", file=sys.stderr)

@@ -4,6 +4,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from poibias import records
@@ -94,8 +95,8 @@ def _run(folder, corner, seed, cells, figures):
 def rdy_runs(tmp_path):
     five = ("poibias_core", "poibias_mirror")
     for seed, share in ((1, 0.70), (2, 0.74), (3, 0.72)):
-        _run(tmp_path / "trip" / "spec" / "trip" / f"tt_sample_{seed}", "tt", seed, five,
-             [("f_share", share), ("l_share", 0.91)])
+        _run(tmp_path / "trip" / "spec" / "fshare" / f"tt_sample_{seed}", "tt", seed, five,
+             [("f_share", share), ("vop_v", 0.45)])
     for seed, rdy in ((1, 100), (2, 1e-7)):
         _run(tmp_path / "op" / "spec" / "rdy_op" / f"slow_sample_{seed}", "slow", seed,
              ("poibias",), [("iout_ua", 13.0 - seed)] * 4 + [("rdy_pct", rdy)])
@@ -111,7 +112,7 @@ def test_rdy_known_answer(rdy_runs, capsys):
     assert rdy_main(rdy_runs) == 0
     out = capsys.readouterr().out
     assert (rdy_runs / "trip.csv").read_text().splitlines()[1:] == [
-        "tt,1,0.7,0.91", "tt,2,0.74,0.91", "tt,3,0.72,0.91"]
+        "tt,1,0.7,0.45", "tt,2,0.74,0.45", "tt,3,0.72,0.45"]
     assert "tt               3   0.7200   0.0200   0.7000   0.7400           14.00" in out
     assert ("RDY at the operating point, slow: 2 samples, RDY under half of VDD in 1 (seeds 2); "
             "least output 11 uA") in out
@@ -126,3 +127,26 @@ def test_rdy_missing_seed(rdy_runs, capsys):
 def test_rdy_seed_beyond_samples(rdy_runs, capsys):
     assert rdy_main(rdy_runs, ops=1) == 1
     assert "seed 2 at slow: not one run per seed 1 to 1" in capsys.readouterr().err
+
+
+def _fshare_wave(trip_at=0.35, vop=0.45):
+    v = np.linspace(0.0, 0.8, 8001)
+    rdy = np.where(v >= trip_at, 1.2, 0.0)
+    return {"v-sweep": v, "rdy": rdy, "io0": 20e-6 * v / vop, "ig": 1e-5 * (vop - v) * (v > 0.01),
+            "fo": rdy, "lo": np.full(v.size, 1.2), "hb": np.full(v.size, 1.2)}
+
+
+def test_fshare_on_own_operating_point():
+    found, issues = records.fshare_figures(_fshare_wave(), 1.2)
+    assert issues == []
+    assert found["vop_v"] == pytest.approx(0.45, abs=1e-6)
+    assert found["f_share"] == pytest.approx(0.35 / 0.45, abs=2e-4)
+
+
+@pytest.mark.parametrize("wave, said", [
+    ({"trip_at": 0.5}, "RDY never crosses"),              # F does not trip below the operating point
+    ({"vop": 0.05}, "the zero-current point"),
+    ({"vop": 0.9}, "ig never changes sign")])
+def test_fshare_not_measured(wave, said):
+    with pytest.raises(records.MeasureError, match=said):
+        records.fshare_figures(_fshare_wave(**wave), 1.2)
