@@ -11,7 +11,7 @@ poibias design review
 The table below answers the findings of the design review of the plan (R1 to R9), of the
 second review of the plan (S1, S2), of the review of the built first cut (R10, R11), of the review
 of the built macro (R12 to R14), of the review of the plans for the drawn macro and the modes
-(R15 to R19) and of the built modes (R20, R21). Each row
+(R15 to R19) and of the built modes (R20 to R22). Each row
 gives the failing case, its severity, the fix and the test or run that covers it. Severity is
 *high* where a row of the specification would be judged wrong or fail in use, *medium* where a
 margin or a figure's meaning was at stake, and *low* for measurement hygiene. Figures come from the
@@ -207,13 +207,15 @@ runs named in the README's results table unless a run is named here.
        start-up bench, where RDY is judged by the own row ``startup_rdy``; the floor ramp is
        125 us; PD-low windows are 21 us), which saved only about 10% because the cost is in the
        events (Design failures, F21). That bench alone then runs at ``reltol`` 1e-4 with steps of
-       at most 0.1 us, which all 63 of its runs complete. Fault 2 is aimed at a single bias run.
+       at most 0.1 us (and ``abstol`` 1e-13, F40), which all 63 of its runs complete. Fault 2 is
+       aimed at a single bias run.
        Looser step control stopped seeds and was not taken (F29). The same sources took 9,378
        to 9,764 CPU-s on an earlier machine, over the 9,000, and 6,165 CPU-s on this one. The
        trim search steps the code within one run and the end codes run on a short deck (F34).
        Not met with the modes: the extracted devices of the trim and the enables took CI to
        17,378 CPU-s and 39.5 minutes (15,520 CPU-s and 35.2 minutes in a second run, 27,269
-       CPU-s and 62.0 minutes in the run of 5b0d45f with every bench slower), which stands in
+       CPU-s and 62.0 minutes in the run of 5b0d45f with every bench slower, 25,013 CPU-s and
+       57.2 minutes in the run of 254a37e), which stands in
        ``signoff/pending`` (F37).
      - The clean-clone CI runs of commit 1f22041 (6,165 CPU-s, 15.2 minutes on 8 cores) and of
        d2ad0cc (17,378 CPU-s, 39.5 minutes), every configuration SIGNOFF PASS; the runs of
@@ -228,3 +230,9 @@ runs named in the README's results table unless a run is named here.
      - low
      - Section 7.2 and README narrowed to the five-block build; EN drive stated.
      - Documents only; no run.
+   * - R22
+     - Slow, -20 C, mismatch: RDY never rises in seeds 13 and 81 of 400 (drawn macro); F's
+       margin was 3 sigma.
+     - high
+     - F's mirror 8:10, g = 0.8: margin 23%, 6.5 sigma (F39).
+     - Own row ``rdy_op_mc`` (100 seeds, tt and slow); ``make records-rdy``.

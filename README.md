@@ -5,8 +5,8 @@ VDD 1.08 to 1.32 V, -20 to 85 C). A local K = 4 beta-multiplier replaces a long 
 chip's main reference and feeds four 20 uA PMOS outputs (IOUT0 to IOUT3) to the current-source
 arrays and amplifiers of a data-converter chip. RDY says when the outputs can be used. While PD is
 high every output carries under 10 nA and RDY is low. The selling figure is wake-up time, from PD
-falling to every output within 2% of its final value: 1.44 us at typical and 1.83 us at the slow
-corner (1.44 and 1.81 us on the drawn macro's own extraction). Two modes are pins of the macro: a
+falling to every output within 2% of its final value: 1.46 us at typical and 1.83 us at the slow
+corner (1.45 and 1.82 us on the drawn macro's own extraction). Two modes are pins of the macro: a
 five-bit code, TRIM0 to TRIM4, trims the resistor so that a search at 27 C brings every output to
 20 uA within 2% at every corner, and EN0 to EN3 turn each output on or off while the others run.
 
@@ -38,30 +38,30 @@ The table below gives every row of the specification and the project's own rows 
 by side: the first-cut schematic, the build with all five blocks drawn, and the build with the trim
 code and the enables. "Worst" is the worst over the corners tt (1.2 V, 27 C), slow (ss, wcs,
 1.08 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C), and over both temperature ends where the row
-asks. The mismatch rows take 30 fixed seeds at each named corner.
+asks. The mismatch rows take 30 fixed seeds at each named corner (`rdy_op_mc` 100).
 
-- **With trim and enables:** `.ci/run` on a clean clone of commit 5b0d45f (a scratch folder beside
-  `../shared`, empty HOME, 2026-12-26, this machine), which ran `make test` and with it `signoff
-  run` whole on each configuration in `signoff/`. Every block is simulated from its extracted
-  netlist (capacitance), with the estimated wires between the blocks of `benches/wires.inc`
-  (30 fF each on NBG and PB), EN0 to EN3 high and the default code 18 (the power-down rows
-  `pd_pins` and `pd_pins_sch` take both enable states and codes 0, 18 and 31). All seven
-  configurations ended SIGNOFF PASS. The mirror's enable drivers gained eight devices in that
-  commit (F38), which moves the fixed seeds' mismatch draws, so the mismatch rows' samples differ
-  from those of the runs before it.
+- **With trim, enables and F at g = 0.8:** `.ci/run` on a clean clone of commit 254a37e (a scratch
+  folder beside `../shared`, empty HOME, 2026-12-26, this machine), which ran `make test` and with
+  it `signoff run` whole on each configuration in `signoff/`. Every block is simulated from its
+  extracted netlist (capacitance), with the estimated wires between the blocks of
+  `benches/wires.inc` (30 fF each on NBG and PB), EN0 to EN3 high and the default code 18 (the
+  power-down rows `pd_pins` and `pd_pins_sch` take both enable states and codes 0, 18 and 31).
+  All seven configurations ended SIGNOFF PASS. The change of comparator F (F39) kept the devices
+  and their order, so each seed draws the same chip as in the run of 5b0d45f before it, in which
+  the mirror's enable drivers had gained eight devices (F38) and moved the draws of earlier runs.
 - **Five blocks extracted:** the clean-clone CI run of commit 1f22041, before the modes (the same
   figures as the runs of 30cf5b9 and 2b5283b). The function bench runs at `reltol` 1e-4 with steps
   of at most 0.1 us since that build (section 9).
 - **Schematic:** `signoff sim ... --schematic --samples 0` on the sources of commit 32f9b62, one
   run per bench and corner (no mismatch rows).
 
-| row | figure | limit | schematic: tt / worst (where) | five blocks extracted: tt / worst | with trim and enables, extracted: tt / worst | status |
+| row | figure | limit | schematic: tt / worst (where) | five blocks extracted: tt / worst | with trim, enables and F at g = 0.8, extracted: tt / worst | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | iout_typ | `bias.iout_ua` | 18 to 22 uA at tt | 20.92 uA | 20.53 uA | 20.52 uA | met |
 | iout_range | `bias.iout_ua` | 9 to 45 uA | 16.20 to 27.98 / 13.58 (slow, -20 C) to 33.24 (fast, 85 C) | 15.84 to 27.57 / 13.19 (slow, -20 C) to 32.83 (fast, 85 C) | 15.80 to 27.62 / 13.16 (slow, -20 C) to 32.81 (fast, 85 C) | met |
 | line | `line.change_pct` | at most 5 % | 1.83 / 2.14 (slow) | 1.91 / 2.38 (slow) | 2.22 / 2.78 (slow) | met |
-| wakeup | `function.wake_us` | at most 5 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.44 / 1.83 (slow) | met |
-| wakeup_2us (stretch) | `function.wake_us` | at most 2 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.44 / 1.83 (slow) | met |
+| wakeup | `function.wake_us` | at most 5 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.46 / 1.83 (slow) | met |
+| wakeup_2us (stretch) | `function.wake_us` | at most 2 us | 1.42 / 1.74 (slow) | 1.44 / 1.82 (slow) | 1.46 / 1.83 (slow) | met |
 | pd_supply | `function.pd_ivdd_na` | at most 100 nA at fast | 45.0 nA | 45.1 nA | 71.2 nA | met |
 | mismatch | `bias.pair_pct`, sigma of 30 seeds | at most 2 % at tt | not run | 0.246 % | 0.217 % | met |
 | overhead | `bias.ovh_ua` | at most 75 uA at tt | 57.9 uA | 56.8 uA | 57.0 uA | met |
@@ -69,18 +69,18 @@ asks. The mismatch rows take 30 fixed seeds at each named corner.
 | off_iout | `function.off_na` | at most 10 nA | 0.73 / 2.30 (fast) | 1.00 / 2.45 (fast) | 0.18 / 0.18 (tt) | met |
 | off_rdy | `function.off_rdy_pct` | at most 10 % of VDD | 4.7e-6 / 2.3e-5 (fast) | 4.0e-6 / 2.3e-5 (fast) | 4.0e-6 / 2.2e-5 (fast) | met |
 | rdy_early | `function.rdy_frac` | at least 0.5 | 0.847 / 0.652 (fast) | 0.848 / 0.633 (fast) | 0.722 / 0.576 (fast) | met |
-| rdy_time | `function.rdy_us` | at most 5 us | 1.18 / 1.49 (slow) | 1.29 / 1.64 (slow) | 1.29 / 1.63 (slow) | met |
+| rdy_time | `function.rdy_us` | at most 5 us | 1.18 / 1.49 (slow) | 1.29 / 1.64 (slow) | 1.20 / 1.50 (slow) | met |
 | startup | `startup.iout_min_ua` | at least 9 uA | 16.20 (-20 C) / 13.58 (slow, -20 C) | 15.84 (-20 C) / 13.19 (slow, -20 C) | 15.80 (-20 C) / 13.16 (slow, -20 C) | met |
-| rdy_early_mc | `function.rdy_frac`, 30 seeds | at least 0.5 at tt and slow | not run | 0.816 (tt seed 19); slow 0.869 | 0.680 (tt seed 6); slow 0.645 (seed 17) | met |
-| rdy_time_mc | `function.rdy_us`, 30 seeds | at most 5 us at tt and slow | not run | tt 1.68; 2.81 (slow seed 14) | tt 1.42; 1.92 (slow seed 28) | met |
+| rdy_early_mc | `function.rdy_frac`, 30 seeds | at least 0.5 at tt and slow | not run | 0.816 (tt seed 19); slow 0.869 | 0.681 (tt seed 6); slow 0.644 (seed 17) | met |
+| rdy_time_mc | `function.rdy_us`, 30 seeds | at most 5 us at tt and slow | not run | tt 1.68; 2.81 (slow seed 14) | tt 1.28; 1.65 (slow seed 27) | met |
 | loop_gain | `loopgain.peak` | below 1 | 0.596 / 0.605 (slow) | 0.600 / 0.610 (slow) | 0.600 / 0.610 (slow) | met |
 | kick_leak | `kick.leak_na` | at most 10 nA | 0.015 (-20 C) / 0.087 (fast, 85 C) | 0.015 (-20 C) / 0.086 (fast, 85 C) | 0.015 (-20 C) / 0.086 (fast, 85 C) | met |
 | function_tt | `function.errors` | 0 at tt | 0 | 0 | 0 | met |
 | function | `function.errors` | 0 | 0 at every corner | 0 at every corner and seed | 0 at every corner and seed | met |
 | model | `model.err_pct` | at most 3 % | not run | 0.056 / 0.170 (fast) | 0.078 / 0.168 (fast) | met |
-| model_supply (own) | `model.ivdd_err_pct` | at most 5 % | not run | 0.248 / 0.354 (slow) | 0.311 / 0.522 (slow) | met |
+| model_supply (own) | `model.ivdd_err_pct` | at most 5 % | not run | 0.248 / 0.354 (slow) | 0.319 / 0.523 (slow) | met |
 | kick_release (own) | `kick.release_share` | 0.10 to 0.60 | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | 0.43 (-20 C), 0.20 (85 C) / 0.18 (slow, 85 C) to 0.47 (fast, -20 C) | 0.41 (-20 C), 0.19 (85 C) / 0.16 (slow, 85 C) to 0.44 (fast, -20 C) | met |
-| rdy_trip_f (own) | `trip.f_share` | 0.80 to 0.92 | 0.858 / 0.854 to 0.860 | 0.866 / 0.860 to 0.871 | 0.866 / 0.860 to 0.870 | met |
+| rdy_trip_f (own) | `trip.f_share` | 0.62 to 0.84, s(0.8); 0.80 to 0.92, s(0.9), for the first two columns | 0.858 / 0.854 to 0.860 | 0.866 / 0.860 to 0.871 | 0.712 / 0.708 to 0.712 | met |
 | rdy_trip_l (own) | `trip.l_share` | 0.85 to 0.95 | 0.911 / 0.907 to 0.914 | 0.915 / 0.912 to 0.917 | 0.915 / 0.912 to 0.917 | met |
 | startup_rdy (own) | `startup.rdy_frac` | at least 0.5 | not run | 0.900 (-20 C), 0.770 (85 C) / 0.671 (fast, 85 C) | 0.870 (-20 C), 0.675 (85 C) / 0.578 (fast, 85 C) | met |
 | en_off (own) | `en.off_na` | at most 10 nA | not built | not built | 0.011 / 0.054 (fast) | met |
@@ -96,6 +96,15 @@ With the trim and the enables every row stays met, but two margins shrank: the l
 from 2.38 to 2.78% at slow and the least output share with RDY high at tt fell from 0.848 to
 0.722 (the fast corner's, 0.576, is the row's worst). The causes were not isolated.
 
+Comparator F at g = 0.9 left RDY at 0 V at the operating point in slow seeds 13 and 81 of the
+drawn macro (row `rdy_op_mc` on the sources of commit f0cb2a7); in a wake of seed 13 the outputs
+settled in 1.87 us and RDY stayed low for the whole 30 us window. At g = 0.8 RDY is high at the
+operating point in all 100 seeds at tt and at slow, and in that wake it rose at 1.59 us with
+every output at 0.955 of final (a one-off run of the long records' wake deck on the drawn macro,
+slow seeds 1 to 13, on the sources of commits 6edff0f and fc19306). The clean-clone CI run of
+fc19306 stopped in slow seeds 29 and 30 of the function bench, at a wake's clamp release; the
+bench has run at abstol 1e-13 since (F40).
+
 A first run of the five-block build missed `rdy_early_mc` in slow seeds 13 and 15: RDY passed
 VDD/2 for a few ns at VDD 0.57 V over zero outputs on the 1 us climb after the 200 ns supply
 collapse, because the drawn detector's comparator nodes followed VDD up through their wiring. A
@@ -105,26 +114,27 @@ within its 5 us.
 
 The drawn blocks and the macro have one row each, judged on the block alone with its next stage as
 load, or on the whole drawn macro, by the analog configuration of each (`signoff/poibias_core.toml`
-to `signoff/poibias_macro.toml`). Each ended SIGNOFF PASS in the CI run of 5b0d45f, with DRC,
+to `signoff/poibias_macro.toml`). Each ended SIGNOFF PASS in the CI run of 254a37e, with DRC,
 LVS and the row passing, and the macro's LEF check too. The schematic column is from the
 five-block build's sources (1f22041).
 
-| row | figure | limit | schematic | extracted, 1f22041 | extracted, 5b0d45f | status |
+| row | figure | limit | schematic | extracted, 1f22041 | extracted, 254a37e | status |
 |---|---|---|---|---|---|---|
 | core_branch | `core.branch_ua` | 9 to 11 uA at tt | 10.47 uA | 10.28 uA | 10.32 uA | met |
 | mirror_gain | `mirror.gain_err_pct` | at most 5 %, every corner, -20 and 85 C | 0.930 % (fast, -20 C) | 0.930 % (fast, -20 C) | 0.920 % (slow, -20 C) | met |
 | kick_leak_drawn | `kick.leak_na` | at most 10 nA, every corner, -20 and 85 C | 0.0873 nA (fast, 85 C) | 0.0863 nA (fast, 85 C) | 0.0863 nA (fast, 85 C) | met |
 | pd_off_drawn | `pd.off_na` | at most 10 nA, every corner, -20 and 85 C | 1.75 nA (fast, 85 C) | 1.75 nA (fast, 85 C) | 1.75 nA (fast, 85 C) | met |
 | rdy_share_drawn | `rdy.share_min` | at least 0.5, every corner | 0.949 (slow) | 0.949 (slow) | 0.948 (slow) | met |
-| macro_wakeup | `wake.wake_us` | at most 5 us, every corner | 1.71 us (slow) | 1.81 us (slow) | 1.81 us (slow) | met |
+| macro_wakeup | `wake.wake_us` | at most 5 us, every corner | 1.71 us (slow) | 1.81 us (slow) | 1.82 us (slow) | met |
+| rdy_op_mc (own) | `rdy_op.rdy_pct`, 100 seeds | at least 50 % of VDD at tt and slow | not run | not run | 100.0 in every seed | met |
 
 The RDY floor (`function.rdy_floor_v`) was 0.05 V, the end of the closing ramp, at tt, slow and
 fast and in every seed of the mismatch runs, in all three builds. RDY stayed below VDD/2 all the
 way down. The bias bench prints `bias.ovh_ua`, the supply current less the outputs, at every
 corner and both temperature ends. Only tt, 27 C is held by the overhead row, and the worst case
 and each block's share are in the datasheet (section 7.1). Signoff's `wiring_fF` gives the
-extracted wiring of each cell in the CI run of 5b0d45f: 151.8 fF in the core, 236.7 fF in the
-mirror, 30.7 fF in the kick, 74.9 fF in the PD buffer, 459.5 fF in the detector and 1241 fF in the
+extracted wiring of each cell in the CI run of 254a37e: 151.8 fF in the core, 236.7 fF in the
+mirror, 30.7 fF in the kick, 74.8 fF in the PD buffer, 458.1 fF in the detector and 1240 fF in the
 whole macro.
 
 The crossings of process, passives, supply and temperature (slow and cold, fast and hot at low
@@ -134,7 +144,7 @@ are in `docs/crossings.md`. They were not rerun with all five blocks drawn. No r
 points missed. The cascode NC2 is in triode by 77 to 84 mV at 85 C and 1.08 V, and the line row
 still holds there (at most 2.38 %).
 
-Faults planted by a patch on a copy, each caught in the CI run of 5b0d45f:
+Faults planted by a patch on a copy, each caught in the CI run of 254a37e:
 
 | fault | patch | caught by |
 |---|---|---|
@@ -203,6 +213,8 @@ or the design review table (R, S):
   PDI, against the coupling of the drawn D tracks (F35).
 - Each enable driver's pull-down is two NMOS in series, which hold the supply off with the enable
   low while PD is high (F38).
+- Comparator F runs at g = 0.8, not 0.9: at 0.9 the core's own offsets, which its replicas do not
+  follow, left F without margin at the operating point in a few slow samples (F39).
 
 ## 5. Operation
 
@@ -210,7 +222,9 @@ With PD high the PD buffer clamps NBG to VSS and PB to VDD, opens the N2 footer 
 off, so the outputs carry leakage only. When PD falls, the clamps release about 25 ns later, the
 kick pulls NBG up through rhigh until the sense PMOS on PB sees about 0.3 of the final core current,
 and the loop settles on its own. RDY rises when three comparators agree. F compares the N1
-replica with the N2 replica and is set to trip at 0.80 to 0.92 of final. L compares one
+replica, through a PMOS mirror of gain 1/0.8, with the N2 replica, and trips at 0.62 to 0.84 of
+final; at the operating point its margin of 23% covers the offsets of the core and of its replicas
+over 6 sigma at slow (F39). L compares one
 output-type PMOS with a half-scale N2 replica and holds RDY low while the outputs lag NBG. H holds RDY low while VDD lacks
 the outputs' headroom, and in a supply collapse it drops RDY before the outputs halve.
 
@@ -268,7 +282,7 @@ Each block is drawn by its own gdstk file in `layout/` (`core.py`, `mirror.py`, 
 time, and the files draw every wire, ring and label themselves. `make layout` writes the six GDS
 files to `build/layout/` and the macro's LEF abstract, which Magic's `lef write` makes from the
 top's GDS (`layout/lef.tcl`), to `build/lef/poibias.lef`. `make plots` renders the pictures below.
-The sizes and areas are signoff's, from each block's own configuration in the CI run of 5b0d45f.
+The sizes and areas are signoff's, from each block's own configuration in the CI run of 254a37e.
 
 | cell | size (um) | area (um2) | devices in LVS | DRC (kit deck) | LVS |
 |---|---|---|---|---|---|
@@ -297,7 +311,7 @@ the cap_cmim. Dummy devices with tied gates close every array, and wide metal ru
 sources to R. The mirror interleaves the units of its four outputs about one centre, with dummies
 at the row ends and a p+ guard ring. The detector matches its replicas as the core matches its
 own devices: N1' amid the four N2' units at the core's unit and pitch, R' and 2R'' from the
-core's strip in one orientation with dummy strips, F's 9:10 PMOS mirror and L's unit with its
+core's strip in one orientation with dummy strips, F's 8:10 PMOS mirror and L's unit with its
 half-scale replica interleaved about their centres, dummies at every array end, and the gates
 and inverters in a corner of their own. A cap_cmim on each comparator node, FN and LN, lies over
 the resistor strips (F28). The kick and the PD buffer are one PMOS row over one NMOS
@@ -332,8 +346,9 @@ every one is 0. They were all 0 in the run named in section 2.
 ## 8. Records
 
 Sweeps too long for CI are make targets whose results are recorded in `docs/records.md` with
-their runs and failures, all on transistors with the core and the mirror extracted. They were not
-rerun with all five blocks drawn, nor with the trim and the enables.
+their runs and failures, on transistors. The first five have the core and the mirror extracted
+and were not rerun with all five blocks drawn, nor with the trim and the enables; `make
+records-rdy` ran on the sources of commit eb933ef, every block extracted.
 
 | target | what | result |
 |---|---|---|
@@ -342,6 +357,7 @@ rerun with all five blocks drawn, nor with the trim and the enables.
 | `make records-ramp` | supply ramps of 1 us to 10 ms at each corner, PD low | every ramp starts, RDY share at least 0.819 |
 | `make records-pd` | PD pulses of 1 ns to 1 us at each corner | every pulse powers down, back within 1.26 to 1.83 us |
 | `make records-mc` | 200 seeds at typical | outputs 20.41 uA mean, 0.546 uA sigma; RDY share at least 0.919 |
+| `make records-rdy` | comparator F's trip share, 40 seeds at each corner (five blocks extracted); RDY at the operating point, 400 slow seeds (drawn macro, extracted); F at g = 0.8 | share 0.700 mean, 0.035 sigma, 0.598 to 0.784 at slow; F trips below the operating point in every seed; RDY high in all 400 |
 
 ## 9. Commands
 
@@ -356,50 +372,51 @@ rerun with all five blocks drawn, nor with the trim and the enables.
   `make example` fits the card at typical and runs the example deck.
 - `make datasheet` reruns the datasheet's decks, redraws its plots and rewrites its generated
   tables from the last `make test` and `make records`.
-- `make records` runs the five long records of section 8 (about 32 minutes on three cores).
+- `make records` runs the six long records of section 8 (about 32 minutes on three cores for the
+  first five, and about 46 minutes for `make records-rdy`).
 - `make sizing` regenerates the gm/ID, inverter delay and core-supply tables in `sizing/` from the
   kit's models.
 
-CI on a clean clone of commit 5b0d45f took 3,718 s (62.0 minutes) on this 8-core machine and 27,269
-CPU-s (user 27,114 s, system 156 s, as `time` reports them for `.ci/run`), with every configuration
-SIGNOFF PASS. The clean-clone run of dc98330, which adds documents, the datasheet generator's
-wording and its tests, gave every figure again and took 29,763 CPU-s (user 29,597 s, system 166 s)
-and 67.1 minutes. That is over the CI budget of 9,000 CPU-s and 30 minutes, and it stands in
-`signoff/pending` (Design failures, F37). In the run of 5b0d45f, `make test` took 3,699 s: 3,486 s
-for `signoff/poibias.toml` (spec check and faults 1 and 2), 96 s for `signoff/poibias_macro.toml`
-(DRC, LVS, LEF and the wake row on the drawn macro), and 9 to 16 s for each of the five block
-configurations. Every bench took about 1.5 times as long as in the clean-clone run of d2ad0cc
-earlier that day (17,378 CPU-s, 39.5 minutes), on a machine of the same kind: the bias bench 911 s
-against 619, the function bench 18,900 s against 12,174. The function deck at tt, run here one
-after the other, took 278 CPU-s on the sources of 49c3cf5 and 250 CPU-s on those of 5b0d45f, so the
-eight devices that 5b0d45f adds do not account for it, and its new `pd_state` bench took 50 s. The
-earlier clean-clone runs took 15,520 CPU-s (4cae8b3) and 16,975 CPU-s (123c31d); before the trim
-and the enables, the run of 1f22041 took 6,165 CPU-s and 15.2 minutes, within the budget, and the
-same sources took 9,378 and 9,764 CPU-s in the runs of 2b5283b and 30cf5b9 on an earlier machine of
-this kind. The table below gives each bench's runs and their time in the run of 5b0d45f, summed
-over its runs from each run folder's file times, with signoff running eight at a time. The function
-bench takes about 300 s a run and seven tenths of the total.
+CI on a clean clone of commit 254a37e took 3,432 s (57.2 minutes) on this 8-core machine and 25,013
+CPU-s (user 24,868 s, system 145 s, as `time` reports them for `.ci/run`), with every configuration
+SIGNOFF PASS, while two long records ran beside it at the lowest priority. That is over the CI
+budget of 9,000 CPU-s and 30 minutes, and it stands in `signoff/pending` (Design failures, F37).
+`make test` took 3,412 s: 3,204 s for `signoff/poibias.toml` (spec check and faults 1 and 2),
+112 s for `signoff/poibias_macro.toml` (DRC, LVS, LEF, the wake row and the 200 operating points
+of `rdy_op_mc` on the drawn macro), and 6 to 15 s for each of the five block configurations. The
+clean-clone runs before it took 27,269 CPU-s and 62.0 minutes (5b0d45f) and 29,763 CPU-s and 67.1
+minutes (dc98330, documents only on top), every bench about 1.5 times its time in the run of
+d2ad0cc earlier on 2026-12-26 (17,378 CPU-s, 39.5 minutes) on a machine of the same kind; the
+function deck at tt, run there one after the other, took 278 CPU-s on the sources of 49c3cf5 and
+250 CPU-s on those of 5b0d45f. The earlier clean-clone runs took 15,520 CPU-s (4cae8b3) and 16,975
+CPU-s (123c31d); before the trim and the enables, the run of 1f22041 took 6,165 CPU-s and 15.2
+minutes, within the budget, and the same sources took 9,378 and 9,764 CPU-s in the runs of
+2b5283b and 30cf5b9 on an earlier machine of this kind. The table below gives each bench's runs
+and their time in the run of 254a37e, summed over its runs from each run folder's file times,
+with signoff running eight at a time. The function bench takes about 280 s a run and seven tenths
+of the total.
 
 | configuration | bench | runs | summed time (s) | longest run (s) |
 |---|---|---|---|---|
-| poibias | function | 63 | 18900 | 354 |
-| poibias | trim | 33 | 2562 | 117 |
-| poibias | trim_ends | 8 | 947 | 128 |
-| poibias | bias | 37 | 911 | 30 |
-| poibias | model | 3 | 646 | 220 |
-| poibias | startup | 6 | 634 | 116 |
-| poibias | trip | 3 | 484 | 180 |
-| poibias | kick | 6 | 356 | 70 |
-| poibias | gm | 3 | 223 | 81 |
-| poibias | en | 3 | 139 | 56 |
-| poibias | line | 3 | 77 | 31 |
-| poibias | pd_state | 6 | 50 | 10 |
+| poibias | function | 63 | 17376 | 334 |
+| poibias | trim | 33 | 2364 | 107 |
+| poibias | bias | 37 | 1035 | 42 |
+| poibias | trim_ends | 8 | 841 | 121 |
+| poibias | startup | 6 | 648 | 115 |
+| poibias_macro | rdy_op | 200 | 572 | 6 |
+| poibias | model | 3 | 529 | 180 |
+| poibias | trip | 3 | 422 | 158 |
+| poibias_macro | wake | 3 | 281 | 97 |
+| poibias | kick | 6 | 268 | 49 |
+| poibias | gm | 3 | 215 | 77 |
+| poibias | en | 3 | 128 | 44 |
+| poibias | line | 3 | 96 | 38 |
+| poibias | pd_state | 6 | 43 | 8 |
+| poibias_rdy | rdy | 3 | 37 | 13 |
+| poibias_kick | kick | 6 | 13 | 3 |
+| poibias_mirror | mirror | 6 | 12 | 2 |
 | poibias | loopgain | 3 | 10 | 4 |
-| poibias_macro | wake | 3 | 270 | 92 |
-| poibias_rdy | rdy | 3 | 39 | 14 |
-| poibias_mirror | mirror | 6 | 17 | 4 |
-| poibias_kick | kick | 6 | 16 | 4 |
-| poibias_pd | pd | 6 | 9 | 2 |
+| poibias_pd | pd | 6 | 7 | 2 |
 | poibias_core | core | 1 | 2 | 2 |
 
 Looser step control for the function bench was tried on all 63 of its runs and not taken:

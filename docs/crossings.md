@@ -136,6 +136,9 @@ detector's DC trip shares from bench `trip`, both mixed.
 | 7 | ffwcs, 1.08 V, 85 C  | 0.0869  | 0.1972 | 0.8715 | 0.9195 |
 | 8 | ffwcs, 1.32 V, 85 C  | 0.0895  | 0.2644 | 0.8658 | 0.9222 |
 
+These runs had comparator F at g = 0.9, whose row then read 0.80 to 0.92. F is now at g = 0.8,
+with the row at 0.62 to 0.84 (Design failures, F39), and the crossings were not rerun with it.
+
 ## 7. Function sequence
 
 The power-down, wake, ready and supply sequence came from the macro configuration, bench

@@ -472,6 +472,7 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   minutes, every bench about 1.5 times its time in the run of d2ad0cc, the bias bench as much as
   the function bench; run one after the other on that machine, the function deck at tt took 278
   CPU-s on the sources before F38 and 250 after it.
+- **Later run:** the clean-clone run of 254a37e (F39, F40) took 25,013 CPU-s and 57.2 minutes.
 
 ## F38. Power-down supply current over 100 nA with the enables low (design review R20)
 - **Failed:** PD high at fast, 85 C, EN0 to EN3 low: 99.0, 99.7 and 100.7 nA at codes 0, 18 and
@@ -490,3 +491,46 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
   inverter's threshold, 0.52 V at slow against 0.42, which narrowed the make-before-break:
   `en.glitch_pct` at slow went from 0.90 to 1.23% (extracted, limit 2) and from 0.072 to 0.110%
   on the schematic. L 0.45 over L 0.45 trips at 0.455 V and gave 0.908% extracted.
+
+## F39. RDY never rose in some slow samples: comparator F's margin at the operating point (design review R22)
+- **Failed:** the drawn macro, extracted, at slow (-20 C, 1.08 V) with fixed mismatch seeds, PD
+  low, the default code and the enables high: RDY stayed at 0 V at the operating point in seeds
+  13 and 81 of 400 (bench `rdy_op`, row `rdy_op_mc`), with the outputs at 12.00 and 11.76 uA
+  against a mean of 13.07 uA. Such a chip wakes and settles but never raises RDY. The 30-seed rows
+  `rdy_early_mc` and `rdy_time_mc` had drawn no such sample.
+- **Cause:** F trips where I1'(NBG)/g = I2'(NBG). At the core's operating point its current
+  margin is 1/g less two offsets: the core's own, which moves the operating point, and the
+  replicas', which do not follow it. With g = 0.9 the margin was 9.4% mean and 3.1% sigma over 200
+  slow seeds (a scratch deck with F's output node forced, the detector from its schematic, the
+  other blocks extracted), 3.0 sigma; its least sample had 0.1%. Of the sigma, 2.2% came from the
+  detector and 2.2% from the rest of the macro. R6's ratio sigma (1.5% at tt, F20) was taken with
+  NBG and PB held at their final values, so it left out the core's share.
+- **Fix:** g = 0.8. The centre diode unit of F's PMOS mirror is a dummy, so the mirror is 8 diode
+  to 10 output units about one centroid, in the same footprint: the outlines, the LEF and the
+  extracted device order stay, and each seed draws the same chip. The scratch deck gave 23.0%
+  mean, 3.5% sigma and 12.7% least (N1' alone 2.3% of the sigma, the detector's other devices
+  1.0%, the rest of the macro 2.5%), and RDY rose in seeds 13 and 81. F's DC trip share fell from
+  0.866 to 0.712 at tt, still above the 0.5 of `rdy_early`, and the function bench's least output
+  share with RDY high stayed 0.722 / 0.763 / 0.576 (tt / slow / fast): L and the outputs' lag, not
+  F, set RDY's rise on a wake. The own row `rdy_trip_f` holds F's share to s(g), 0.62 to 0.84 for
+  g = 0.8 (it was 0.80 to 0.92 for g = 0.9).
+- **Record:** `make records-rdy` on eb933ef: F's trip share of each seed's own operating point,
+  40 seeds a corner, 0.706 / 0.700 / 0.705 mean and 0.025 / 0.035 / 0.018 sigma (tt / slow /
+  fast), least 0.597 at slow; F tripped below the operating point in every seed, and RDY was high
+  at the operating point of the drawn macro in all 400 slow seeds (Long records, section 7).
+- **Weighed, not run:** a larger N1' (four units in series and parallel) cuts only the replica's
+  2.3%, and with `rdy_trip_f` kept at 0.80 to 0.92 it would have left about 4 sigma; a larger N1
+  in the core means redrawing the core.
+
+## F40. Two slow seeds of the function bench stopped at a wake's clamp release
+- **Failed:** the clean-clone CI run of fc19306 (F39's fix): slow seeds 29 and 30 of the function
+  bench stopped with "timestep too small ... trouble with node xdut.nb" at 42.0197 and 73.0187 us,
+  18 ns into the first and the second wake, so `rdy_early_mc` and `rdy_time_mc` had no value there
+  and `signoff/poibias.toml` ended SIGNOFF FAIL. The same seeds had run on the sources before F39.
+- **Cause:** not isolated. At the stop the PD buffer's delay node DA was falling by 0.12 V a step
+  while its clamp still held NBG within 10 nV of VSS, where the currents at NBG are pA, below the
+  default abstol of 1 pA. The change of F39 only moved ngspice's steps there.
+- **Fix:** the function bench runs at abstol 1e-13. Both stopped decks, rerun alone to 50 and 80
+  us, ran through with it, and also with vntol 1e-7, reltol 5e-5, chgtol 1e-15 or steps of at most
+  0.05 us; they stopped again as they were. The function deck at tt took 279 CPU-s at abstol 1e-13
+  against 275 as it was. In the clean-clone CI run of 254a37e all 63 runs of the bench completed.

@@ -44,9 +44,11 @@ an 8-core machine shared with other work. CPU is user plus system time of signof
 | `make records-ramp` | 15 | `build/records/ramp.csv` | 107 | 240 |
 | `make records-pd`   | 30 | `build/records/pd.csv`   | 230 | 663 |
 | `make records-mc`   | 203 bias, 200 wake | `build/records/mc.csv` | 1312 | 3873 |
+| `make records-rdy`  | 120 fshare, 400 rdy_op | `build/records/rdy-share.csv`, `build/records/rdy-op.csv` | 2738 | 6009 |
 
-The five targets together (`make records`) took 1899 s of wall time and 5467 s of CPU time in these
-runs. Each target also draws both layouts again, in about 3 s.
+The first five targets together took 1899 s of wall time and 5467 s of CPU time in these runs.
+`make records-rdy` came later (section 7); its time is that of its two `signoff sim` commands, run
+beside a CI run on the same machine. Each target also draws both layouts again, in about 3 s.
 
 ## 2. Output current against temperature
 
@@ -283,15 +285,48 @@ The `mismatch` row's figure, the sigma of (IOUT0 - IOUT3) over their mean, was 0
 and the slowest RDY 1.906 us, against the 0.5 and 5 us of the ready rows. The wake time itself
 (the wake bench's `wake_us`) ranged from 1.413 to 1.533 us with a sigma of 0.0236 us.
 
-## 7. Failures
+## 7. Comparator F under mismatch
+
+`make records-rdy` records comparator F's margin in two runs on the sources of commit eb933ef (F at
+g = 0.8, Design failures, F39):
+
+```
+signoff sim records/records.toml fshare --corner tt,slow,fast --samples 40 -j 3 --out build/records/rdy-share
+signoff sim signoff/poibias_macro.toml rdy_op --corner slow --samples 400 -j 3 --out build/records/rdy-op
+python3 -m poibias.records rdy build/records/rdy-share.csv build/records/rdy-op.csv \
+  build/records/rdy-share build/records/rdy-op --samples 40 --op-samples 400
+```
+
+The first runs the deck `records/fshare.sp` through the row `records_f_share`: the five blocks,
+extracted, placed at the top level with NBG forced and swept up from 0 V in 0.1 mV steps, PB left
+to the core. Each sample's own operating point is where the current of the forcing source changes
+sign for the last time, and F's trip share is IOUT0 where RDY rises (F tripping, L and H high)
+over IOUT0 there. The trip bench of CI cannot serve under mismatch: its reference macro draws
+another chip than its forced copy. The second runs the CI row `rdy_op_mc`'s deck on the drawn
+macro's extraction with 400 seeds: the DC operating point with PD low, then 2 us on from it.
+
+| corner | seeds | F's trip share, mean | sigma | least (seed) | greatest (seed) | (1 - mean) / sigma |
+|---|---|---|---|---|---|---|
+| tt   | 40 | 0.7058 | 0.0247 | 0.6342 (32) | 0.7647 (31) | 11.9 |
+| slow | 40 | 0.6997 | 0.0347 | 0.5975 (32) | 0.7838 (31) | 8.7 |
+| fast | 40 | 0.7045 | 0.0175 | 0.6548 (32) | 0.7457 (31) | 16.8 |
+
+F tripped below the operating point in every seed at every corner, and above half of final in
+every one. At slow, -20 C, RDY was high (100% of VDD) at the operating point in all 400 seeds,
+with the outputs at 11.69 to 14.16 uA. The same 400 seeds on the sources before F39 (g = 0.9;
+a first cut of the `rdy_op` deck that printed its figures from ngspice) kept RDY at 0 V in seeds
+13 and 81.
+
+## 8. Failures
 
 Every run of the records above finished and printed its figures, and no record has a blank cell or
-a broken invariant. Two runs of the targets were made and replaced, and they are listed here.
+a broken invariant. Three runs of the targets were made and replaced, and they are listed here.
 
 | run | what happened | cost (wall, CPU) | action |
 |---|---|---|---|
 | first `make records-vdd` | one `signoff sim` with `--corner tt,slow,fast --at vdd=...` ran 117 runs, because `iout_range` added -20 and 85 C to every corner and VDD. The collector found three runs at each corner and VDD and stopped without writing the CSV file. | 246 s, 726 s | the target now runs one corner at a time with `--at temp` at the corner's own temperature |
 | first `make records-pd` | finished without error, before the greatest share was added to the pulse figures | 226 s, 670 s | run again, and every figure common to both runs agreed to the digits printed |
+| first `make records-rdy` | ran at the lowest priority beside a CI run, and 3 of the 40 tt runs of `fshare` reached signoff's 30-minute limit; the collector stopped on the first of them | 4267 s, 4062 s (`fshare`) | `fshare` run again at normal priority beside the next CI run; the 117 runs common to both agreed to the digits printed |
 
 `signoff sim` exited with status 1 in `make records-temp` and in the slow and fast commands of
 `make records-vdd`. In each case the misses were `iout_typ` and `overhead` away from tt, which the
