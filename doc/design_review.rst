@@ -231,8 +231,8 @@ runs named in the README's results table unless a run is named here.
      - Section 7.2 and README narrowed to the five-block build; EN drive stated.
      - Documents only; no run.
    * - R22
-     - Slow, -20 C, mismatch: RDY never rises in seeds 13 and 81 of 400 (drawn macro); F's
-       margin was 3 sigma.
+     - Slow, -20 C: RDY never rises in seeds 13 and 81 of 400 (drawn macro); F's margin 3
+       sigma.
      - high
-     - F's mirror 8:10, g = 0.8: margin 23%, 6.5 sigma (F39).
-     - Own row ``rdy_op_mc`` (100 seeds, tt and slow); ``make records-rdy``.
+     - F's mirror 8:10, g = 0.8: 6.5 sigma (F39).
+     - Own row ``rdy_op_mc``; ``make records-rdy``.

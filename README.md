@@ -96,15 +96,6 @@ With the trim and the enables every row stays met, but two margins shrank: the l
 from 2.38 to 2.78% at slow and the least output share with RDY high at tt fell from 0.848 to
 0.722 (the fast corner's, 0.576, is the row's worst). The causes were not isolated.
 
-Comparator F at g = 0.9 left RDY at 0 V at the operating point in slow seeds 13 and 81 of the
-drawn macro (row `rdy_op_mc` on the sources of commit f0cb2a7); in a wake of seed 13 the outputs
-settled in 1.87 us and RDY stayed low for the whole 30 us window. At g = 0.8 RDY is high at the
-operating point in all 100 seeds at tt and at slow, and in that wake it rose at 1.59 us with
-every output at 0.955 of final (a one-off run of the long records' wake deck on the drawn macro,
-slow seeds 1 to 13, on the sources of commits 6edff0f and fc19306). The clean-clone CI run of
-fc19306 stopped in slow seeds 29 and 30 of the function bench, at a wake's clamp release; the
-bench has run at abstol 1e-13 since (F40).
-
 A first run of the five-block build missed `rdy_early_mc` in slow seeds 13 and 15: RDY passed
 VDD/2 for a few ns at VDD 0.57 V over zero outputs on the 1 us climb after the 200 ns supply
 collapse, because the drawn detector's comparator nodes followed VDD up through their wiring. A
@@ -379,7 +370,10 @@ records-rdy` ran on the sources of commit eb933ef, every block extracted.
 
 CI on a clean clone of commit 254a37e took 3,432 s (57.2 minutes) on this 8-core machine and 25,013
 CPU-s (user 24,868 s, system 145 s, as `time` reports them for `.ci/run`), with every configuration
-SIGNOFF PASS, while two long records ran beside it at the lowest priority. That is over the CI
+SIGNOFF PASS, while two long records ran beside it at the lowest priority. The clean-clone run of
+eb933ef, which adds only the long record's deck, its collector and their tests, gave the same
+values in every configuration and took 28,738 CPU-s (user 28,571 s, system 167 s) and 78.4
+minutes, with long records running beside it at normal priority. That is over the CI
 budget of 9,000 CPU-s and 30 minutes, and it stands in `signoff/pending` (Design failures, F37).
 `make test` took 3,412 s: 3,204 s for `signoff/poibias.toml` (spec check and faults 1 and 2),
 112 s for `signoff/poibias_macro.toml` (DRC, LVS, LEF, the wake row and the 200 operating points

@@ -517,7 +517,10 @@ folder; `signoff sim` runs are named by bench and corner). Figures are from the 
 - **Record:** `make records-rdy` on eb933ef: F's trip share of each seed's own operating point,
   40 seeds a corner, 0.706 / 0.700 / 0.705 mean and 0.025 / 0.035 / 0.018 sigma (tt / slow /
   fast), least 0.597 at slow; F tripped below the operating point in every seed, and RDY was high
-  at the operating point of the drawn macro in all 400 slow seeds (Long records, section 7).
+  at the operating point of the drawn macro in all 400 slow seeds (Long records, section 7). The
+  same share run on 6edff0f (g = 0.9) gave 0.859 / 0.862 / 0.855 mean and 0.027 / 0.038 / 0.019
+  sigma, 3.6 sigma from the final at slow, greatest 0.955 (2 of its tt runs timed out at the
+  lowest priority beside CI).
 - **Weighed, not run:** a larger N1' (four units in series and parallel) cuts only the replica's
   2.3%, and with `rdy_trip_f` kept at 0.80 to 0.92 it would have left about 4 sigma; a larger N1
   in the core means redrawing the core.

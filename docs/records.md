@@ -313,9 +313,7 @@ macro's extraction with 400 seeds: the DC operating point with PD low, then 2 us
 
 F tripped below the operating point in every seed at every corner, and above half of final in
 every one. At slow, -20 C, RDY was high (100% of VDD) at the operating point in all 400 seeds,
-with the outputs at 11.69 to 14.16 uA. The same 400 seeds on the sources before F39 (g = 0.9;
-a first cut of the `rdy_op` deck that printed its figures from ngspice) kept RDY at 0 V in seeds
-13 and 81.
+with the outputs at 11.69 to 14.16 uA.
 
 ## 8. Failures
 
