@@ -43,7 +43,7 @@ STOP_TOL = 1e-9
 
 HEADER = ["corner", "process", "vdd_v", "temp_c", *(f"iout{k}_ua" for k in range(4))]
 MC_HEADER = ["sample", *(f"iout{k}_ua" for k in range(4)), "rdy_frac", "rdy_us"]
-TRIP_HEADER = ["corner", "sample", "f_share", "vop_v"]
+SHARE_HEADER = ["corner", "sample", "f_share", "vop_v"]
 OP_HEADER = ["corner", "sample", *(f"iout{k}_ua" for k in range(4)), "rdy_pct"]
 RAMP_HEADER = ["corner", "process", "vdd_v", "temp_c", "ramp_s", *HEADER[4:], "started",
                "settle_us", "rdy_rise_us", "rdy_vdd_v", "rdy_frac", "rdy_end", "errors", "run_s"]
@@ -590,13 +590,13 @@ def sample_rows(runs: list[Run], samples: int, row) -> tuple[list[list[str]], li
     return rows, gaps
 
 
-def rdy_summary(trip_rows, op_rows) -> list[str]:
+def rdy_summary(share_rows, op_rows) -> list[str]:
     """F's trip share at each corner (mean, sigma, least, greatest, and the greatest's distance to
     1 in sigmas), and RDY at the operating point: samples, how many held RDY under half of VDD."""
     lines = [f"{'F trip share':<12} {'count':>5} {'mean':>8} {'sigma':>8} {'least':>8} "
              f"{'greatest':>8} {'(1-mean)/sigma':>15}"]
-    for corner in dict.fromkeys(r[0] for r in trip_rows):
-        v = np.array([float(r[2]) for r in trip_rows if r[0] == corner and len(r) > 2])
+    for corner in dict.fromkeys(r[0] for r in share_rows):
+        v = np.array([float(r[2]) for r in share_rows if r[0] == corner and len(r) > 2])
         if v.size < 2:
             lines.append(f"{corner:<12} {v.size:>5}")
             continue
@@ -614,21 +614,21 @@ def rdy_summary(trip_rows, op_rows) -> list[str]:
 
 
 def rdy_record(args) -> int:
-    trip = read_runs(args.trip_runs, "fshare")
+    shares = read_runs(args.share_runs, "fshare")
     op = read_runs(args.op_runs, "rdy_op")
-    trip_rows, trip_gaps = sample_rows(
-        trip, args.samples, lambda r: [number(r.value("f_share")), number(r.value("vop_v"))])
+    share_rows, share_gaps = sample_rows(
+        shares, args.samples, lambda r: [number(r.value("f_share")), number(r.value("vop_v"))])
     op_rows, op_gaps = sample_rows(
         op, args.op_samples,
         lambda r: [number(v) for v in r.values("iout_ua", 4)] + [number(r.value("rdy_pct"))])
-    write_csv(args.trip_csv, TRIP_HEADER, trip_rows)
+    write_csv(args.share_csv, SHARE_HEADER, share_rows)
     write_csv(args.op_csv, OP_HEADER, op_rows)
-    print("\n".join(rdy_summary(trip_rows, op_rows)))
-    print(f"{len(trip_rows)} trip shares: {args.trip_csv}; {len(op_rows)} operating points: "
+    print("\n".join(rdy_summary(share_rows, op_rows)))
+    print(f"{len(share_rows)} trip shares: {args.share_csv}; {len(op_rows)} operating points: "
           f"{args.op_csv}")
-    for gap in trip_gaps + op_gaps:
+    for gap in share_gaps + op_gaps:
         print(f"poibias.records rdy: error: blank row: {gap}", file=sys.stderr)
-    return 1 if trip_gaps or op_gaps else 0
+    return 1 if share_gaps or op_gaps else 0
 
 
 # ---- command line ------------------------------------------------------------------------------
@@ -686,9 +686,9 @@ def main(argv=None) -> int:
     mc.add_argument("wake_runs")
     mc.add_argument("--samples", type=int, required=True)
     rdy = sub.add_parser("rdy")
-    rdy.add_argument("trip_csv")
+    rdy.add_argument("share_csv")
     rdy.add_argument("op_csv")
-    rdy.add_argument("trip_runs")
+    rdy.add_argument("share_runs")
     rdy.add_argument("op_runs")
     rdy.add_argument("--samples", type=int, required=True)
     rdy.add_argument("--op-samples", type=int, required=True)
